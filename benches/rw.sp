@@ -1,0 +1,327 @@
+* PARVIS rw: power-up with no initial conditions, a short pattern in both polarities
+* Written by python3 -m measure.stimulus (rw); edit the generator, not this file.
+.include ../spice/parvis.sp
+* Default tolerances: looser ones made eight delay-line stages at ss twice too fast.
+* Device bypass saves a fifth of the run time and leaves that delay unchanged.
+.options klu method=gear bypass=1
+
+* macro and kit cells on their own supplies
+vdd vdd 0 pwl(0 0 5n {vdd})
+vkit vkit 0 {vdd}
+xdut clk csb web tm addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 vdd 0 parvis
+
+* each dout into a kit flop D pin and 20 fF of wire
+xload0 clk dout0 0 0 vkit vkit sampled0 sky130_fd_sc_hd__dfxtp_1
+cload0 dout0 0 20f
+xload1 clk dout1 0 0 vkit vkit sampled1 sky130_fd_sc_hd__dfxtp_1
+cload1 dout1 0 20f
+xload2 clk dout2 0 0 vkit vkit sampled2 sky130_fd_sc_hd__dfxtp_1
+cload2 dout2 0 20f
+xload3 clk dout3 0 0 vkit vkit sampled3 sky130_fd_sc_hd__dfxtp_1
+cload3 dout3 0 20f
+* inputs, each from a PWL source through a kit buffer
+vclk clk_src 0 pwl(0.0000n {0*vdd} 10.0000n {0*vdd} 10.1000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd} 30.0000n {0*vdd} 30.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 50.0000n {0*vdd} 50.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 70.0000n {0*vdd} 70.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 90.0000n {0*vdd} 90.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 110.0000n {0*vdd} 110.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 130.0000n {0*vdd} 130.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 150.0000n {0*vdd} 150.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 170.0000n {0*vdd} 170.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 190.0000n {0*vdd} 190.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 210.0000n {0*vdd} 210.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 230.0000n {0*vdd} 230.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 250.0000n {0*vdd} 250.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 270.0000n {0*vdd} 270.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 290.0000n {0*vdd} 290.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+xbclk clk_src 0 0 vkit vkit clk sky130_fd_sc_hd__buf_2
+vcsb csb_src 0 pwl(0.0000n {1*vdd} 42.0000n {1*vdd} 42.1000n {0*vdd})
+xbcsb csb_src 0 0 vkit vkit csb sky130_fd_sc_hd__buf_2
+vweb web_src 0 pwl(0.0000n {1*vdd} 42.0000n {1*vdd} 42.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 122.0000n {1*vdd} 122.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 242.0000n {0*vdd} 242.1000n {1*vdd})
+xbweb web_src 0 0 vkit vkit web sky130_fd_sc_hd__buf_2
+vtm tm_src 0 pwl(0.0000n {0*vdd})
+xbtm tm_src 0 0 vkit vkit tm sky130_fd_sc_hd__buf_2
+vaddr0 addr0_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 62.0000n {1*vdd} 62.1000n {0*vdd} 82.0000n {0*vdd} 82.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 202.0000n {1*vdd} 202.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 262.0000n {1*vdd} 262.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+xbaddr0 addr0_src 0 0 vkit vkit addr0 sky130_fd_sc_hd__buf_2
+vaddr1 addr1_src 0 pwl(0.0000n {0*vdd} 62.0000n {0*vdd} 62.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 122.0000n {0*vdd} 122.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 202.0000n {0*vdd} 202.1000n {1*vdd} 242.0000n {1*vdd} 242.1000n {0*vdd} 262.0000n {0*vdd} 262.1000n {1*vdd})
+xbaddr1 addr1_src 0 0 vkit vkit addr1 sky130_fd_sc_hd__buf_2
+vaddr2 addr2_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 82.0000n {1*vdd} 82.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 122.0000n {1*vdd} 122.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 242.0000n {0*vdd} 242.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+xbaddr2 addr2_src 0 0 vkit vkit addr2 sky130_fd_sc_hd__buf_2
+vaddr3 addr3_src 0 pwl(0.0000n {0*vdd} 82.0000n {0*vdd} 82.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 122.0000n {0*vdd} 122.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 242.0000n {1*vdd} 242.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+xbaddr3 addr3_src 0 0 vkit vkit addr3 sky130_fd_sc_hd__buf_2
+vaddr4 addr4_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 82.0000n {1*vdd} 82.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 122.0000n {1*vdd} 122.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 242.0000n {0*vdd} 242.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+xbaddr4 addr4_src 0 0 vkit vkit addr4 sky130_fd_sc_hd__buf_2
+vaddr5 addr5_src 0 pwl(0.0000n {0*vdd} 82.0000n {0*vdd} 82.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 122.0000n {0*vdd} 122.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 242.0000n {1*vdd} 242.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+xbaddr5 addr5_src 0 0 vkit vkit addr5 sky130_fd_sc_hd__buf_2
+vdin0 din0_src 0 pwl(0.0000n {0*vdd} 62.0000n {0*vdd} 62.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 202.0000n {1*vdd} 202.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 262.0000n {1*vdd} 262.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+xbdin0 din0_src 0 0 vkit vkit din0 sky130_fd_sc_hd__buf_2
+vdin1 din1_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 62.0000n {1*vdd} 62.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 202.0000n {0*vdd} 202.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 262.0000n {0*vdd} 262.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+xbdin1 din1_src 0 0 vkit vkit din1 sky130_fd_sc_hd__buf_2
+vdin2 din2_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 62.0000n {1*vdd} 62.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 202.0000n {0*vdd} 202.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 262.0000n {0*vdd} 262.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+xbdin2 din2_src 0 0 vkit vkit din2 sky130_fd_sc_hd__buf_2
+vdin3 din3_src 0 pwl(0.0000n {0*vdd} 62.0000n {0*vdd} 62.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 202.0000n {1*vdd} 202.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 262.0000n {1*vdd} 262.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+xbdin3 din3_src 0 0 vkit vkit din3 sky130_fd_sc_hd__buf_2
+vtrim trim_src 0 0
+xbtrim0 trim_src 0 0 vkit vkit trim0 sky130_fd_sc_hd__buf_2
+xbtrim1 trim_src 0 0 vkit vkit trim1 sky130_fd_sc_hd__buf_2
+xbtrim2 trim_src 0 0 vkit vkit trim2 sky130_fd_sc_hd__buf_2
+xbtrim3 trim_src 0 0 vkit vkit trim3 sky130_fd_sc_hd__buf_2
+xbtrim4 trim_src 0 0 vkit vkit trim4 sky130_fd_sc_hd__buf_2
+xbtrim5 trim_src 0 0 vkit vkit trim5 sky130_fd_sc_hd__buf_2
+xbtrim6 trim_src 0 0 vkit vkit trim6 sky130_fd_sc_hd__buf_2
+xbtrim7 trim_src 0 0 vkit vkit trim7 sky130_fd_sc_hd__buf_2
+xbtrim8 trim_src 0 0 vkit vkit trim8 sky130_fd_sc_hd__buf_2
+xbtrim9 trim_src 0 0 vkit vkit trim9 sky130_fd_sc_hd__buf_2
+xbtrim10 trim_src 0 0 vkit vkit trim10 sky130_fd_sc_hd__buf_2
+xbtrim11 trim_src 0 0 vkit vkit trim11 sky130_fd_sc_hd__buf_2
+xbtrim12 trim_src 0 0 vkit vkit trim12 sky130_fd_sc_hd__buf_2
+xbtrim13 trim_src 0 0 vkit vkit trim13 sky130_fd_sc_hd__buf_2
+xbtrim14 trim_src 0 0 vkit vkit trim14 sky130_fd_sc_hd__buf_2
+xbtrim15 trim_src 0 0 vkit vkit trim15 sky130_fd_sc_hd__buf_2
+xbtrim16 trim_src 0 0 vkit vkit trim16 sky130_fd_sc_hd__buf_2
+xbtrim17 trim_src 0 0 vkit vkit trim17 sky130_fd_sc_hd__buf_2
+xbtrim18 trim_src 0 0 vkit vkit trim18 sky130_fd_sc_hd__buf_2
+xbtrim19 trim_src 0 0 vkit vkit trim19 sky130_fd_sc_hd__buf_2
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xdut.sae) v(xdut.xgroup0.xcore.dl) v(xdut.xgroup0.xcore.dlb) v(xdut.rd5) v(xdut.rd10)
+.control
+set num_threads=1
+tran 1n 300.0n
+meas tran vdd_level find v(vdd) at=299.0n
+let half = vdd_level / 2
+let errors = 0
+let checked = 0
+meas tran c5b0 find v(dout0) at=119.0000n
+let errors = errors + (c5b0 gt half)
+let checked = checked + 1
+meas tran c5b1 find v(dout1) at=119.0000n
+let errors = errors + (c5b1 lt half)
+let checked = checked + 1
+meas tran c5b2 find v(dout2) at=119.0000n
+let errors = errors + (c5b2 lt half)
+let checked = checked + 1
+meas tran c5b3 find v(dout3) at=119.0000n
+let errors = errors + (c5b3 gt half)
+let checked = checked + 1
+meas tran c7b0 find v(dout0) at=159.0000n
+let errors = errors + (c7b0 lt half)
+let checked = checked + 1
+meas tran c7b1 find v(dout1) at=159.0000n
+let errors = errors + (c7b1 gt half)
+let checked = checked + 1
+meas tran c7b2 find v(dout2) at=159.0000n
+let errors = errors + (c7b2 gt half)
+let checked = checked + 1
+meas tran c7b3 find v(dout3) at=159.0000n
+let errors = errors + (c7b3 lt half)
+let checked = checked + 1
+meas tran c8b0 find v(dout0) at=179.0000n
+let errors = errors + (c8b0 gt half)
+let checked = checked + 1
+meas tran c8b1 find v(dout1) at=179.0000n
+let errors = errors + (c8b1 lt half)
+let checked = checked + 1
+meas tran c8b2 find v(dout2) at=179.0000n
+let errors = errors + (c8b2 lt half)
+let checked = checked + 1
+meas tran c8b3 find v(dout3) at=179.0000n
+let errors = errors + (c8b3 gt half)
+let checked = checked + 1
+meas tran c12b0 find v(dout0) at=259.0000n
+let errors = errors + (c12b0 lt half)
+let checked = checked + 1
+meas tran c12b1 find v(dout1) at=259.0000n
+let errors = errors + (c12b1 gt half)
+let checked = checked + 1
+meas tran c12b2 find v(dout2) at=259.0000n
+let errors = errors + (c12b2 gt half)
+let checked = checked + 1
+meas tran c12b3 find v(dout3) at=259.0000n
+let errors = errors + (c12b3 lt half)
+let checked = checked + 1
+meas tran c13b0 find v(dout0) at=279.0000n
+let errors = errors + (c13b0 gt half)
+let checked = checked + 1
+meas tran c13b1 find v(dout1) at=279.0000n
+let errors = errors + (c13b1 lt half)
+let checked = checked + 1
+meas tran c13b2 find v(dout2) at=279.0000n
+let errors = errors + (c13b2 lt half)
+let checked = checked + 1
+meas tran c13b3 find v(dout3) at=279.0000n
+let errors = errors + (c13b3 gt half)
+let checked = checked + 1
+meas tran c14b0 find v(dout0) at=299.0000n
+let errors = errors + (c14b0 lt half)
+let checked = checked + 1
+meas tran c14b1 find v(dout1) at=299.0000n
+let errors = errors + (c14b1 gt half)
+let checked = checked + 1
+meas tran c14b2 find v(dout2) at=299.0000n
+let errors = errors + (c14b2 gt half)
+let checked = checked + 1
+meas tran c14b3 find v(dout3) at=299.0000n
+let errors = errors + (c14b3 lt half)
+let checked = checked + 1
+meas tran hold6b0 max v(dout0) from=119.0000n to=150.0000n
+let errors = errors + (hold6b0 gt half)
+let checked = checked + 1
+meas tran hold6b1 min v(dout1) from=119.0000n to=150.0000n
+let errors = errors + (hold6b1 lt half)
+let checked = checked + 1
+meas tran hold6b2 min v(dout2) from=119.0000n to=150.0000n
+let errors = errors + (hold6b2 lt half)
+let checked = checked + 1
+meas tran hold6b3 max v(dout3) from=119.0000n to=150.0000n
+let errors = errors + (hold6b3 gt half)
+let checked = checked + 1
+let access = 0
+let split = vdd_level
+let swing = 0
+meas tran t5sae when v(xdut.sae)=$&half td=110.0000n rise=1
+meas tran p5sae find v(xdut.xgroup0.xcore.dl) at=t5sae
+meas tran n5sae find v(xdut.xgroup0.xcore.dlb) at=t5sae
+if abs(p5sae - n5sae) < split
+let split = abs(p5sae - n5sae)
+end
+meas tran t5close when v(xdut.rd5)=$&half td=110.0000n fall=1
+meas tran p5close find v(xdut.xgroup0.xcore.dl) at=t5close
+meas tran n5close find v(xdut.xgroup0.xcore.dlb) at=t5close
+if abs(p5close - n5close) > swing
+let swing = abs(p5close - n5close)
+end
+meas tran a7b0 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout0) val=$&half td=150.0000n rise=1
+if a7b0 > access
+let access = a7b0
+end
+meas tran a7b1 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout1) val=$&half td=150.0000n fall=1
+if a7b1 > access
+let access = a7b1
+end
+meas tran a7b2 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout2) val=$&half td=150.0000n fall=1
+if a7b2 > access
+let access = a7b2
+end
+meas tran a7b3 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout3) val=$&half td=150.0000n rise=1
+if a7b3 > access
+let access = a7b3
+end
+meas tran t7sae when v(xdut.sae)=$&half td=150.0000n rise=1
+meas tran p7sae find v(xdut.xgroup0.xcore.dl) at=t7sae
+meas tran n7sae find v(xdut.xgroup0.xcore.dlb) at=t7sae
+if abs(p7sae - n7sae) < split
+let split = abs(p7sae - n7sae)
+end
+meas tran t7close when v(xdut.rd5)=$&half td=150.0000n fall=1
+meas tran p7close find v(xdut.xgroup0.xcore.dl) at=t7close
+meas tran n7close find v(xdut.xgroup0.xcore.dlb) at=t7close
+if abs(p7close - n7close) > swing
+let swing = abs(p7close - n7close)
+end
+meas tran a8b0 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout0) val=$&half td=170.0000n fall=1
+if a8b0 > access
+let access = a8b0
+end
+meas tran a8b1 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout1) val=$&half td=170.0000n rise=1
+if a8b1 > access
+let access = a8b1
+end
+meas tran a8b2 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout2) val=$&half td=170.0000n rise=1
+if a8b2 > access
+let access = a8b2
+end
+meas tran a8b3 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout3) val=$&half td=170.0000n fall=1
+if a8b3 > access
+let access = a8b3
+end
+meas tran t8sae when v(xdut.sae)=$&half td=170.0000n rise=1
+meas tran p8sae find v(xdut.xgroup0.xcore.dl) at=t8sae
+meas tran n8sae find v(xdut.xgroup0.xcore.dlb) at=t8sae
+if abs(p8sae - n8sae) < split
+let split = abs(p8sae - n8sae)
+end
+meas tran t8close when v(xdut.rd10)=$&half td=170.0000n fall=1
+meas tran p8close find v(xdut.xgroup0.xcore.dl) at=t8close
+meas tran n8close find v(xdut.xgroup0.xcore.dlb) at=t8close
+if abs(p8close - n8close) > swing
+let swing = abs(p8close - n8close)
+end
+meas tran a12b0 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout0) val=$&half td=250.0000n rise=1
+if a12b0 > access
+let access = a12b0
+end
+meas tran a12b1 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout1) val=$&half td=250.0000n fall=1
+if a12b1 > access
+let access = a12b1
+end
+meas tran a12b2 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout2) val=$&half td=250.0000n fall=1
+if a12b2 > access
+let access = a12b2
+end
+meas tran a12b3 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout3) val=$&half td=250.0000n rise=1
+if a12b3 > access
+let access = a12b3
+end
+meas tran t12sae when v(xdut.sae)=$&half td=250.0000n rise=1
+meas tran p12sae find v(xdut.xgroup0.xcore.dl) at=t12sae
+meas tran n12sae find v(xdut.xgroup0.xcore.dlb) at=t12sae
+if abs(p12sae - n12sae) < split
+let split = abs(p12sae - n12sae)
+end
+meas tran t12close when v(xdut.rd5)=$&half td=250.0000n fall=1
+meas tran p12close find v(xdut.xgroup0.xcore.dl) at=t12close
+meas tran n12close find v(xdut.xgroup0.xcore.dlb) at=t12close
+if abs(p12close - n12close) > swing
+let swing = abs(p12close - n12close)
+end
+meas tran a13b0 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout0) val=$&half td=270.0000n fall=1
+if a13b0 > access
+let access = a13b0
+end
+meas tran a13b1 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout1) val=$&half td=270.0000n rise=1
+if a13b1 > access
+let access = a13b1
+end
+meas tran a13b2 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout2) val=$&half td=270.0000n rise=1
+if a13b2 > access
+let access = a13b2
+end
+meas tran a13b3 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout3) val=$&half td=270.0000n fall=1
+if a13b3 > access
+let access = a13b3
+end
+meas tran t13sae when v(xdut.sae)=$&half td=270.0000n rise=1
+meas tran p13sae find v(xdut.xgroup0.xcore.dl) at=t13sae
+meas tran n13sae find v(xdut.xgroup0.xcore.dlb) at=t13sae
+if abs(p13sae - n13sae) < split
+let split = abs(p13sae - n13sae)
+end
+meas tran t13close when v(xdut.rd5)=$&half td=270.0000n fall=1
+meas tran p13close find v(xdut.xgroup0.xcore.dl) at=t13close
+meas tran n13close find v(xdut.xgroup0.xcore.dlb) at=t13close
+if abs(p13close - n13close) > swing
+let swing = abs(p13close - n13close)
+end
+meas tran a14b0 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout0) val=$&half td=290.0000n rise=1
+if a14b0 > access
+let access = a14b0
+end
+meas tran a14b1 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout1) val=$&half td=290.0000n fall=1
+if a14b1 > access
+let access = a14b1
+end
+meas tran a14b2 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout2) val=$&half td=290.0000n fall=1
+if a14b2 > access
+let access = a14b2
+end
+meas tran a14b3 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout3) val=$&half td=290.0000n rise=1
+if a14b3 > access
+let access = a14b3
+end
+meas tran t14sae when v(xdut.sae)=$&half td=290.0000n rise=1
+meas tran p14sae find v(xdut.xgroup0.xcore.dl) at=t14sae
+meas tran n14sae find v(xdut.xgroup0.xcore.dlb) at=t14sae
+if abs(p14sae - n14sae) < split
+let split = abs(p14sae - n14sae)
+end
+meas tran t14close when v(xdut.rd10)=$&half td=290.0000n fall=1
+meas tran p14close find v(xdut.xgroup0.xcore.dl) at=t14close
+meas tran n14close find v(xdut.xgroup0.xcore.dlb) at=t14close
+if abs(p14close - n14close) > swing
+let swing = abs(p14close - n14close)
+end
+let bit_errors = errors
+let bits_checked = checked
+let access_ns = access * 1e9
+let split_mv = split * 1e3
+let swing_mv = swing * 1e3
+print bit_errors bits_checked access_ns split_mv swing_mv
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements that PARVIS's command benches make around ngspice."""

@@ -1,0 +1,17 @@
+# Supply current over its limit from long sense and write delays
+
+## Failure
+
+The first whole-macro power run at tt drew 160.4 uA in alternating write and read at 50 MHz, against a limit of 150 uA and a plan of 111 uA. The rw bench showed why: at sae the data lines had split by 1.3 to 1.6 V, nearly the full supply, and the wordline closed only after that.
+
+## Cause
+
+The sense delay was four delay-line stages after the trigger and the write window six. Each stage was sized for about 250 ps at tt, so RD stayed open about 1.3 ns before sae at ss, and the twelve half-selected columns of a written row discharged their bitlines through four pass devices for the whole write window. A split of 60 mV was all that the sense amplifier needed. A breakdown by block at tt (separate supply sources on each top-level instance of a copy of the power deck) gave 56 uA in ctrl, 10 uA in the row decoder, 2.4 uA in the array and 21 uA in each column group, which includes the bitline recharge. Most of the ctrl current is the delay lines themselves, whose long-L stages drive normal inverters with slow edges.
+
+## Fix
+
+Attempt 1: sense delay two stages, write window three. 153.4 uA at tt, with every rw run still correct and access at ss 3.9 ns.
+
+Attempt 2: sense delay one stage, write window two. 146.8 uA at tt and every rw run correct, with access at ss 3.51 ns, but the split at sae fell to 23 to 25 mV at -40 C (fs, sf, ss), under the 60 mV of the read budget. At -40 C the delay line is fast while the cell current is low.
+
+Attempt 3: sense delay one stage and two small inverters, write window two. 148.8 uA at tt, met by under 1%. The split at sae is 112 to 166 mV at fs, sf and ss at both temperature ends, and access at ss is 3.61 ns. The write bench at sf keeps 90% of its window to spare. The macro document has the figures of the CI run.
