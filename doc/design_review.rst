@@ -23,7 +23,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
      - A finger's correction scales with the input overdrive, the mismatch does not, so a held code drifts over supply and temperature.
      - serious
      - Input pair at 3 um2 a side. The trim bench holds the code and bisects the residual at 1.62 and 1.98 V by -40 and 125 C. The step per LSB still moves from 0.83 to 3.05 mV over corners and temperature, which is an open point of the sense amplifier.
-     - trim bench, row offset_trimmed at every corner with 16 samples.
+     - trim bench, row offset_trimmed at every corner with 16 samples. The row is missed (12.5 mV worst, in signoff/pending), mainly because the raw offset sigma is 13 to 19 mV against its 3 mV budget (sense amplifier document).
    * - R3
      - A minimum unit finger at the pair's own L is worth 100 mV or more, so no code lands within 5 mV.
      - serious
@@ -52,7 +52,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - R8
      - A 256-cycle march takes 35 to 100 minutes, beyond its budget and the default run limit.
      - serious
-     - The march writes all 64 words, reads them, then inverts row 0 and column address 0, with the extra reads of W2. Decks save only measured nodes and use KLU with loosened tolerances. A 10-cycle run was timed first and the bench has ``minutes = 60``.
+     - The march writes all 64 words, reads them, then inverts row 0 and column address 0, with the extra reads of W2. Decks save only measured nodes and use KLU with loosened tolerances. A 10-cycle run was timed first and the bench has ``minutes = 90``.
      - doc/runtime.md.
    * - R9
      - The wordline closes only after sae runs back through the decode, so read bitlines swing to the rail.

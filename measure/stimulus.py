@@ -275,21 +275,26 @@ def write_rw(folder):
     return cycles
 
 
-def write_power(folder):
-    cycles = alternating()
-    stop = len(cycles) * PERIOD
-    start = PERIOD + SETUP  # ten cycles from the first write's input change
-    end = start + 10 * PERIOD
-    lines = macro("* PARVIS power: alternating write and read at 50 MHz from a checkerboard", "power")
-    lines += sources(cycles) + [""] + checkerboard_ic()
+def supply_current(cycles, clocked, stop, start, end, figure):
+    """Cells and latches from .ic, then the mean vdd current from start to end, given only if every cell keeps its split."""
+    lines = sources(cycles, clocked) + [""] + checkerboard_ic()
     probes = ["v(vdd)", "i(vdd)"] + [f"v({cell}.q) v({cell}.qb)" for _, _, cell in cell_nodes()]
     lines += ["", ".save " + " ".join(probes), ".control", "set num_threads=1", f"tran 1n {stop * 1e9:.1f}n",
               "meas tran vdd_level find v(vdd) at=1n"]
     lines += smallest_split(stop - 0.5e-9)
     lines += [f"meas tran supply avg i(vdd) from={start * 1e9:.1f}n to={end * 1e9:.1f}n",
               "let split_v = split", "print split_v",
-              "if split > 0.9 * vdd_level", "let idd_ua = -supply * 1e6", "print idd_ua", "else",
+              "if split > 0.9 * vdd_level", f"let {figure} = -supply * 1e6", f"print {figure}", "else",
               "echo every cell split must exceed 0.9 vdd before a current is given", "end", ".endc", ".end"]
+    return lines
+
+
+def write_power(folder):
+    cycles = alternating()
+    stop = len(cycles) * PERIOD
+    start = PERIOD + SETUP  # ten cycles from the first write's input change
+    lines = macro("* PARVIS power: alternating write and read at 50 MHz from a checkerboard", "power")
+    lines += supply_current(cycles, None, stop, start, start + 10 * PERIOD, "idd_ua")
     (folder / "power.sp").write_text("\n".join(lines) + "\n")
     return cycles
 
@@ -302,17 +307,8 @@ def write_standby(folder):
     clocked = 3
     cycles = [Cycle("idle")] * (clocked + 3)
     stop = len(cycles) * PERIOD
-    settled = (clocked + 1) * PERIOD
     lines = macro("* PARVIS standby: clock stopped low, csb high, bitlines precharged", "standby")
-    lines += sources(cycles, clocked) + [""] + checkerboard_ic()
-    probes = ["v(vdd)", "i(vdd)"] + [f"v({cell}.q) v({cell}.qb)" for _, _, cell in cell_nodes()]
-    lines += ["", ".save " + " ".join(probes), ".control", "set num_threads=1", f"tran 1n {stop * 1e9:.1f}n",
-              "meas tran vdd_level find v(vdd) at=1n"]
-    lines += smallest_split(stop - 0.5e-9)
-    lines += [f"meas tran supply avg i(vdd) from={settled * 1e9:.1f}n to={stop * 1e9:.1f}n",
-              "let split_v = split", "print split_v",
-              "if split > 0.9 * vdd_level", "let leak_ua = -supply * 1e6", "print leak_ua", "else",
-              "echo every cell split must exceed 0.9 vdd before a current is given", "end", ".endc", ".end"]
+    lines += supply_current(cycles, clocked, stop, (clocked + 1) * PERIOD, stop, "leak_ua")
     (folder / "standby.sp").write_text("\n".join(lines) + "\n")
     return cycles
 

@@ -29,7 +29,28 @@ This is a first cut of the whole macro on transistors. Every block is a schemati
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit 821425f (`signoff run signoff/parvis.toml`, ended SIGNOFF OPEN). Every figure is from the schematic: nothing is drawn or extracted yet, and wire loads are estimates. The worst value over every corner, temperature end and mismatch sample that the row asks for is given.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| march_errors | 0 bits | 0 | tt | schematic | met |
+| march_bits | at least 336 | 408 | tt | schematic | met |
+| rw_errors | 0 bits | 0 | 5 corners, -40 and 125 C | schematic | met |
+| rw_bits | at least 16 | 28 | 5 corners, -40 and 125 C | schematic | met |
+| read_snm | at least 150 mV | 455.7 mV | sf, -40 C, sample 18 | schematic, 32 samples | met (stretch 220 mV met) |
+| halfselect_snm | at least 80 mV | 268.4 mV | sf, 125 C, sample 4 | schematic, 32 samples | met |
+| hold_snm | printed | 553.4 mV | | schematic, 32 samples | |
+| qcrit_ratio | at least 1.5 | 2.517 (26.64 over 10.59 fC) | ss | schematic | met (stretch 2.5 met) |
+| offset_trimmed | at most 5 mV | 12.48 mV | sf, sample 15 | schematic, 16 samples | missed, pending |
+| offset_raw | printed | -40.4 to 32.0 mV | | schematic, 16 samples | |
+| access_time | at most 6 ns | 3.61 ns | ss | schematic | met |
+| supply_current | at most 150 uA | 148.8 uA | tt | schematic | met |
+| standby_leakage | at most 25 uA | 8.22 uA | ff | schematic | met |
+| write_spare (project) | at least 30% | 90.0% | sf, sample 12 | schematic, 32 samples | met |
+| write_margin (project) | at least 100 mV | 560.6 mV | sf, sample 12 | schematic, 32 samples | met |
+| model_access, logic_*, flow_* | | | | | not built, pending |
+
+The planted fault (tests/faults/pullup_reference_width.patch, the 8T pull-ups at the reference's 0.42 um) is caught by qcrit_ratio in the same run. signoff/pending lists what is missed or not built, with its reason.
 
 ## Running it
 

@@ -92,7 +92,7 @@ With mismatch at the worst corner, `signoff sim signoff/parvis.toml snm --corner
 | hold_snm (printed) | | 553.4 mV | sf, -40 C | 6.6 mV |
 | read_snm_stretch | 220 mV min | 455.7 mV | sf, -40 C, sample 18 | |
 
-The full 32-sample run at the other four corners was not made here. Their nominal margins are above those of sf, and each run takes about 1.4 s.
+The CI run of commit 821425f ran all 32 samples at all five corners and both temperature ends (320 runs). Its worst samples are the ones above, at sf, and hold SNM ranges from 553.4 to 743.7 mV.
 
 ## Critical charge
 
@@ -176,7 +176,14 @@ A second cell of the same deck gives the static margin. It has RD and WR held hi
 
 Both figures are project rows at sf, 1.62 V and -40 C, where the NMOS pass is weakest against the PMOS pull-up, with 32 mismatch samples: write_spare at least 30% (the plan's write budget) and write_margin at least 100 mV, which leaves room for the write driver's own drop and for samples beyond the 32 run.
 
-WRITE_RESULTS
+From the CI run of commit 821425f (schematic, 32 samples at sf, 1.62 V, -40 C):
+
+| Figure | Worst sample | Range over the 32 |
+|---|---|---|
+| write_spare | 90.0% (sample 12) | 90.0 to 91.1% |
+| write_margin | 560.6 mV (sample 12) | 560.6 to 598.3 mV |
+
+In the worst sample the window is 1.26 ns and the cell flips 0.13 ns after WR opens. The static margin is below the sweep's 686 mV for the same pull-up because the sweep drives bl directly, while here the mux sits in series. No sample comes near the floor. Writability does not bind the pull-up at this sizing.
 
 ## Open points
 

@@ -31,7 +31,32 @@ power and standby print the smallest |q - qb| over all 256 cells at the end of t
 
 ## Results
 
-MACRO_RESULTS
+From the CI run of commit 821425f (schematic, nominal devices):
+
+| Bench | Corner | Figure |
+|---|---|---|
+| march | tt | 0 errors in 408 bits |
+| power | tt | 148.8 uA, smallest cell split 1.80 V |
+| standby | ff, 1.98 V, 125 C | 8.22 uA, smallest cell split 1.98 V |
+
+rw at every corner and both temperature ends, with 0 errors in 28 bits in every run:
+
+| Corner | Temp (C) | Access (ns) | Split at sae (mV) | Swing at close (mV) |
+|---|---|---|---|---|
+| tt | -40 | 2.33 | 131 | 947 |
+| tt | 125 | 2.58 | 181 | 789 |
+| ss | -40 | 3.54 | 126 | 930 |
+| ss | 125 | 3.61 | 166 | 711 |
+| ff | -40 | 1.68 | 126 | 974 |
+| ff | 125 | 1.95 | 184 | 847 |
+| sf | -40 | 3.18 | 117 | 1031 |
+| sf | 125 | 3.03 | 157 | 807 |
+| fs | -40 | 2.84 | 113 | 740 |
+| fs | 125 | 3.07 | 138 | 623 |
+
+The split is taken on group 0's data lines at sae's 50% crossing, and the smallest over the five reads is given. It is at least 113 mV everywhere, against the 60 mV of the read budget. The swing at close is far larger because RD closes about 0.5 ns after sae at tt, through rden and the row driver, which the plan accepted by budgeting read bitlines at full swing.
+
+The supply current is met by under 1%. The failure note on supply current gives the three attempts that brought it from 160.4 uA and the breakdown by block.
 
 ## Simulation settings
 

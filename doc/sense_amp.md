@@ -65,27 +65,26 @@ Every decision comes from the measured outp, outn and q at 5 ns. A trial whose o
 
 ## Results
 
-Commands: `signoff sim signoff/parvis.toml trim --corner tt --samples 4 -j 2` and `signoff sim signoff/parvis.toml trim --corner ss,sf --samples 2 -j 2`, schematic.
+The CI run (`signoff run signoff/parvis.toml`, 16 mismatch samples at each of the five corners, schematic) gives:
 
-| Corner, sample | Code | offset_raw_mv | residual_nominal_mv | offset_trimmed_mv | Worst at | step_cold_mv | step_hot_mv |
+| Corner | Code range | Raw offset range (mV) | Raw sigma (mV) | Residual at 1.8 V, 27 C (mV) | offset_trimmed, worst (mV) | step_cold_mv | step_hot_mv |
 |---|---|---|---|---|---|---|---|
-| tt 1 | 0 | 0.26 | 0.26 | 1.32 | 1.98 V, 125 C | 1.26 | 2.49 |
-| tt 2 | +4 | 5.42 | -1.14 | 4.13 | 1.98 V, 125 C | 1.29 | 2.44 |
-| tt 3 | +1 | 2.67 | 0.91 | 1.26 | 1.62 V, 125 C | 1.28 | 2.47 |
-| tt 4 | 0 | -0.91 | -0.91 | 2.84 | 1.98 V, -40 C | 1.29 | 2.37 |
-| ss 1 | 0 | 0.38 | 0.38 | 0.67 | 1.62 V, 125 C | 0.97 | 1.16 |
-| ss 2 | +5 | 6.71 | 0.32 | 2.02 | 1.98 V, 125 C | 0.83 | 1.25 |
-| sf 1 | 0 | 0.85 | 0.85 | 1.49 | 1.98 V, -40 C | 1.77 | 3.05 |
-| sf 2 | +2 | 9.52 | 0.85 | 2.78 | 1.98 V, -40 C | 1.70 | 3.01 |
+| tt | -15 to +12 | -27.8 to 20.0 | 12.9 | -2.31 to 1.03 | 6.59 | 1.11 to 1.36 | 2.19 to 2.59 |
+| ss | -15 to +15 | -29.6 to 21.3 | 13.8 | -9.11 to 1.61 | 11.57 | 0.74 to 0.97 | 1.03 to 1.30 |
+| ff | -12 to +9 | -37.6 to 29.2 | 17.7 | -2.84 to 1.85 | 11.28 | 2.11 to 2.70 | 3.18 to 3.90 |
+| sf | -14 to +10 | -40.4 to 32.0 | 19.0 | -2.72 to 1.79 | 12.48 | 1.51 to 1.87 | 2.69 to 3.22 |
+| fs | -15 to +15 | -27.8 to 19.4 | 12.8 | -7.76 to 0.91 | 12.13 | 0.70 to 0.93 | 0.96 to 1.22 |
 
-The offset_trimmed row (at most 5 mV) holds in all eight runs, with 4.13 mV as the worst. tt sample 2 shows the typical failure mode: its +4 code, found at 27 C, corrects 6.6 mV there but 9.5 mV at 1.98 V and 125 C.
+The offset_trimmed row (at most 5 mV) is missed: 16 of the 80 samples are over 5 mV, and the worst is 12.48 mV at sf, sample 15, at 1.98 V and 125 C. It stands in signoff/pending. Two causes show in the table:
 
-With no mismatch at tt and 1.8 V, codes 1, 8 and 15 move the offset by 1.88, 14.3 and 24.9 mV at 27 C, by 1.64, 10.1 and 16.9 mV at -40 C and by 2.66, 19.8 and 33.9 mV at 125 C. The half unit moves it by 1.20 mV (t4 = 0, toward inn) and -1.20 mV (t4 = 1), so the search rounds at about 0.64 LSB instead of 0.5. That is why tt sample 2 keeps -1.14 mV at 1.8 V and 27 C. A longer half-unit switch (near 0.70 um) should bring the rounding point back to half an LSB, but it was not tried.
+- The raw offset sigma is 13 to 19 mV, four to six times the budget of 3 mV. The input pair alone (3 um2 a side, 3.356 mV um of Vt matching) accounts for about 2.7 mV, so most of the offset comes from elsewhere in the StrongARM (the latch pair, the reset devices or the trim switches). Which one has not been run yet.
+- At ss and fs the step is 0.7 to 1.3 mV per LSB, so a code of 15 covers only 11 to 20 mV, and samples beyond it keep up to 9 mV at 1.8 V and 27 C, before any drift. At ff and sf the hot step is 1.5 to 1.8 times the cold one, and a large code found at 27 C overcorrects by several mV at 125 C.
+
+The bench takes about 1.8 CPU minutes a run (doc/runtime.md), against 40 s in the plan.
 
 ## Open points
 
-- The step per LSB tracks temperature poorly, from 0.83 mV per LSB at ss and -40 C to 3.05 mV at sf and 125 C (1.26 to 2.49 mV at tt). The drift allowance was 22% of the correction, and the rows still hold in the samples run only because the codes are small. A sample near the range end would drift by several mV. The unit's weight is the difference of its current and its channel charge, and the two scale differently with temperature.
-- The bench needs about 55 s of CPU a run against a budget of 40 s. Half of its trials go to the step figures.
-- Only the corners and samples listed above were run. ff and fs, and the 16-sample rows, were not run here.
-- The raw offset sigma was not measured over enough samples to check the 3 mV target.
+- The raw offset must come down to its 3 mV budget before the trim can meet 5 mV. The next step is a mismatch run with each device group of the StrongARM ideal in turn.
+- The step per LSB tracks temperature and process poorly, from 0.70 mV at fs and -40 C to 3.90 mV at ff and 125 C. The unit's weight is the difference of its current and its channel charge, and the two scale differently with temperature.
+- The half unit rounds at about 0.64 LSB instead of 0.5. A longer half-unit switch (near 0.70 um) should fix it, but was not tried.
 - Every figure is from the schematic. The row is judged extracted once colcore is drawn.
