@@ -275,8 +275,9 @@ def write_rw(folder):
     return cycles
 
 
-def supply_current(cycles, clocked, stop, start, end, figure):
+def supply_current(cycles, clocked, start, end, figure):
     """Cells and latches from .ic, then the mean vdd current from start to end, given only if every cell keeps its split."""
+    stop = len(cycles) * PERIOD
     lines = sources(cycles, clocked) + [""] + checkerboard_ic()
     probes = ["v(vdd)", "i(vdd)"] + [f"v({cell}.q) v({cell}.qb)" for _, _, cell in cell_nodes()]
     lines += ["", ".save " + " ".join(probes), ".control", "set num_threads=1", f"tran 1n {stop * 1e9:.1f}n",
@@ -291,10 +292,9 @@ def supply_current(cycles, clocked, stop, start, end, figure):
 
 def write_power(folder):
     cycles = alternating()
-    stop = len(cycles) * PERIOD
     start = PERIOD + SETUP  # ten cycles from the first write's input change
     lines = macro("* PARVIS power: alternating write and read at 50 MHz from a checkerboard", "power")
-    lines += supply_current(cycles, None, stop, start, start + 10 * PERIOD, "idd_ua")
+    lines += supply_current(cycles, None, start, start + 10 * PERIOD, "idd_ua")
     (folder / "power.sp").write_text("\n".join(lines) + "\n")
     return cycles
 
@@ -306,9 +306,8 @@ def write_standby(folder):
     """
     clocked = 3
     cycles = [Cycle("idle")] * (clocked + 3)
-    stop = len(cycles) * PERIOD
     lines = macro("* PARVIS standby: clock stopped low, csb high, bitlines precharged", "standby")
-    lines += supply_current(cycles, clocked, stop, (clocked + 1) * PERIOD, stop, "leak_ua")
+    lines += supply_current(cycles, clocked, (clocked + 1) * PERIOD, len(cycles) * PERIOD, "leak_ua")
     (folder / "standby.sp").write_text("\n".join(lines) + "\n")
     return cycles
 
