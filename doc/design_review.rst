@@ -52,7 +52,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - R8
      - A 256-cycle march takes 35 to 100 minutes, beyond its budget and the default run limit.
      - serious
-     - The march writes all 64 words, reads them, then inverts row 0 and column address 0, with the extra reads of W2. Decks save only measured nodes and use KLU with loosened tolerances. A 10-cycle run was timed first and the bench has ``minutes = 90``.
+     - The march writes all 64 words, reads them, then inverts row 0 and column address 0, with the extra reads of W2. Decks save only measured nodes and use KLU with the default tolerances and device bypass (loosened tolerances broke the delay-line timing, failure note on loose tolerances). A 10-cycle run was timed first and the bench has ``minutes = 90``.
      - doc/runtime.md.
    * - R9
      - The wordline closes only after sae runs back through the decode, so read bitlines swing to the rail.

@@ -20,8 +20,8 @@ The table below is the output of `python3 -m measure.runtime build/signoff/parvi
 
 The plan budgeted about 175 CPU minutes and 25 minutes on 8 cores. The run took twice the CPU and 65 minutes, over the 30 minutes that CI aims at.
 
-- The march is the longest single run at 59 minutes, 19 s a cycle for 187 cycles. A 10-cycle run of the whole macro was timed first, at 12.5 s a cycle with the loosened tolerances that were later dropped. Five cycles with the final settings took 17 s a cycle beside one other run, so the bench has `minutes = 90`. The plan assumed 8 s a cycle. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. Loosened tolerances that halved the time gave wrong timing (failure note on loose tolerances), so the decks keep the defaults with device bypass, which saves a fifth.
+- The march is the longest single run at 59 minutes, 19 s a cycle for 187 cycles. A 10-cycle run of the whole macro was timed first, at 12.5 s a cycle with the loosened tolerances that were later dropped. Five cycles with the final settings took 18 s a cycle of analysis beside one other run, so the bench has `minutes = 90`. The plan assumed 8 s a cycle. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. Loosened tolerances that halved the time gave wrong timing (failure note on loose tolerances), so the decks keep the defaults with device bypass, which saves a fifth.
 - Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here. With 8 jobs, runs were killed by the kernel for lack of memory.
-- rw, power and standby take 3 to 4 times their budget for the same reason.
+- rw and power take 3.6 times their budget and standby 8.7 times, for the same reason.
 - trim takes 2.8 minutes a run against 40 s. Half of its trials go to the step figures at -8 and +8.
 - The write bench is the project's own and has no budget in the plan. Its 112 ns transient at a 10 ps step takes 2 minutes a sample.

@@ -65,7 +65,7 @@ Every decision comes from the measured outp, outn and q at 5 ns. A trial whose o
 
 ## Results
 
-The CI run (`signoff run signoff/parvis.toml`, 16 mismatch samples at each of the five corners, schematic) gives:
+The CI run of commit 821425f (`signoff run signoff/parvis.toml`, 16 mismatch samples at each of the five corners, schematic) gives:
 
 | Corner | Code range | Raw offset range (mV) | Raw sigma (mV) | Residual at 1.8 V, 27 C (mV) | offset_trimmed, worst (mV) | step_cold_mv | step_hot_mv |
 |---|---|---|---|---|---|---|---|
