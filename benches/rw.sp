@@ -20,33 +20,33 @@ cload2 dout2 0 20f
 xload3 clk dout3 0 0 vkit vkit sampled3 sky130_fd_sc_hd__dfxtp_1
 cload3 dout3 0 20f
 * inputs, each from a PWL source through a kit buffer
-vclk clk_src 0 pwl(0.0000n {0*vdd} 10.0000n {0*vdd} 10.1000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd} 30.0000n {0*vdd} 30.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 50.0000n {0*vdd} 50.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 70.0000n {0*vdd} 70.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 90.0000n {0*vdd} 90.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 110.0000n {0*vdd} 110.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 130.0000n {0*vdd} 130.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 150.0000n {0*vdd} 150.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 170.0000n {0*vdd} 170.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 190.0000n {0*vdd} 190.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 210.0000n {0*vdd} 210.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 230.0000n {0*vdd} 230.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 250.0000n {0*vdd} 250.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 270.0000n {0*vdd} 270.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 290.0000n {0*vdd} 290.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+vclk clk_src 0 pwl(0.0000n {0*vdd} 10.0000n {0*vdd} 10.1000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd} 30.0000n {0*vdd} 30.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 50.0000n {0*vdd} 50.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 70.0000n {0*vdd} 70.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 90.0000n {0*vdd} 90.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 110.0000n {0*vdd} 110.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 130.0000n {0*vdd} 130.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 150.0000n {0*vdd} 150.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 170.0000n {0*vdd} 170.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 190.0000n {0*vdd} 190.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 210.0000n {0*vdd} 210.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 230.0000n {0*vdd} 230.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 250.0000n {0*vdd} 250.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 270.0000n {0*vdd} 270.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 290.0000n {0*vdd} 290.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd} 310.0000n {0*vdd} 310.1000n {1*vdd} 320.0000n {1*vdd} 320.1000n {0*vdd})
 xbclk clk_src 0 0 vkit vkit clk sky130_fd_sc_hd__buf_2
-vcsb csb_src 0 pwl(0.0000n {1*vdd} 42.0000n {1*vdd} 42.1000n {0*vdd})
+vcsb csb_src 0 pwl(0.0000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd})
 xbcsb csb_src 0 0 vkit vkit csb sky130_fd_sc_hd__buf_2
-vweb web_src 0 pwl(0.0000n {1*vdd} 42.0000n {1*vdd} 42.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 122.0000n {1*vdd} 122.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 242.0000n {0*vdd} 242.1000n {1*vdd})
+vweb web_src 0 pwl(0.0000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd})
 xbweb web_src 0 0 vkit vkit web sky130_fd_sc_hd__buf_2
-vtm tm_src 0 pwl(0.0000n {0*vdd})
+vtm tm_src 0 pwl(0.0000n {0*vdd} 300.0000n {0*vdd} 300.1000n {1*vdd})
 xbtm tm_src 0 0 vkit vkit tm sky130_fd_sc_hd__buf_2
-vaddr0 addr0_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 62.0000n {1*vdd} 62.1000n {0*vdd} 82.0000n {0*vdd} 82.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 202.0000n {1*vdd} 202.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 262.0000n {1*vdd} 262.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+vaddr0 addr0_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd})
 xbaddr0 addr0_src 0 0 vkit vkit addr0 sky130_fd_sc_hd__buf_2
-vaddr1 addr1_src 0 pwl(0.0000n {0*vdd} 62.0000n {0*vdd} 62.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 122.0000n {0*vdd} 122.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 202.0000n {0*vdd} 202.1000n {1*vdd} 242.0000n {1*vdd} 242.1000n {0*vdd} 262.0000n {0*vdd} 262.1000n {1*vdd})
+vaddr1 addr1_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
 xbaddr1 addr1_src 0 0 vkit vkit addr1 sky130_fd_sc_hd__buf_2
-vaddr2 addr2_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 82.0000n {1*vdd} 82.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 122.0000n {1*vdd} 122.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 242.0000n {0*vdd} 242.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+vaddr2 addr2_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 300.0000n {0*vdd} 300.1000n {1*vdd})
 xbaddr2 addr2_src 0 0 vkit vkit addr2 sky130_fd_sc_hd__buf_2
-vaddr3 addr3_src 0 pwl(0.0000n {0*vdd} 82.0000n {0*vdd} 82.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 122.0000n {0*vdd} 122.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 242.0000n {1*vdd} 242.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+vaddr3 addr3_src 0 pwl(0.0000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
 xbaddr3 addr3_src 0 0 vkit vkit addr3 sky130_fd_sc_hd__buf_2
-vaddr4 addr4_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 82.0000n {1*vdd} 82.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 122.0000n {1*vdd} 122.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 242.0000n {0*vdd} 242.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+vaddr4 addr4_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 300.0000n {0*vdd} 300.1000n {1*vdd})
 xbaddr4 addr4_src 0 0 vkit vkit addr4 sky130_fd_sc_hd__buf_2
-vaddr5 addr5_src 0 pwl(0.0000n {0*vdd} 82.0000n {0*vdd} 82.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 122.0000n {0*vdd} 122.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 242.0000n {1*vdd} 242.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+vaddr5 addr5_src 0 pwl(0.0000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
 xbaddr5 addr5_src 0 0 vkit vkit addr5 sky130_fd_sc_hd__buf_2
-vdin0 din0_src 0 pwl(0.0000n {0*vdd} 62.0000n {0*vdd} 62.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 202.0000n {1*vdd} 202.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 262.0000n {1*vdd} 262.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+vdin0 din0_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
 xbdin0 din0_src 0 0 vkit vkit din0 sky130_fd_sc_hd__buf_2
-vdin1 din1_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 62.0000n {1*vdd} 62.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 202.0000n {0*vdd} 202.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 262.0000n {0*vdd} 262.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+vdin1 din1_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbdin1 din1_src 0 0 vkit vkit din1 sky130_fd_sc_hd__buf_2
-vdin2 din2_src 0 pwl(0.0000n {0*vdd} 42.0000n {0*vdd} 42.1000n {1*vdd} 62.0000n {1*vdd} 62.1000n {0*vdd} 102.0000n {0*vdd} 102.1000n {1*vdd} 142.0000n {1*vdd} 142.1000n {0*vdd} 162.0000n {0*vdd} 162.1000n {1*vdd} 182.0000n {1*vdd} 182.1000n {0*vdd} 202.0000n {0*vdd} 202.1000n {1*vdd} 222.0000n {1*vdd} 222.1000n {0*vdd} 262.0000n {0*vdd} 262.1000n {1*vdd} 282.0000n {1*vdd} 282.1000n {0*vdd})
+vdin2 din2_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbdin2 din2_src 0 0 vkit vkit din2 sky130_fd_sc_hd__buf_2
-vdin3 din3_src 0 pwl(0.0000n {0*vdd} 62.0000n {0*vdd} 62.1000n {1*vdd} 102.0000n {1*vdd} 102.1000n {0*vdd} 142.0000n {0*vdd} 142.1000n {1*vdd} 162.0000n {1*vdd} 162.1000n {0*vdd} 182.0000n {0*vdd} 182.1000n {1*vdd} 202.0000n {1*vdd} 202.1000n {0*vdd} 222.0000n {0*vdd} 222.1000n {1*vdd} 262.0000n {1*vdd} 262.1000n {0*vdd} 282.0000n {0*vdd} 282.1000n {1*vdd})
+vdin3 din3_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
 xbdin3 din3_src 0 0 vkit vkit din3 sky130_fd_sc_hd__buf_2
 vtrim trim_src 0 0
 xbtrim0 trim_src 0 0 vkit vkit trim0 sky130_fd_sc_hd__buf_2
@@ -70,11 +70,11 @@ xbtrim17 trim_src 0 0 vkit vkit trim17 sky130_fd_sc_hd__buf_2
 xbtrim18 trim_src 0 0 vkit vkit trim18 sky130_fd_sc_hd__buf_2
 xbtrim19 trim_src 0 0 vkit vkit trim19 sky130_fd_sc_hd__buf_2
 
-.save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xdut.sae) v(xdut.xgroup0.xcore.dl) v(xdut.xgroup0.xcore.dlb) v(xdut.rd5) v(xdut.rd10)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xdut.sae) v(xdut.xgroup0.xcore.dl) v(xdut.xgroup0.xcore.dlb) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7) v(xdut.rd8) v(xdut.rd9) v(xdut.rd10) v(xdut.rd11) v(xdut.rd12) v(xdut.rd13) v(xdut.rd14) v(xdut.rd15) v(xdut.wr0) v(xdut.wr1) v(xdut.wr2) v(xdut.wr3) v(xdut.wr4) v(xdut.wr5) v(xdut.wr6) v(xdut.wr7) v(xdut.wr8) v(xdut.wr9) v(xdut.wr10) v(xdut.wr11) v(xdut.wr12) v(xdut.wr13) v(xdut.wr14) v(xdut.wr15)
 .control
 set num_threads=1
-tran 1n 300.0n
-meas tran vdd_level find v(vdd) at=299.0n
+tran 1n 320.0n
+meas tran vdd_level find v(vdd) at=319.0n
 let half = vdd_level / 2
 let errors = 0
 let checked = 0
@@ -317,11 +317,145 @@ meas tran n14close find v(xdut.xgroup0.xcore.dlb) at=t14close
 if abs(p14close - n14close) > swing
 let swing = abs(p14close - n14close)
 end
+let line = 0
+meas tran m15rd0 max v(xdut.rd0) from=310.0000n to=319.5000n
+if m15rd0 > line
+let line = m15rd0
+end
+meas tran m15rd1 max v(xdut.rd1) from=310.0000n to=319.5000n
+if m15rd1 > line
+let line = m15rd1
+end
+meas tran m15rd2 max v(xdut.rd2) from=310.0000n to=319.5000n
+if m15rd2 > line
+let line = m15rd2
+end
+meas tran m15rd3 max v(xdut.rd3) from=310.0000n to=319.5000n
+if m15rd3 > line
+let line = m15rd3
+end
+meas tran m15rd4 max v(xdut.rd4) from=310.0000n to=319.5000n
+if m15rd4 > line
+let line = m15rd4
+end
+meas tran m15rd5 max v(xdut.rd5) from=310.0000n to=319.5000n
+if m15rd5 > line
+let line = m15rd5
+end
+meas tran m15rd6 max v(xdut.rd6) from=310.0000n to=319.5000n
+if m15rd6 > line
+let line = m15rd6
+end
+meas tran m15rd7 max v(xdut.rd7) from=310.0000n to=319.5000n
+if m15rd7 > line
+let line = m15rd7
+end
+meas tran m15rd8 max v(xdut.rd8) from=310.0000n to=319.5000n
+if m15rd8 > line
+let line = m15rd8
+end
+meas tran m15rd9 max v(xdut.rd9) from=310.0000n to=319.5000n
+if m15rd9 > line
+let line = m15rd9
+end
+meas tran m15rd10 max v(xdut.rd10) from=310.0000n to=319.5000n
+if m15rd10 > line
+let line = m15rd10
+end
+meas tran m15rd11 max v(xdut.rd11) from=310.0000n to=319.5000n
+if m15rd11 > line
+let line = m15rd11
+end
+meas tran m15rd12 max v(xdut.rd12) from=310.0000n to=319.5000n
+if m15rd12 > line
+let line = m15rd12
+end
+meas tran m15rd13 max v(xdut.rd13) from=310.0000n to=319.5000n
+if m15rd13 > line
+let line = m15rd13
+end
+meas tran m15rd14 max v(xdut.rd14) from=310.0000n to=319.5000n
+if m15rd14 > line
+let line = m15rd14
+end
+meas tran m15rd15 max v(xdut.rd15) from=310.0000n to=319.5000n
+if m15rd15 > line
+let line = m15rd15
+end
+meas tran m15wr0 max v(xdut.wr0) from=310.0000n to=319.5000n
+if m15wr0 > line
+let line = m15wr0
+end
+meas tran m15wr1 max v(xdut.wr1) from=310.0000n to=319.5000n
+if m15wr1 > line
+let line = m15wr1
+end
+meas tran m15wr2 max v(xdut.wr2) from=310.0000n to=319.5000n
+if m15wr2 > line
+let line = m15wr2
+end
+meas tran m15wr3 max v(xdut.wr3) from=310.0000n to=319.5000n
+if m15wr3 > line
+let line = m15wr3
+end
+meas tran m15wr4 max v(xdut.wr4) from=310.0000n to=319.5000n
+if m15wr4 > line
+let line = m15wr4
+end
+meas tran m15wr5 max v(xdut.wr5) from=310.0000n to=319.5000n
+if m15wr5 > line
+let line = m15wr5
+end
+meas tran m15wr6 max v(xdut.wr6) from=310.0000n to=319.5000n
+if m15wr6 > line
+let line = m15wr6
+end
+meas tran m15wr7 max v(xdut.wr7) from=310.0000n to=319.5000n
+if m15wr7 > line
+let line = m15wr7
+end
+meas tran m15wr8 max v(xdut.wr8) from=310.0000n to=319.5000n
+if m15wr8 > line
+let line = m15wr8
+end
+meas tran m15wr9 max v(xdut.wr9) from=310.0000n to=319.5000n
+if m15wr9 > line
+let line = m15wr9
+end
+meas tran m15wr10 max v(xdut.wr10) from=310.0000n to=319.5000n
+if m15wr10 > line
+let line = m15wr10
+end
+meas tran m15wr11 max v(xdut.wr11) from=310.0000n to=319.5000n
+if m15wr11 > line
+let line = m15wr11
+end
+meas tran m15wr12 max v(xdut.wr12) from=310.0000n to=319.5000n
+if m15wr12 > line
+let line = m15wr12
+end
+meas tran m15wr13 max v(xdut.wr13) from=310.0000n to=319.5000n
+if m15wr13 > line
+let line = m15wr13
+end
+meas tran m15wr14 max v(xdut.wr14) from=310.0000n to=319.5000n
+if m15wr14 > line
+let line = m15wr14
+end
+meas tran m15wr15 max v(xdut.wr15) from=310.0000n to=319.5000n
+if m15wr15 > line
+let line = m15wr15
+end
+meas tran t15sae when v(xdut.sae)=$&half td=310.0000n rise=1
+let test_sae_ns = (t15sae - 310.0000e-9) * 1e9
+let read_sae_ns = (t14sae - 290.0000e-9) * 1e9
 let bit_errors = errors
 let bits_checked = checked
 let access_ns = access * 1e9
 let split_mv = split * 1e3
 let swing_mv = swing * 1e3
+let test_line_pct = 100 * line / vdd_level
 print bit_errors bits_checked access_ns split_mv swing_mv
+print test_line_pct read_sae_ns test_sae_ns
 .endc
 .end

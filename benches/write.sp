@@ -7,25 +7,29 @@
 vdd vdd 0 {vdd}
 
 * stimulus: column 0 selected, precharge released at 1 ns, go at 1.5 ns, data 0 into cells holding 1
-vpreb preb 0 pwl(0 0 1n 0 1.1n {vdd})
-vgo go 0 pwl(0 0 1.5n 0 1.6n {vdd})
-vsel sel0 0 {vdd}
-vselb selb0 0 0
-voff sel1 0 0
-voffb selb1 0 {vdd}
-vd d 0 0
+* Each control comes through an inverter sized as its driver in ctrl or coldec.
+vprebb prebb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vgob gob 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
 vlow low 0 0
+xpreb prebb preb vdd 0 ctrl_inv wn=1.5 wp=3
+xgo gob go vdd 0 ctrl_inv wn=0.84 wp=1.68
+xsel low sel0 vdd 0 ctrl_inv wn=1.5 wp=3
+xselb vdd selb0 vdd 0 ctrl_inv wn=1 wp=2
+xoff vdd sel1 vdd 0 ctrl_inv wn=1.5 wp=3
+xoffb low selb1 vdd 0 ctrl_inv wn=1 wp=2
+xd vdd d vdd 0 ctrl_inv wn=0.84 wp=1.68
 
 * write window, as in ctrl
-xwt0 go vdd wtrigb vdd 0 ctrl_nand2
+xwt0 go vdd vdd wtrigb vdd 0 ctrl_nand3
 xwt1 wtrigb wtrig vdd 0 ctrl_inv
 xwd0 wtrig wd1 vdd 0 delayline
-xwd1 wd1 wdone vdd 0 delayline
-xwd6 wdone wdoneb vdd 0 ctrl_inv
-xwe0 go vdd wdoneb wrenb vdd 0 ctrl_nand3
+xwd1 wd1 wd1b vdd 0 ctrl_inv
+xwd2 wd1b wdone vdd 0 ctrl_inv
+xwd3 wdone wdoneb vdd 0 ctrl_inv
+xwe0 wtrig wdoneb wrenb vdd 0 ctrl_nand2 wn=1.26 wp=1.68
 xwe1 wrenb wren vdd 0 ctrl_inv wn=1.5 wp=3
 xwe2 wrenb wen vdd 0 ctrl_inv wn=0.84 wp=1.68
-xrd1 vdd wrenb rden vdd 0 ctrl_nand2 wn=2 wp=2
+xrd1 vdd wrenb rden vdd 0 ctrl_nand2 wn=2 wp=4
 
 * the selected row driver and the fifteen others that load rden and wren
 xrow low low rden wren rd wr vdd 0 rowdrv
@@ -123,16 +127,22 @@ let half = supply / 2
 meas tran opened when v(wr)=half rise=1
 meas tran closed when v(wr)=half fall=1
 
-* A cell that never flips leaves the end of the write cycle as its flip time, so its spare is a bound.
+* The spare is given only for a cell that ends written, so a cell that crosses and falls back, or
+* never flips, leaves the figure missing and the run failed.
 let flipped = 8n
 meas tran flipped when v(xcells.xc0.q)=v(xcells.xc0.qb) cross=1
 meas tran q_end find v(xcells.xc0.q) at=7.9n
 meas tran qb_end find v(xcells.xc0.qb) at=7.9n
 let window_ns = (closed - opened) * 1e9
 let flip_ns = (flipped - opened) * 1e9
+let written = (qb_end - q_end) gt 0.8 * supply
+print window_ns flip_ns written
+if written
 let spare_pct = 100 * (closed - flipped) / (closed - opened)
-let written = qb_end gt q_end
-print window_ns flip_ns spare_pct written
+print spare_pct
+else
+echo the cell does not end written, so no spare is given
+end
 
 * The same holds for the static ramp, whose floor is -300 mV.
 let flip_level = -0.3

@@ -7,8 +7,10 @@ import sys
 from pathlib import Path
 
 PERIOD = 20e-9
-EDGE = 10e-9  # rising clock edge within a cycle; inputs change 8 ns before it
-SETUP = 2e-9
+EDGE = 10e-9  # rising clock edge within a cycle
+# Inputs change at the cycle's start, which is the falling clock edge of the cycle before. Their edges
+# then share the clock's breakpoints, and the flops see 10 ns of setup and of hold.
+CHANGE = 0.0
 SAMPLE = 9e-9  # dout is read this long after the edge of its read
 SLEW = 100e-12
 ROWS, COLUMNS, BITS = 16, 4, 4
@@ -17,14 +19,14 @@ TRIMS = [f"trim{i}" for i in range(20)]
 
 
 class Cycle:
-    """One clock cycle: an idle, a write of data to (row, column), or a read that expects data."""
+    """One clock cycle: an idle, a write of data to (row, column), a read that expects data, or a test-mode read."""
 
     def __init__(self, kind, row=0, column=0, data=0, note=""):
         self.kind, self.row, self.column, self.data, self.note = kind, row, column, data, note
 
     def pins(self):
         address = (self.row << 2) | self.column
-        values = {"csb": int(self.kind == "idle"), "web": int(self.kind != "write"), "tm": 0}
+        values = {"csb": int(self.kind == "idle"), "web": int(self.kind != "write"), "tm": int(self.kind == "test")}
         values |= {f"addr{i}": (address >> i) & 1 for i in range(6)}
         values |= {f"din{i}": (self.data >> i) & 1 for i in range(BITS)}
         return values
@@ -38,8 +40,8 @@ def checkerboard(row, column):
 def march():
     """Checkerboard to every word and back, then its inverse on row 0 and on column address 0.
 
-    After each inverse, words outside it are read too, so that two addresses sharing one row or one column
-    (a decoder that ignores an address bit) show as errors.
+    After each inverse, one word is read at each address that differs from it in one bit that the
+    checkerboard cannot tell apart, so that a decoder ignoring an address bit shows as errors.
     """
     memory = {(row, column): checkerboard(row, column) for row in range(ROWS) for column in range(COLUMNS)}
     cycles = [Cycle("idle")]
@@ -61,14 +63,14 @@ def march():
         write(0, column, 0b1111 ^ memory[0, column], "inverse row 0")
     for column in range(COLUMNS):
         read(0, column, "inverse row 0")
-    for row in range(1, ROWS):
-        read(row, row % COLUMNS, "rows beside row 0")
+    for row in (1, 2, 4, 8):
+        read(row, 0, "rows beside row 0")
 
     for row in range(ROWS):
         write(row, 0, 0b1111 ^ memory[row, 0], "inverse column 0")
     for row in range(ROWS):
         read(row, 0, "inverse column 0")
-    for column in range(1, COLUMNS):
+    for column in (1, 2):
         read(5, column, "columns beside column 0")
     return cycles
 
@@ -78,6 +80,7 @@ def rw():
 
     Rows 5 and 10 differ in every row address bit, columns 1 and 2 in both column bits, and each word holds unequal
     bits. After the first read, whose dout follows an unknown level, every read moves every dout to the other level.
+    A test-mode read of row 5 comes last, and its dout is each amplifier's own decision.
     """
     first, second, third = (5, 1), (5, 2), (10, 3)
     data = {first: 0b0110, second: 0b1001, third: 0b1001}
@@ -94,6 +97,7 @@ def rw():
         cycles.append(Cycle("write", *word, data[word], "inverse"))
     for word in (first, second, third):
         cycles.append(Cycle("read", *word, data[word], "inverse"))
+    cycles.append(Cycle("test", *first, note="test mode"))
     return cycles
 
 
@@ -130,7 +134,7 @@ def sources(cycles, clocked=None):
             for index, cycle in enumerate(cycles[1:], 1):
                 value = cycle.pins()[pin]
                 if value != level:
-                    start = index * PERIOD + SETUP
+                    start = index * PERIOD + CHANGE
                     wave += [(start, level), (start + SLEW, value)]
                     level = value
         scaled = " ".join(f"{time * 1e9:.4f}n {{{value}*vdd}}" for time, value in wave)
@@ -227,7 +231,8 @@ def write_rw(folder):
     ramp = "vdd vdd 0 pwl(0 0 5n {vdd})"
     lines = macro("* PARVIS rw: power-up with no initial conditions, a short pattern in both polarities", "rw", ramp)
     probes = ["v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)", "v(vdd)", "v(clk)", "v(xdut.sae)",
-              "v(xdut.xgroup0.xcore.dl)", "v(xdut.xgroup0.xcore.dlb)", "v(xdut.rd5)", "v(xdut.rd10)"]
+              "v(xdut.xgroup0.xcore.dl)", "v(xdut.xgroup0.xcore.dlb)"]
+    probes += [f"v(xdut.{line}{row})" for line in ("rd", "wr") for row in range(ROWS)]
     lines += sources(cycles) + ["", ".save " + " ".join(probes), ".control", "set num_threads=1", f"tran 1n {stop * 1e9:.1f}n",
                                 f"meas tran vdd_level find v(vdd) at={stop * 1e9 - 1:.1f}n"]
     lines += checks(cycles)
@@ -268,9 +273,25 @@ def write_rw(folder):
         lines.append(f"meas tran p{index}close find {dl} at=t{index}close")
         lines.append(f"meas tran n{index}close find {dlb} at=t{index}close")
         lines += larger("swing", f"abs(p{index}close - n{index}close)")
+    # test mode: no RD or WR may open, and sae fires on the read timing
+    lines.append("let line = 0")
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "test":
+            continue
+        edge = index * PERIOD + EDGE
+        for line in ("rd", "wr"):
+            for row in range(ROWS):
+                name = f"m{index}{line}{row}"
+                lines.append(f"meas tran {name} max v(xdut.{line}{row}) from={edge * 1e9:.4f}n to={stop * 1e9 - 0.5:.4f}n")
+                lines += larger("line", name)
+        lines.append(f"meas tran t{index}sae when v(xdut.sae)=$&half td={edge * 1e9:.4f}n rise=1")
+        lines.append(f"let test_sae_ns = (t{index}sae - {edge * 1e9:.4f}e-9) * 1e9")
+    last = reads(cycles)[-1][0]
+    lines.append(f"let read_sae_ns = (t{last}sae - {(last * PERIOD + EDGE) * 1e9:.4f}e-9) * 1e9")
     lines += ["let bit_errors = errors", "let bits_checked = checked", "let access_ns = access * 1e9",
-              "let split_mv = split * 1e3", "let swing_mv = swing * 1e3",
-              "print bit_errors bits_checked access_ns split_mv swing_mv", ".endc", ".end"]
+              "let split_mv = split * 1e3", "let swing_mv = swing * 1e3", "let test_line_pct = 100 * line / vdd_level",
+              "print bit_errors bits_checked access_ns split_mv swing_mv", "print test_line_pct read_sae_ns test_sae_ns",
+              ".endc", ".end"]
     (folder / "rw.sp").write_text("\n".join(lines) + "\n")
     return cycles
 
@@ -292,7 +313,7 @@ def supply_current(cycles, clocked, start, end, figure):
 
 def write_power(folder):
     cycles = alternating()
-    start = PERIOD + SETUP  # ten cycles from the first write's input change
+    start = PERIOD + CHANGE  # ten cycles from the first write's input change
     lines = macro("* PARVIS power: alternating write and read at 50 MHz from a checkerboard", "power")
     lines += supply_current(cycles, None, start, start + 10 * PERIOD, "idd_ua")
     (folder / "power.sp").write_text("\n".join(lines) + "\n")
@@ -302,7 +323,7 @@ def write_power(folder):
 def write_standby(folder):
     """Three idle cycles with the clock running, so that every flop holds a level, then the clock stopped low.
 
-    The current is averaged over the last two cycles' time, from 1.5 periods after the last falling clock edge.
+    The current is averaged over the last two cycles' time, from one period after the last falling clock edge.
     """
     clocked = 3
     cycles = [Cycle("idle")] * (clocked + 3)

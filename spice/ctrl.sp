@@ -5,52 +5,52 @@
 + ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
 + d0 d1 d2 d3 preb rden wren wen sae tmr vdd vss
 
-* clock buffer, drives the 13 flops
-xclk0 clk clkb vdd vss ctrl_inv wn=0.84 wp=1.68
+* Clock buffer: both phases go to the 13 flops, which have no clock inverters of their own.
+xclk0 clk clkb vdd vss ctrl_inv wn=2 wp=4
 xclk1 clkb clki vdd vss ctrl_inv wn=2 wp=4
-* clock wire to the flops, 40 um, estimate
+
+* clock wires to the flops, 40 um each, estimate
 cclki clki vss 6f
+cclkb clkb vss 6f
 
 * input flops
-xfa0 addr0 clki ra0 ra0b vdd vss dff
-xfa1 addr1 clki ra1 ra1b vdd vss dff
-xfa2 addr2 clki ra2 ra2b vdd vss dff
-xfa3 addr3 clki ra3 ra3b vdd vss dff
-xfa4 addr4 clki ra4 ra4b vdd vss dff
-xfa5 addr5 clki ra5 ra5b vdd vss dff
-xfd0 din0 clki d0 d0b vdd vss dff
-xfd1 din1 clki d1 d1b vdd vss dff
-xfd2 din2 clki d2 d2b vdd vss dff
-xfd3 din3 clki d3 d3b vdd vss dff
-xfw web clki webr webrb vdd vss dff
-xfc csb clki csr csrb vdd vss dff
-xft tm clki tmr tmrb vdd vss dff
+xfa0 addr0 clki clkb ra0 ra0b vdd vss dff
+xfa1 addr1 clki clkb ra1 ra1b vdd vss dff
+xfa2 addr2 clki clkb ra2 ra2b vdd vss dff
+xfa3 addr3 clki clkb ra3 ra3b vdd vss dff
+xfa4 addr4 clki clkb ra4 ra4b vdd vss dff
+xfa5 addr5 clki clkb ra5 ra5b vdd vss dff
+xfd0 din0 clki clkb d0 d0b vdd vss dff
+xfd1 din1 clki clkb d1 d1b vdd vss dff
+xfd2 din2 clki clkb d2 d2b vdd vss dff
+xfd3 din3 clki clkb d3 d3b vdd vss dff
+xfw web clki clkb webr webrb vdd vss dff
+xfc csb clki clkb csr csrb vdd vss dff
+xft tm clki clkb tmr tmrb vdd vss dff
 
 xcol ra0 ra1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss coldec
 
-* access: selected and not in test mode
-xact csr tmr act vdd vss ctrl_nor2
+* precharge released while clk is high on a selected cycle, test mode included
+xpre0 clki csrb prebb vdd vss ctrl_nand2
+xpre1 prebb preb vdd vss ctrl_inv wn=1.5 wp=3
 
-* precharge released while clk is high on an access, held all cycle otherwise
-xpre0 clki act prebb vdd vss ctrl_nand2
-xpre1 prebb preb vdd vss ctrl_inv wn=2 wp=4
-
-* Decode replica: four stages cover clk to q, predecode and the row NOR,
-* 0.79 ns at tt and 1.2 ns at ss and -40 C, where the delay line is 10% slower than the decode.
+* Decode replica: four stages cover clk to q, predecode and the row NOR.
+* REPLICA_COMMENT
 xrep0 clki rep1 vdd vss delayline
 xrep1 rep1 rep2 vdd vss delayline
 xrep2 rep2 rep3 vdd vss delayline
 xrep3 rep3 cdly vdd vss delayline
-xgo0 cdly act gob vdd vss ctrl_nand2
+xgo0 cdly csrb gob vdd vss ctrl_nand2
 xgo1 gob go vdd vss ctrl_inv wn=0.84 wp=1.68
 
-* sense trigger on a registered read or in test mode
-xtr0 go webr rtrigb vdd vss ctrl_nand2
-xtr1 cdly tmr ttrigb vdd vss ctrl_nand2
-xtr2 rtrigb ttrigb trig vdd vss ctrl_nand2
+* cycle type: test mode senses like a read but opens no row
+xsense webrb tmrb sense vdd vss ctrl_nand2
+xrdrow webrb tmr rdrow vdd vss ctrl_nor2
+xtr0 go sense trigb vdd vss ctrl_nand2
+xtr1 trigb trig vdd vss ctrl_inv
 
 * Sense delay: one stage and two small inverters after the trigger. The stage alone left 23 mV
-* of split at -40 C; a second stage gave 350 mV and 4% more supply current (failure note on
+* of split at -40 C, a second stage gave 350 mV and 4% more supply current (failure note on
 * supply current).
 xsd0 trig sd1 vdd vss delayline
 xsd1 sd1 sd1b vdd vss ctrl_inv
@@ -58,17 +58,28 @@ xsd2 sd1b saed vdd vss ctrl_inv
 xsb0 saed saeb vdd vss ctrl_inv wn=0.84 wp=1.68
 xsb1 saeb sae vdd vss ctrl_inv wn=3 wp=6
 
-* write window of two stages, several times the slowest flip of the write bench
-xwt0 go webrb wtrigb vdd vss ctrl_nand2
+* Write window: one stage and three small inverters. The stage alone gave a 0.25 ns pulse that
+* left wren at 1.3 V on its 56 fF of row-driver inputs.
+xwt0 go webrb tmrb wtrigb vdd vss ctrl_nand3
 xwt1 wtrigb wtrig vdd vss ctrl_inv
 xwd0 wtrig wd1 vdd vss delayline
-xwd1 wd1 wdone vdd vss delayline
-xwd6 wdone wdoneb vdd vss ctrl_inv
+xwd1 wd1 wd1b vdd vss ctrl_inv
+xwd2 wd1b wdone vdd vss ctrl_inv
+xwd3 wdone wdoneb vdd vss ctrl_inv
 
-* row enables: WR and the write drivers for the window, RD for a write or until sae
-xwe0 go webrb wdoneb wrenb vdd vss ctrl_nand3
+* Read close: five inverters after the trigger, so that RD falls about when sae rises. The row
+* driver closes RD 0.3 ns after rden falls, and closing on saeb left RD open 0.4 ns past sae at
+* tt. Four stages were too short at sf and -40 C, where RD did not open on two reads.
+xcl0 trig cl1 vdd vss ctrl_inv
+xcl1 cl1 cl2 vdd vss ctrl_inv
+xcl2 cl2 cl3 vdd vss ctrl_inv
+xcl3 cl3 cl4 vdd vss ctrl_inv
+xcl4 cl4 closeb vdd vss ctrl_inv
+
+* row enables: WR and the write drivers for the window, RD for a write or until the read close
+xwe0 wtrig wdoneb wrenb vdd vss ctrl_nand2 wn=1.26 wp=1.68
 xwe1 wrenb wren vdd vss ctrl_inv wn=1.5 wp=3
 xwe2 wrenb wen vdd vss ctrl_inv wn=0.84 wp=1.68
-xrd0 go webr saeb rdenb vdd vss ctrl_nand3
-xrd1 rdenb wrenb rden vdd vss ctrl_nand2 wn=2 wp=2
+xrd0 go rdrow closeb rdenb vdd vss ctrl_nand3 wn=1.26 wp=1.68
+xrd1 rdenb wrenb rden vdd vss ctrl_nand2 wn=3 wp=4
 .ends ctrl

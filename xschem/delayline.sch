@@ -10,7 +10,7 @@ C {opin.sym} -300 -210 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -150 0 0 {name=p4 lab=vss}
 T {long L sets the delay; the wide PMOS evens rise and fall} -60 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.36 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.36 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {normal stage, restores the slow edge} 540 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=0.18 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=x1}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
 T {long L sets the delay; the wide PMOS evens rise and fall} -60 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=0.36 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=0.36 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 280 260 0 0 {name=l22 lab=x2}
 C {lab_pin.sym} 320 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 260 0 1 {name=l24 lab=vss}
 T {normal stage, sharp output edge into 5 fF or the next delay line} 540 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=MP4 L=0.18 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=MP4 L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 580 260 0 0 {name=l26 lab=x3}
 C {lab_pin.sym} 620 290 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 620 260 0 1 {name=l28 lab=vdd}
 T {normal stage, sharp output edge into 5 fF or the next delay line} 840 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MN4 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -4,49 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Static master-slave flip-flop, rising edge. Master is transparent while clk is low, slave while clk is high} -300 -320 0 0 0.3 0.3 {}
+T {Static master-slave flip-flop, rising edge. Master is transparent while clk is low, slave while clk is high. clk and clkb come from the shared clock buffer in ctrl} -300 -320 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -240 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 -210 0 0 {name=p2 lab=clk}
+C {ipin.sym} -300 -195 0 0 {name=p7 lab=clkb}
 C {opin.sym} -300 -180 0 0 {name=p3 lab=q}
 C {opin.sym} -300 -150 0 0 {name=p4 lab=qb}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -90 0 0 {name=p6 lab=vss}
-T {local clock inverter, 8 small TG gates} -60 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPCK1 L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=clkb}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {local clock inverter, 8 small TG gates} 240 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNCK1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=clkb}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=clk}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {local clock inverter, 8 small TG gates} 540 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPCK2 L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=clkb}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=clki}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {local clock inverter, 8 small TG gates} 840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNCK2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=clki}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=clkb}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
 T {master input TG, minimum} -60 170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNT1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,7 +27,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 230 0 1 {name=l21 lab=m1}
-C {lab_pin.sym} 280 260 0 0 {name=l22 lab=clki}
+C {lab_pin.sym} 280 260 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 320 290 0 1 {name=l23 lab=d}
 C {lab_pin.sym} 320 260 0 1 {name=l24 lab=vdd}
 T {master forward inverter, drives the slave TG and s1} 540 170 0 0 0.15 0.15 {}
@@ -107,7 +72,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 490 0 1 {name=l41 lab=mf}
-C {lab_pin.sym} 580 520 0 0 {name=l42 lab=clki}
+C {lab_pin.sym} 580 520 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 620 550 0 1 {name=l43 lab=m1}
 C {lab_pin.sym} 620 520 0 1 {name=l44 lab=vss}
 T {master keeper TG, minimum} 840 430 0 0 0.15 0.15 {}
@@ -125,7 +90,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 750 0 1 {name=l49 lab=m2}
-C {lab_pin.sym} -20 780 0 0 {name=l50 lab=clki}
+C {lab_pin.sym} -20 780 0 0 {name=l50 lab=clk}
 C {lab_pin.sym} 20 810 0 1 {name=l51 lab=s1}
 C {lab_pin.sym} 20 780 0 1 {name=l52 lab=vss}
 T {slave input TG, minimum} 240 690 0 0 0.15 0.15 {}
@@ -188,7 +153,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1010 0 1 {name=l77 lab=s1}
-C {lab_pin.sym} 880 1040 0 0 {name=l78 lab=clki}
+C {lab_pin.sym} 880 1040 0 0 {name=l78 lab=clk}
 C {lab_pin.sym} 920 1070 0 1 {name=l79 lab=sf}
 C {lab_pin.sym} 920 1040 0 1 {name=l80 lab=vdd}
 T {q driver, 20 fF of predecoder input and wire} -60 1210 0 0 0.15 0.15 {}

@@ -10,4 +10,4 @@ The bench never clocked the macro, so the operating point left the din0 flop wit
 
 ## Fix
 
-The standby bench now runs three idle cycles with the clock running, so that every flop captures a level, then stops the clock low and averages the current from 1.5 periods after the last falling edge. The CI run of commit 821425f gives 8.22 uA at ff (schematic).
+The standby bench now runs three idle cycles with the clock running, so that every flop captures a level, then stops the clock low and averages the current over the last two cycles' time, from one period after the last falling edge. The CI run of commit 821425f gives 8.22 uA at ff (schematic).

@@ -1,0 +1,13 @@
+# Write window of one delay stage: a runt on wren
+
+## Failure
+
+To save supply current, the write window was cut from two delay-line stages to one, with wdone taken straight from the stage and one inverter to wdoneb. In a run of ctrl alone at tt, with its global lines loaded by lumped capacitors of the macro's estimates (56 fF on wren and rden), wrenb was low for only 0.25 ns. wren peaked at 1.30 V and rden, which follows wrenb on a write, at 0.84 V, so a write would have opened the row drivers only partly.
+
+## Cause
+
+The window is the stage delay (about 0.25 ns at tt) less the edge times of the enables. wren is driven by a 1.5/3 um inverter into 16 row-driver inputs and its wire, and rden by a NAND2 whose pull-up was 2 um wide. Their rise times were close to the whole window.
+
+## Fix
+
+The window is one stage followed by three small inverters, and wrenb comes from a NAND2 of wtrig and wdoneb with a 1.68 um pull-up. rden's NAND2 has a 4 um pull-up and a 3 um pull-down. In the same run wren reaches 1.62 V and rden 1.74 V, and in the whole macro (rw at tt) WR and RD reach the rail on every write. The row driver closes WR about 0.3 ns after wren falls, so the WR pulse at the cell is longer than the window in ctrl. The write bench at sf keeps about 85% of the window to spare.
