@@ -8,7 +8,7 @@ Every PMOS in the logic cells (dff, predec2, rowdrv, delayline, coldec, wrdrv) i
 
 | Cell | Ports, in order | Function |
 |---|---|---|
-| dff | d clk q qb vdd vss | Static master-slave flip-flop on the rising edge of clk, with its own clock inverters |
+| dff | d clk clkb q qb vdd vss | Static master-slave flip-flop on the rising edge of clk. clkb must be the complement of clk |
 | predec2 | a0 a1 y0b y1b y2b y3b vdd vss | ykb is low exactly when {a1,a0} = k |
 | rowdrv | pa pb rden wren rd wr vdd vss | Row selected when pa and pb are both low. rd = selected and rden, wr = selected and wren |
 | delayline | in out vdd vss | Non-inverting delay of about 250 ps at tt |
@@ -21,13 +21,13 @@ Inner nodes that a bench may probe: dff has the master nodes m1 and m2 and the s
 
 ## Circuits
 
-**dff.** Two inverters make clkb and clki from clk. A transmission gate passes d into the master while clk is low, and the slave takes the master while clk is high. Each latch has a weak keeper inverter closed through a clocked transmission gate. q and qb come from their own output inverters (0.84/1.68 um), so the storage nodes never see the 20 fF load. qb is taken one stage later than q and is about 100 ps slower. The flop has no reset. From a vdd ramp it comes up in either state and takes the first clocked value correctly at every corner checked.
+**dff.** The flop takes both clock phases from the clock buffer in ctrl and has no clock inverters of its own. In the power bench the 13 flops and the clock buffer together draw 11 uA this way, against 17 uA when each flop made its own phases. A transmission gate passes d into the master while clk is low, and the slave takes the master while clk is high. Each latch has a weak keeper inverter closed through a clocked transmission gate. q and qb come from their own output inverters (0.84/1.68 um), so the storage nodes never see the 20 fF load. qb is taken one stage later than q and is about 100 ps slower. The flop has no reset. From a vdd ramp it comes up in either state and takes the first clocked value correctly at every corner checked.
 
 **predec2.** Two input inverters and four NAND2 gates (NMOS 1.0 um, PMOS 1.5 um). Each output drives four rowdrv inputs and 50 um of wire.
 
 **rowdrv.** A NOR2 of pa and pb makes sel. Two NAND2 gates combine sel with rden and with wren, and each drives its own inverter: rd at 2.0/5.0 um for 40 fF and wr at 3.6/9.0 um for 75 fF. On the global enables, each row presents one NMOS of 1.5 um and one PMOS of 0.84 um, so the 16 rows load rden (and wren) with 24 um of NMOS and 13 um of PMOS gate.
 
-**delayline.** Four inverters: a long-L stage (N 0.42/0.36, P 1.4/0.36), a normal stage, a second long-L stage and a normal output stage (0.6/1.2 um). Each long-L stage drives only a small normal gate, which keeps the delay near 250 ps without L = 1 um devices. The wide long-L PMOS makes rise and fall nearly equal. Its input presents 0.42 + 1.4 um of gate at L = 0.36 um (about 6 fF), which is what one delay line sees when it drives the next.
+**delayline.** Four inverters: a long-L stage (N 0.42/0.36, P 1.0/0.36), a normal stage (N 0.42, P 0.55), a second long-L stage and a normal output stage (0.42/0.84 um). Each long-L stage drives only a small normal gate, which keeps the delay near 250 ps without L = 1 um devices. The wider long-L PMOS keeps rise and fall nearly equal. Its input presents 0.42 + 1.0 um of gate at L = 0.36 um (about 4.5 fF), which is what one delay line sees when it drives the next. The widths were cut from 1.4 um (long-L PMOS), 0.84 um (normal PMOS) and 0.6/1.2 um (output) to save switched charge: four in a chain at 50 MHz draw 5.8 uA instead of 7.2 uA at tt, and their delay moves by under 2.1%.
 
 **coldec.** Input inverters and four NAND2 gates decode the address. Each sel is driven by an inverter of 1.5/3.0 um straight from its NAND. Each selb is one stage later, through a small splitter and an inverter of 1.0/2.0 um. They are sized for 4 colmux4 inputs (8 mux gates) and 60 um of wire.
 
@@ -39,12 +39,12 @@ Inner nodes that a bench may probe: dff has the master nodes m1 and m2 and the s
 
 ## Timing
 
-All figures are from the schematics (the netlists in build/xschem, junction areas from the device widths), simulated in ngspice 45 with scratch decks that are not part of the project. The decks use `.lib sky130.lib.spice` with the process corner alone (no res or cap variant), `set num_threads=1`, ideal supplies, and inputs from PWL sources with 100 ps edges. Delays are between 50% points and edges between 10% and 90%. The corners are tt (1.80 V, 27 C), ss (1.62 V, 125 C) and sf (1.62 V, -40 C).
+All figures are from the schematics (the netlists in build/xschem, junction areas from the device widths), simulated in ngspice 45 with scratch decks that are not part of the project. The decks use `.lib sky130.lib.spice` with the process corner alone (no res or cap variant), `set num_threads=1`, ideal supplies, and inputs from PWL sources with 100 ps edges. Delays are between 50% points and edges between 10% and 90%. The corners are tt (1.80 V, 27 C), ss (1.62 V, 125 C) and sf (1.62 V, -40 C). The dff and delayline rows were run again after the flop lost its clock inverters and the delay line was resized, with the kit's corner files as signoff includes them (ss with res and cap high). The other tables below, and the leakage table, predate that change.
 
 | Cell | Path and load | tt (ps) | ss (ps) | sf (ps) |
 |---|---|---|---|---|
-| dff | clk to q, rise / fall, 20 fF on q and qb | 291 / 327 | 412 / 483 | 384 / 415 |
-| dff | clk to qb, rise / fall | 409 / 333 | 598 / 485 | 553 / 401 |
+| dff | clk to q, rise / fall, 20 fF on q and qb, clk and clkb from 2/4 um inverters with 30 fF | 210 / 231 | 301 / 335 | 299 / 338 |
+| dff | clk to qb, rise / fall | 314 / 252 | 450 / 374 | 477 / 316 |
 | predec2 | a0 or a1 to any output, worst, loaded with 4 rowdrv and 7.5 fF | 186 | 242 | 254 |
 | predec2 | output edge, rise / fall | 190 / 130 | 238 / 210 | 293 / 112 |
 | rowdrv | rden to rd, rise / fall, 40 fF on rd | 145 / 281 | 199 / 368 | 193 / 401 |
@@ -54,8 +54,8 @@ All figures are from the schematics (the netlists in build/xschem, junction area
 | rowdrv | wr edge rise / fall, 75 fF | 152 / 154 | 196 / 206 | 222 / 180 |
 | rowdrv | rd edge rise / fall, 16 bitcell8t and 7.7 fF | 97 / 96 | 126 / 132 | 134 / 111 |
 | rowdrv | wr edge rise / fall, 16 bitcell8t and 7.7 fF | 101 / 121 | 133 / 157 | 142 / 146 |
-| delayline | in to out, rise / fall, 5 fF | 264 / 260 | 387 / 363 | 327 / 348 |
-| delayline | three in a chain, rise / fall, 5 fF | 781 / 742 | 1162 / 1065 | 966 / 1005 |
+| delayline | in to out, rise / fall, 5 fF | 271 / 268 | 386 / 382 | 372 / 357 |
+| delayline | three in a chain, rise / fall, 5 fF | 786 / 757 | 1137 / 1107 | 1068 / 1022 |
 | coldec | a0 or a1 to any sel or selb, worst, loaded with 4 colmux4 and 9 fF each | 330 | 447 | 447 |
 | precharge | preb fall to bl within 10 mV of vdd, bl from 0 V, 28 fF, with dl of the selected column (15 fF) behind the mux | 1145 | 1410 | 1564 |
 | precharge | the same for dl | 1273 | 1577 | 1730 |
