@@ -57,7 +57,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - R9
      - The wordline closes only after sae runs back through the decode, so read bitlines swing to the rail.
      - minor
-     - sae drops rden, which closes RD at each row driver. Bitlines are budgeted at full swing.
+     - rden falls five inverters after the sense trigger, so RD closes at each row driver close to the time sae rises. The swing at close at tt fell from 894 to 366 mV and the supply current with it.
      - rw bench: split_mv at sae and swing_mv at wordline close.
    * - R10
      - The read delay line also fires on writes, so dout follows din during a write.
@@ -77,13 +77,13 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - W1
      - Only march and rw write cells, both with nominal devices, so a mismatched cell that cannot be written when cold passes every row.
      - serious
-     - A write bench writes a mismatched cell through the row driver, the mux and the write driver, in the window of its own two delay-line stages, at sf, 1.62 V, -40 C. A second cell gives the static margin through a mux. The pull-up sweep includes the static margin with a pessimistic sample.
+     - A write bench writes a mismatched cell through the row driver, the mux and the write driver, in the window of its own delay-line stage and three inverters, at sf, 1.62 V, -40 C, with its controls driven through inverters. The spare is printed only when the cell ends written. A second cell gives the static margin through a mux. The pull-up sweep includes the static margin with a pessimistic sample.
      - write bench, project rows write_spare (30% min) and write_margin (100 mV min), 32 samples at sf.
    * - W2
      - A row decoder that ignores an address bit aliases rows r and r+8, and the checkerboard reads back correctly from 128 cells.
      - serious
-     - After the inverse on row 0, the march reads one unchanged word in every other row. After the inverse on column address 0, it reads the other column addresses of row 5. rw uses rows 5 and 10 (every row bit differs) and columns 1, 2 and 3 with words of unequal bits.
-     - march bench (408 bits); measure/stimulus.py generates both benches.
+     - After the inverse on row 0, the march reads an unchanged word in rows 1, 2, 4 and 8. After the inverse on column address 0, it reads column addresses 1 and 2 of row 5. Each address bit is thus covered once. rw uses rows 5 and 10 (every row bit differs) and columns 1, 2 and 3 with words of unequal bits.
+     - march bench (360 bits); tests/test_stimulus.py replays the march against a decoder that ignores each address bit in turn. measure/stimulus.py generates both benches.
    * - W3
      - The trim could be judged on driven inputs while a read senses floating bitlines, where kickback through the enabled fingers shifts the offset.
      - serious

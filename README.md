@@ -23,7 +23,7 @@ This is a first cut of the whole macro on transistors. Every block is a schemati
 | addr[5:0] | in | addr[5:2] selects the row, addr[1:0] the column within each group |
 | din[3:0] | in | Write data, bit i to column group i |
 | dout[3:0] | out | Read data, held until the next read |
-| tm | in | Test mode: bitlines held equalized and every sense amplifier fires on zero input |
+| tm | in | Test mode: a read in which no row opens. The bitlines float at their precharged level and every sense amplifier fires with its half-unit finger on |
 | trim[19:0] | in | Sense-amplifier codes, five bits a group. trim[5i+4] is the sign, trim[5i+3:5i] the magnitude |
 | vdd, vss | supply | 1.8 V |
 

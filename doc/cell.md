@@ -170,7 +170,7 @@ We chose 2.25/0.2 um. It is the widest point of the sweep, it meets the 2.5 stre
 
 ## Writability with mismatch
 
-The write bench (benches/write.sp) writes a 0 into a cell holding 1 through the parts that do it in the macro: the row driver with the fifteen other row drivers on rden and wren, the write driver, the column mux of colcore and the precharge. The written cell sits in a real row of 16 cells, with the 15 other cells of its column on the bitline and the array's bitline wire estimate. The write window comes from a copy of the control's window logic, two delay-line stages from go, so it shrinks and grows with the corner. The bench measures from WR crossing half supply to q and qb crossing (the flip) and to WR falling back through half supply (the close), and prints the spare part of the window, 100 (close - flip) / (close - open).
+The write bench (benches/write.sp) writes a 0 into a cell holding 1 through the parts that do it in the macro: the row driver with the fifteen other row drivers on rden and wren, the write driver, the column mux of colcore and the precharge. The written cell sits in a real row of 16 cells, with the 15 other cells of its column on the bitline and the array's bitline wire estimate. The write window comes from a copy of the control's window logic, one delay-line stage and three inverters from go, so it shrinks and grows with the corner. preb, go, the column selects and the data come through inverters sized as their drivers in ctrl and coldec. The bench measures from WR crossing half supply to q and qb crossing (the flip) and to WR falling back through half supply (the close), and prints the spare part of the window, 100 (close - flip) / (close - open). The spare is printed only when the cell ends written, with q and qb apart by 0.8 vdd at the end of the cycle, so a cell that flips back or never flips leaves the row without a figure and failed.
 
 A second cell of the same deck gives the static margin. It has RD and WR held high and its bitlines behind a colmux4 whose data line is swept down from vdd in DC, with the other data line at vdd. The margin is the data-line level at which q and qb cross. It counts the mux's own mismatch, and a cell that does not flip even at -300 mV prints that floor.
 
@@ -183,7 +183,14 @@ From the CI run of commit 821425f (schematic, 32 samples at sf, 1.62 V, -40 C):
 | write_spare | 90.0% (sample 12) | 90.0 to 91.1% |
 | write_margin | 560.6 mV (sample 12) | 560.6 to 598.3 mV |
 
-In the worst sample the window is 1.26 ns and the cell flips 0.13 ns after WR opens. The static margin is below the sweep's 686 mV for the same pull-up because the sweep drives bl directly, while here the mux sits in series. No sample comes near the floor. Writability does not bind the pull-up at this sizing.
+With the window of one stage (`signoff sim signoff/parvis.toml write --corner sf --samples 32`, schematic):
+
+| Figure | Worst sample | Range over the 32 |
+|---|---|---|
+| write_spare | 85.7% (sample 13) | 85.7 to 88.2% |
+| write_margin | 568.3 mV (sample 8) | 568.3 to 600.3 mV |
+
+In the worst sample the window is 0.61 ns and the cell flips 0.09 ns after WR opens. With two stages the window was 1.26 ns and the flip 0.13 ns. The static margin is below the sweep's 686 mV for the same pull-up because the sweep drives bl directly, while here the mux sits in series. No sample comes near the floor. Writability does not bind the pull-up at this sizing.
 
 ## Open points
 

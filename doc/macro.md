@@ -6,64 +6,91 @@ The levels above the leaf cells are hand-written SPICE in spice/. parvis.sp plac
 
 Everything is timed from the rising clock edge, through delay lines that track the decode.
 
-1. ctrl buffers clk once (clki) for its thirteen flops, which capture addr[5:0], din[3:0], web, csb and tm. The column decoder and the two row predecoders work from the flop outputs statically.
-2. preb = clki and act, where act = not (csb or tm) in registered form. preb high releases the precharge of every column.
-3. A replica of the decode path, four delay-line stages from clki, gives cdly. go = cdly and act.
-4. On a registered read, go starts the sense chain: one delay-line stage and two inverters to sae. On a write, go starts the write window: two delay-line stages to wdone.
-5. wren = go and write and not wdone. rden = wren, or go and read and not sae, so sae itself closes RD at every row driver.
+1. ctrl buffers clk into two phases (clkb and clki) that go straight to its thirteen flops, which capture addr[5:0], din[3:0], web, csb and tm. The flops have no clock inverters of their own. The column decoder and the two row predecoders work from the flop outputs statically.
+2. preb = clki and not csb, in registered form. preb high releases the precharge of every column, on a read, a write or a test-mode cycle.
+3. A replica of the decode path, four delay-line stages from clki, gives cdly. go = cdly and not csb.
+4. On a registered read or in test mode, go starts the sense chain: one delay-line stage and four inverters to sae. On a write, go starts the write window: one delay-line stage and three inverters to wdoneb.
+5. wren = go and write and not tm and not wdone. rden = wren, or go and read and not tm until the read close, five inverters after the sense trigger. The row driver takes about 0.3 ns to close RD after rden falls, so RD falls close to the time sae rises.
 6. At the falling edge preb falls. The precharge and equalizer restore the bitlines, sae falls once cdly falls, and the StrongARM resets while outlatch holds dout.
 
-In test mode (tm registered high) act is low, so preb stays low through the cycle and no row opens, while cdly still fires sae through its own trigger gate. Each dout then shows the sign of its amplifier's offset.
+A test-mode cycle (tm registered high) is a read in which no row opens. preb rises and the bitlines float at their precharged level, go and sae follow the read timing exactly, and rden and wren stay low, so no RD or WR line moves. tm reaches the sense amplifiers, which turn on their half-unit finger, and each dout shows its amplifier's decision on equal inputs. A write with tm high is treated the same way.
 
 ## Benches
 
 | Bench | Deck | What it checks |
 |---|---|---|
-| march | benches/march.sp | Checkerboard to all 64 words and read back, the inverse on row 0 and on column address 0, and reads of unchanged words beside each inverse. 187 cycles, 408 bits |
-| rw | benches/rw.sp | From a vdd ramp with no initial conditions, rows 5 and 10, columns 1, 2 and 3, words of unequal bits in both polarities. dout is checked unchanged through a write that follows a read. Prints access time, the data-line split at sae and the swing at wordline close |
+| march | benches/march.sp | Checkerboard to all 64 words and read back, the inverse on row 0 and on column address 0, then one unchanged word at each address that differs from the inverse in a bit the checkerboard cannot tell apart (rows 1, 2, 4 and 8, columns 1 and 2). 175 cycles, 360 bits |
+| rw | benches/rw.sp | From a vdd ramp with no initial conditions, rows 5 and 10, columns 1, 2 and 3, words of unequal bits in both polarities. dout is checked unchanged through a write that follows a read. The last cycle is a test-mode read of row 5. Prints access time, the data-line split at sae, the swing at wordline close, the largest RD or WR level in the test-mode cycle (test_line_pct, in % of vdd) and the sae delay of that cycle and of the last read |
 | power | benches/power.sp | Checkerboard set by .ic in every cell and output latch, twelve cycles of alternating write and read, mean vdd current over ten cycles |
-| standby | benches/standby.sp | The same .ic, three idle cycles with the clock running so that every flop holds a level, then the clock stopped low with csb high. Mean vdd current over the last two cycles' time |
-| write | benches/write.sp | One row, column group 0 and the write window logic, with mismatch (bit cell document) |
+| standby | benches/standby.sp | The same .ic, three idle cycles with the clock running so that every flop holds a level, then the clock stopped low with csb high. Mean vdd current over the last two cycles' time, from one period after the last falling clock edge |
+| write | benches/write.sp | One row, column group 0 and the write window logic, with mismatch (bit cell document). preb, go, the column selects and the data come through inverters sized as their drivers in ctrl and coldec. The spare is printed only when the cell ends written (q and qb apart by 0.8 vdd at the end of the cycle), so a cell that flips back or never flips fails the row |
 
-The four macro decks are generated by `python3 -m measure.stimulus` from the cycle lists in measure/stimulus.py. Every input comes from a PWL source with 100 ps edges through sky130_fd_sc_hd__buf_2, each dout drives the D pin of sky130_fd_sc_hd__dfxtp_1 and 20 fF, and the kit cells run from their own supply. dout is sampled 9 ns after the read's clock edge. Access time is the clock's 50% crossing to dout's 50% crossing, taken only for bits that the read moves, and the worst over the run is printed.
+The four macro decks are generated by `python3 -m measure.stimulus` from the cycle lists in measure/stimulus.py. Inputs change at the start of each cycle, which is the falling clock edge of the cycle before, so they share the clock's breakpoints and the flops get 10 ns of setup and of hold. Every input comes from a PWL source with 100 ps edges through sky130_fd_sc_hd__buf_2, each dout drives the D pin of sky130_fd_sc_hd__dfxtp_1 and 20 fF, and the kit cells run from their own supply. dout is sampled 9 ns after the read's clock edge. Access time is the clock's 50% crossing to dout's 50% crossing, taken only for bits that the read moves, and the worst over the run is printed.
 
 power and standby print the smallest |q - qb| over all 256 cells at the end of the run and give no current unless it exceeds 0.9 vdd.
 
 ## Results
 
-From the CI run of commit 821425f (schematic, nominal devices):
+All figures are from the schematic with nominal devices and estimated wire loads.
 
-| Bench | Corner | Figure |
+| Bench | Corner | Figure | Run |
+|---|---|---|---|
+| march | tt | 0 errors in 360 bits, 146,716 transient iterations | the march deck with acct, outside signoff |
+| power | tt | 129.4 uA, smallest cell split 1.80 V | the power deck with a supply source on each instance, outside signoff |
+| power, bypass off and reltol 1e-4 | tt | POWER_STRICT | the same deck with `.options bypass=0 reltol=1e-4` |
+| standby | ff, 1.98 V, 125 C | 8.03 uA, smallest cell split 1.98 V | `signoff sim signoff/parvis.toml standby --corner ff` |
+| write | sf, 1.62 V, -40 C | spare 85.7% and static margin 568 mV, worst of 32 samples | `signoff sim signoff/parvis.toml write --corner sf --samples 32` |
+
+rw, from `signoff sim signoff/parvis.toml rw --corner ss,ff,sf` (both temperature ends) and, at tt and 27 C, the rw deck with its waveforms written out. Every run has 0 errors in 28 bits. tt at the temperature ends and fs were not run after the changes.
+
+| Corner | Temp (C) | Access (ns) | Split at sae (mV) | Swing at close (mV) | Test mode, largest RD or WR (% of vdd) | sae delay, last read / test mode (ns) |
+|---|---|---|---|---|---|---|
+| ss | -40 | 3.68 | 273 | 427 | 0.03 | 3.21 / 3.19 |
+| ss | 125 | 3.55 | 222 | 312 | 0.05 | 3.11 / 3.10 |
+| ff | -40 | 1.69 | 250 | 374 | 0.05 | 1.53 / 1.53 |
+| ff | 125 | 1.90 | 222 | 310 | 0.08 | 1.71 / 1.71 |
+| sf | -40 | 3.28 | 298 | 448 | 0.03 | 2.89 / 2.87 |
+| sf | 125 | 2.98 | 216 | 291 | 0.06 | 2.63 / 2.62 |
+| tt | 27 | 2.42 | 245 | 332 | 0.05 | 2.15 / 2.13 |
+
+The split is taken on group 0's data lines at sae's 50% crossing, and the smallest over the six reads is given. The swing at close is the largest split at RD's falling 50% crossing. RD now closes within about 0.2 ns of sae, so the swing is about one and a half times the split, where it was five to eight times before.
+
+### Test mode
+
+The rw bench ends with a test-mode read of row 5, right after a read. Over that cycle no RD or WR line of the 16 rows rises above 0.1% of vdd at any corner run, and sae rises within 0.03 ns of the read before it. In the run at tt and 27 C, preb rises 0.45 ns after the clock edge as in the read before, rden and wren stay below 1 mV, and group 0's data lines rise together by 37 mV when the precharge lets go (coupling from preb) and differ by 0.6 mV when sae fires. Every dout settles to a rail within 5 ns. With nominal devices and trim code 0, groups 0, 1 and 3 read 1 and group 2 reads 0, so the lines are not quite equal at sae. A difference of 0.6 mV is half an LSB, and its source has not been looked for.
+
+### Supply current
+
+The breakdown comes from a copy of the power deck in which every top-level instance, the four sense amplifiers together and four groups inside ctrl have their own 0 V source from vdd. It is the mean over the same ten cycles as idd_ua, at tt, 1.8 V and 27 C. The first column is the circuit of commit bfa57e3 with its own deck, the second the current one.
+
+| Instance | Before (uA) | Now (uA) |
 |---|---|---|
-| march | tt | 0 errors in 408 bits |
-| power | tt | 148.8 uA, smallest cell split 1.80 V |
-| standby | ff, 1.98 V, 125 C | 8.22 uA, smallest cell split 1.98 V |
+| ctrl: glue and global-line drivers (preb, rden, wren, wen, sae) | 25.2 | 25.7 |
+| ctrl: 13 flops | 12.7 | 4.1 |
+| ctrl: clock buffer | 4.5 | 7.1 |
+| ctrl: delay lines | 9.4 | 7.0 |
+| ctrl: column decoder | 2.3 | 2.3 |
+| rowdec | 10.2 | 10.1 |
+| array16x16 | 2.3 | 2.6 |
+| colgroup without its sense amplifier, each of four | 16.5 | 13.5 |
+| sense amplifiers, four together | 16.2 | 16.3 |
+| Total | 148.8 | 129.4 |
 
-rw at every corner and both temperature ends, with 0 errors in 28 bits in every run:
+Four changes took out 19.4 uA:
+- The flops take both clock phases from ctrl's buffer instead of making their own (flops and buffer together 17.2 to 11.2 uA).
+- rden falls five inverters after the sense trigger instead of after saeb. The row driver takes about 0.3 ns to close RD once rden falls, so RD used to stay open 0.4 ns past sae at tt and the bitlines of all 16 columns swung to within 0.1 V of ground. Each colgroup dropped by 3.0 uA.
+- The delay line has narrower devices at the same delay, 2.4 uA over its seven copies.
+- The write window is one delay stage and three inverters instead of two stages. Its saving is small, because the row driver holds WR open 0.3 ns past wren and the half-selected bitlines reach ground within that time anyway.
 
-| Corner | Temp (C) | Access (ns) | Split at sae (mV) | Swing at close (mV) |
-|---|---|---|---|---|
-| tt | -40 | 2.33 | 131 | 947 |
-| tt | 125 | 2.58 | 181 | 789 |
-| ss | -40 | 3.54 | 126 | 930 |
-| ss | 125 | 3.61 | 166 | 711 |
-| ff | -40 | 1.68 | 126 | 974 |
-| ff | 125 | 1.95 | 184 | 847 |
-| sf | -40 | 3.18 | 117 | 1031 |
-| sf | 125 | 3.03 | 157 | 807 |
-| fs | -40 | 2.84 | 113 | 740 |
-| fs | 125 | 3.07 | 138 | 623 |
-
-The split is taken on group 0's data lines at sae's 50% crossing, and the smallest over the five reads is given. It is at least 113 mV everywhere, against the 60 mV of the read budget. The swing at close is far larger because RD closes about 0.5 ns after sae at tt, through rden and the row driver, which the plan accepted by budgeting read bitlines at full swing.
-
-The supply current is met by under 1%. The failure note on supply current gives the three attempts that brought it from 160.4 uA and the breakdown by block.
+Gating the flop and replica clocks by the access saves nothing in this bench, where every cycle is an access, so it was not done. The sense amplifiers keep their own source in the deck because they are being redesigned.
 
 ## Simulation settings
 
-A whole-macro run holds about 3.2 GB, because every kit transistor instance carries its own copy of its model, so no more than six such runs should share this machine's 23 GB. The decks use KLU, gear integration, the default tolerances and a 1 ns step limit, with device bypass. The loosened tolerances first tried made the delay-line chain at ss twice too fast and broke the read (failure note on loose tolerances).
+A whole-macro run holds about 3.2 GB, because every kit transistor instance carries its own copy of its model, so no more than six such runs should share this machine's 23 GB. The decks use KLU, gear integration, the default reltol and trtol and a 1 ns step limit, with device bypass. march and rw also end the Newton loop at 0.1 mV and 100 pA, which moves no delay by more than 0.5% (the run-time document has the comparison). The loosened reltol and trtol first tried made the delay-line chain at ss twice too fast and broke the read (failure note on loose tolerances).
 
 ## Open points
 
-- The supply current at tt is close to its limit. Most of the control's current is in the delay lines, whose long-L stages drive normal inverters with slow edges.
+- The supply current is 129.4 uA at tt on the schematic, under the 130 uA kept for the drawn core's wiring by only 0.6 uA.
+- The read close has little margin at sf and -40 C. With one inverter fewer, RD did not open on two of the six reads there. The rw runs since then use five inverters and show 0 errors, but the read path has no mismatch run, and fs was not run after the change.
 - Access time, the split at sae and the supply current are schematic figures with estimated wire loads. They will move when colcore is drawn and extracted.
 - The sense delay is a single delay-line stage with no mismatch run of the read path. The split at sae with a mismatched weak cell has not been simulated.

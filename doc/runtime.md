@@ -25,3 +25,44 @@ The plan budgeted about 175 CPU minutes and 25 minutes on 8 cores. The run took 
 - rw and power take 3.6 times their budget and standby 8.7 times, for the same reason.
 - trim takes 2.8 minutes a run against 40 s. Half of its trials go to the step figures at -8 and +8.
 - The write bench is the project's own and has no budget in the plan. Its 112 ns transient at a 10 ps step takes 2 minutes a sample.
+
+## The march's iterations
+
+Run times move with the machine and its load, so the march is tuned on the number of transient iterations that ngspice reports with `.options acct` and `rusage all`, which is the same on every machine. The march deck of commit bfa57e3, on its own circuit, took 177,218. The current deck, on the current circuit, takes 146,716, which is 17% fewer. Both were run at tt outside signoff, with `.options acct` added to the deck, on this machine beside one other whole-macro run.
+
+| March | Cycles | Bits | Transient iterations | Accepted / rejected timepoints | Analysis (s) |
+|---|---|---|---|---|---|
+| commit bfa57e3 | 187 | 408 | 177,218 | 30,743 / 8,322 | 1,635 |
+| now | 175 | 360 | 146,716 (-17%) | 25,933 / 7,805 | 1,513 |
+
+Three changes cut the count. The march reads only the words that tell each address bit apart after the inverses (rows 1, 2, 4 and 8, and columns 1 and 2), which leaves 175 cycles and 360 bits against the locked 336. Inputs change at the falling clock edge, where the clock already has its breakpoints. The march and rw decks end the Newton loop at 0.1 mV (vntol) and 100 pA (abstol), which matters only near 0 V and on off devices.
+
+We compared the settings on a 16-cycle run of the whole macro at tt (four writes, four reads, three inverse writes and their reads, on the current circuit). Each figure below is the worst change of any timed edge against the first row, over all cycles.
+
+| Inputs | Options | Transient iterations | Worst delay change |
+|---|---|---|---|
+| 8 ns before the rising edge | gear, bypass | 13,949 | reference |
+| at the falling edge | gear, bypass | 13,573 (-2.7%) | 0.90% |
+| at the falling edge | gear, bypass, vntol 1e-4, abstol 1e-10 | 12,887 (-7.6%) | 0.92% |
+| at the falling edge | the same with abstol 1e-9 | 12,791 (-8.3%) | 0.92% |
+| at the falling edge | the same with trtol 10 | 11,735 (-15.9%) | 2.97% (replica, falling) |
+| at the falling edge | trap, bypass | 9,511 (-31.8%) | 13.3% (dout), and RD did not reach half of vdd on one read |
+
+The third row is what the decks use. Its delays against the reference, from the clock's 50% crossing to each signal's, as the mean over the cycles that have the edge:
+
+| Edge | Cycles | Reference (ns) | Now (ns) | Worst change |
+|---|---|---|---|---|
+| clki to cdly (replica), rising | 14 | 1.091 | 1.091 | -0.31% |
+| clki to cdly (replica), falling | 14 | 1.043 | 1.049 | +0.92% |
+| preb rise | 14 | 0.469 | 0.469 | +0.55% |
+| rden rise | 14 | 1.679 | 1.679 | -0.24% |
+| RD rise | 14 | 1.821 | 1.821 | -0.26% |
+| RD fall | 14 | 2.262 | 2.261 | -0.50% |
+| WR rise | 7 | 1.959 | 1.959 | +0.09% |
+| WR fall | 7 | 2.483 | 2.483 | -0.15% |
+| sae rise | 7 | 1.987 | 1.987 | +0.45% |
+| dout (access) | 18 bits | 2.419 | 2.420 | +0.49% |
+
+The same tolerances on a chain of eight delay lines at ss (the check of the failure note on loose tolerances) give 3.279 and 3.191 ns against 3.279 and 3.185 ns with the defaults, and 3.016 and 2.918 ns with a 5 ps step and reltol 1e-4.
+
+Trapezoidal integration and a larger trtol take far fewer steps but move the delays, so they are not used. The cut of 40% that the second round of the design review asked for is not reached. Per cycle the march went from 948 to 838 iterations (12%), and the shorter pattern gives the rest. The steps are set by the fast edges during each access, and the options that lengthen them are the ones that move the timing. Both march runs read every bit correctly (0 errors in 408 and in 360 bits).

@@ -15,3 +15,5 @@ Attempt 1: sense delay two stages, write window three. 153.4 uA at tt, with ever
 Attempt 2: sense delay one stage, write window two. 146.8 uA at tt and every rw run correct, with access at ss 3.51 ns, but the split at sae fell to 23 to 25 mV at -40 C (fs, sf, ss), under the 60 mV of the read budget. At -40 C the delay line is fast while the cell current is low.
 
 Attempt 3: sense delay one stage and two small inverters, write window two. 148.8 uA at tt, met by under 1%. The split at sae is 112 to 166 mV at fs, sf and ss at both temperature ends, and access at ss is 3.61 ns. The write bench at sf keeps 90% of its window to spare. The macro document has the figures of the CI run.
+
+Attempt 4, against the 130 uA kept on the schematic for the drawn core's wiring: a supply source on each top-level instance of a copy of the power deck gave 54.1 uA in ctrl (flops 12.7, clock 4.5, delay lines 9.4, column decoder 2.3, glue and global-line drivers 25.2), 10.2 uA in the row decoder, 2.3 uA in the array, 16.5 uA in each column group and 16.2 uA in the four sense amplifiers. The flops now take both clock phases from ctrl, rden falls five inverters after the sense trigger, the delay line is narrower at the same delay and the write window is one stage and three inverters. That gives 129.4 uA at tt, with every rw run at ss, ff and sf at both temperature ends correct. The macro document has the breakdown, and the failure notes on the write window and on the read close have the two steps that went too far.

@@ -10,4 +10,4 @@ The window is the stage delay (about 0.25 ns at tt) less the edge times of the e
 
 ## Fix
 
-The window is one stage followed by three small inverters, and wrenb comes from a NAND2 of wtrig and wdoneb with a 1.68 um pull-up. rden's NAND2 has a 4 um pull-up and a 3 um pull-down. In the same run wren reaches 1.62 V and rden 1.74 V, and in the whole macro (rw at tt) WR and RD reach the rail on every write. The row driver closes WR about 0.3 ns after wren falls, so the WR pulse at the cell is longer than the window in ctrl. The write bench at sf keeps about 85% of the window to spare.
+The window is one stage followed by three small inverters, and wrenb comes from a NAND2 of wtrig and wdoneb with a 1.68 um pull-up. rden's NAND2 has a 4 um pull-up and a 3 um pull-down. In the same run wren reaches 1.62 V and rden 1.74 V, and in the whole macro (rw at tt) WR and RD reach the rail on every write. The row driver closes WR about 0.3 ns after wren falls, so the WR pulse at the cell is longer than the window in ctrl. The write bench at sf keeps at least 85.7% of the window to spare over 32 samples (`signoff sim signoff/parvis.toml write --corner sf --samples 32`), where the two-stage window kept 90%.
