@@ -4,7 +4,7 @@
 * Default tolerances: looser ones made eight delay-line stages at ss twice too fast.
 * Device bypass saves a fifth of the run time and leaves that delay unchanged.
 * vntol and abstol only end the Newton loop sooner near 0 V and on off devices. They cut the
-* iterations by 8% and move no control delay or access time by more than 0.5% at tt.
+* iterations by 5% and move no control delay or access time by more than 0.5% at tt.
 .options klu method=gear bypass=1 vntol=1e-4 abstol=1e-10
 
 * macro and kit cells on their own supplies
