@@ -141,10 +141,10 @@ if written
 let spare_pct = 100 * (closed - flipped) / (closed - opened)
 print spare_pct
 else
-echo the cell does not end written, so no spare is given
+echo the cell does not end written and no spare is given
 end
 
-* The same holds for the static ramp, whose floor is -300 mV.
+* A static cell that never flips prints the ramp's floor of -300 mV.
 let flip_level = -0.3
 meas tran flip_time when v(xscell.q)=v(xscell.qb) cross=1
 meas tran flip_level find v(line) at=flip_time
