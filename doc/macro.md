@@ -37,11 +37,11 @@ All figures are from the schematic with nominal devices and estimated wire loads
 |---|---|---|---|
 | march | tt | 0 errors in 360 bits, 146,716 transient iterations | the march deck with acct, outside signoff |
 | power | tt | 129.4 uA, smallest cell split 1.80 V | the power deck with a supply source on each instance, outside signoff |
-| power, bypass off and reltol 1e-4 | tt | POWER_STRICT | the same deck with `.options bypass=0 reltol=1e-4` |
+| power, bypass off and reltol 1e-4 | tt | 128.4 uA, 1.0 uA (0.8%) under the run with bypass and the default reltol | the same deck with `.options bypass=0 reltol=1e-4` |
 | standby | ff, 1.98 V, 125 C | 8.03 uA, smallest cell split 1.98 V | `signoff sim signoff/parvis.toml standby --corner ff` |
 | write | sf, 1.62 V, -40 C | spare 85.7% and static margin 568 mV, worst of 32 samples | `signoff sim signoff/parvis.toml write --corner sf --samples 32` |
 
-rw, from `signoff sim signoff/parvis.toml rw --corner ss,ff,sf` (both temperature ends) and, at tt and 27 C, the rw deck with its waveforms written out. Every run has 0 errors in 28 bits. tt at the temperature ends and fs were not run after the changes.
+rw, from `signoff sim signoff/parvis.toml rw --corner ss,ff,sf` and `--corner fs` (both temperature ends) and, at tt and 27 C, the rw deck with its waveforms written out. Every run has 0 errors in 28 bits. tt at the temperature ends was not run after the changes.
 
 | Corner | Temp (C) | Access (ns) | Split at sae (mV) | Swing at close (mV) | Test mode, largest RD or WR (% of vdd) | sae delay, last read / test mode (ns) |
 |---|---|---|---|---|---|---|
@@ -51,13 +51,15 @@ rw, from `signoff sim signoff/parvis.toml rw --corner ss,ff,sf` (both temperatur
 | ff | 125 | 1.90 | 222 | 310 | 0.08 | 1.71 / 1.71 |
 | sf | -40 | 3.28 | 298 | 448 | 0.03 | 2.89 / 2.87 |
 | sf | 125 | 2.98 | 216 | 291 | 0.06 | 2.63 / 2.62 |
+| fs | -40 | 2.84 | 212 | 322 | 0.04 | 2.50 / 2.47 |
+| fs | 125 | 2.97 | 182 | 286 | 0.05 | 2.60 / 2.59 |
 | tt | 27 | 2.42 | 245 | 332 | 0.05 | 2.15 / 2.13 |
 
 The split is taken on group 0's data lines at sae's 50% crossing, and the smallest over the six reads is given. The swing at close is the largest split at RD's falling 50% crossing. RD now closes within about 0.2 ns of sae, so the swing is about one and a half times the split, where it was five to eight times before.
 
 ### Test mode
 
-The rw bench ends with a test-mode read of row 5, right after a read. Over that cycle no RD or WR line of the 16 rows rises above 0.1% of vdd at any corner run, and sae rises within 0.03 ns of the read before it. In the run at tt and 27 C, preb rises 0.45 ns after the clock edge as in the read before, rden and wren stay below 1 mV, and group 0's data lines rise together by 37 mV when the precharge lets go (coupling from preb) and differ by 0.6 mV when sae fires. Every dout settles to a rail within 5 ns. With nominal devices and trim code 0, groups 0, 1 and 3 read 1 and group 2 reads 0, so the lines are not quite equal at sae. A difference of 0.6 mV is half an LSB, and its source has not been looked for.
+The rw bench ends with a test-mode read of row 5, right after a read. Over that cycle no RD or WR line of the 16 rows rises above 0.1% of vdd at any corner run, and sae rises within 0.04 ns of the read before it. In the run at tt and 27 C, preb rises 0.45 ns after the clock edge as in the read before, rden and wren stay below 1 mV, and group 0's data lines rise together by 37 mV when the precharge lets go (coupling from preb) and differ by 0.6 mV when sae fires. Every dout settles to a rail within 5 ns. With nominal devices and trim code 0, groups 0, 1 and 3 read 1 and group 2 reads 0, so the lines are not quite equal at sae. A difference of 0.6 mV is half an LSB, and its source has not been looked for.
 
 ### Supply current
 
@@ -79,8 +81,8 @@ The breakdown comes from a copy of the power deck in which every top-level insta
 Four changes took out 19.4 uA:
 - The flops take both clock phases from ctrl's buffer instead of making their own (flops and buffer together 17.2 to 11.2 uA).
 - rden falls five inverters after the sense trigger instead of after saeb. The row driver takes about 0.3 ns to close RD once rden falls, so RD used to stay open 0.4 ns past sae at tt and the bitlines of all 16 columns swung to within 0.1 V of ground. Each colgroup dropped by 3.0 uA.
-- The delay line has narrower devices at the same delay, 2.4 uA over its seven copies.
-- The write window is one delay stage and three inverters instead of two stages. Its saving is small, because the row driver holds WR open 0.3 ns past wren and the half-selected bitlines reach ground within that time anyway.
+- The delay line has narrower devices at nearly the same delay, and the write window uses one copy of it instead of two. The delay lines draw 2.4 uA less.
+- The shorter write window saves little on the bitlines, because the row driver holds WR open 0.3 ns past wren and the half-selected bitlines reach ground within that time anyway.
 
 Gating the flop and replica clocks by the access saves nothing in this bench, where every cycle is an access, so it was not done. The sense amplifiers keep their own source in the deck because they are being redesigned.
 
@@ -91,6 +93,6 @@ A whole-macro run holds about 3.2 GB, because every kit transistor instance carr
 ## Open points
 
 - The supply current is 129.4 uA at tt on the schematic, under the 130 uA kept for the drawn core's wiring by only 0.6 uA.
-- The read close has little margin at sf and -40 C. With one inverter fewer, RD did not open on two of the six reads there. The rw runs since then use five inverters and show 0 errors, but the read path has no mismatch run, and fs was not run after the change.
+- The read close has little margin at sf and -40 C. With one inverter fewer, RD did not open on two of the six reads there. The rw runs since then use five inverters and show 0 errors, but the read path has no mismatch run.
 - Access time, the split at sae and the supply current are schematic figures with estimated wire loads. They will move when colcore is drawn and extracted.
 - The sense delay is a single delay-line stage with no mismatch run of the read path. The split at sae with a mismatched weak cell has not been simulated.
