@@ -36,12 +36,12 @@ All figures are from the schematic with nominal devices and estimated wire loads
 | Bench | Corner | Figure | Run |
 |---|---|---|---|
 | march | tt | 0 errors in 360 bits, 146,716 transient iterations | the march deck with acct, outside signoff |
-| power | tt | 129.4 uA, smallest cell split 1.80 V | the power deck with a supply source on each instance, outside signoff |
+| power | tt | 129.4 uA, smallest cell split 1.80 V | `signoff sim signoff/parvis.toml power --corner tt`, and the same figure from the deck with a supply source on each instance |
 | power, bypass off and reltol 1e-4 | tt | 128.4 uA, 1.0 uA (0.8%) under the run with bypass and the default reltol | the same deck with `.options bypass=0 reltol=1e-4` |
 | standby | ff, 1.98 V, 125 C | 8.03 uA, smallest cell split 1.98 V | `signoff sim signoff/parvis.toml standby --corner ff` |
 | write | sf, 1.62 V, -40 C | spare 85.7% and static margin 568 mV, worst of 32 samples | `signoff sim signoff/parvis.toml write --corner sf --samples 32` |
 
-rw, from `signoff sim signoff/parvis.toml rw --corner ss,ff,sf` and `--corner fs` (both temperature ends) and, at tt and 27 C, the rw deck with its waveforms written out. Every run has 0 errors in 28 bits. tt at the temperature ends was not run after the changes.
+rw, from `signoff sim signoff/parvis.toml rw` at each corner (both temperature ends) and, at tt and 27 C, the rw deck with its waveforms written out. Every run has 0 errors in 28 bits.
 
 | Corner | Temp (C) | Access (ns) | Split at sae (mV) | Swing at close (mV) | Test mode, largest RD or WR (% of vdd) | sae delay, last read / test mode (ns) |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,9 @@ rw, from `signoff sim signoff/parvis.toml rw --corner ss,ff,sf` and `--corner fs
 | sf | 125 | 2.98 | 216 | 291 | 0.06 | 2.63 / 2.62 |
 | fs | -40 | 2.84 | 212 | 322 | 0.04 | 2.50 / 2.47 |
 | fs | 125 | 2.97 | 182 | 286 | 0.05 | 2.60 / 2.59 |
+| tt | -40 | 2.37 | 272 | 405 | 0.04 | 2.10 / 2.10 |
 | tt | 27 | 2.42 | 245 | 332 | 0.05 | 2.15 / 2.13 |
+| tt | 125 | 2.51 | 226 | 316 | 0.06 | 2.22 / 2.22 |
 
 The split is taken on group 0's data lines at sae's 50% crossing, and the smallest over the six reads is given. The swing at close is the largest split at RD's falling 50% crossing. RD now closes within about 0.2 ns of sae, so the swing is about one and a half times the split, where it was five to eight times before.
 
