@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test signoff layout layout-picture clean
 
 all: netlists
 
@@ -19,6 +19,28 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/colcore.gds build/layout/colcore.spice
+
+build/layout/colcore.gds: layout/colcore.tcl
+	@mkdir -p $(@D)
+	COLCORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/colcore.log 2>&1
+	test -s $@
+
+# LVS compares against colcore without its wire estimates (the capacitor cards), which extraction replaces.
+build/layout/colcore.spice: spice/colcore.sp build/xschem/precharge.spice build/xschem/colmux4.spice \
+		build/xschem/wrdrv.spice build/xschem/sense_amp.spice
+	@mkdir -p $(@D)
+	cat $(filter build/xschem/%,$^) > $@
+	sed -e '/^[cC]/d' spice/colcore.sp >> $@
+
+layout-picture: doc/colcore_layout.png
+
+doc/colcore_layout.png: build/layout/colcore.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,508 @@
+# colcore layout: one column group's precharge, mux, write driver and sense amplifier
+
+# Device sizes: kind {type W L fingers}, with W the total over all fingers
+array set size {
+    pre_bl      {pfet 1.2  0.15 1}
+    pre_eq      {pfet 0.84 0.15 1}
+    mux_n       {nfet 2    0.15 1}
+    mux_p       {pfet 1    0.15 1}
+    wr_in_p     {pfet 0.84 0.18 1}
+    wr_in_n     {nfet 0.42 0.15 1}
+    wr_buf_p    {pfet 1.68 0.18 1}
+    wr_buf_n    {nfet 0.84 0.15 1}
+    wr_pull_p   {pfet 2    0.18 1}
+    wr_pull_n   {nfet 4    0.15 1}
+    sa_in       {nfet 5    0.3  1}
+    sa_tail     {nfet 4    0.15 1}
+    sa_lat_n    {nfet 2    0.15 2}
+    sa_lat_p    {pfet 1.5  0.15 1}
+    sa_rst      {pfet 0.84 0.15 1}
+    sa_finger   {nfet 0.42 0.15 1}
+    sa_switch   {nfet 0.42 0.5  1}
+    sa_switch_h {nfet 0.42 0.65 1}
+    sa_inv_p    {pfet 0.42 0.15 1}
+    sa_inv_n    {nfet 0.42 0.15 1}
+    en0_p       {pfet 0.84 0.15 1}
+    en0_n       {nfet 0.42 0.15 1}
+    en1_p       {pfet 1.68 0.15 1}
+    en1_n       {nfet 0.84 0.15 1}
+    en2_p       {pfet 3.36 0.15 2}
+    en2_n       {nfet 1.68 0.15 1}
+    en3_p       {pfet 6.72 0.15 4}
+    en3_n       {nfet 3.36 0.15 2}
+    enh_p       {pfet 0.84 0.15 1}
+    enh_n       {nfet 0.42 0.15 1}
+}
+
+# Connections: name kind drain gate source (bodies are vss and vdd)
+set devices {}
+proc device {name kind d g s} {
+    lappend ::devices [list $name $kind $d $g $s]
+}
+
+for {set i 0} {$i < 4} {incr i} {
+    device MPBL$i  pre_bl bl$i  preb vdd
+    device MPEQ$i  pre_eq bl$i  preb blb$i
+    device MPBLB$i pre_bl blb$i preb vdd
+    device MNT$i mux_n bl$i  sel$i  dl
+    device MNC$i mux_n blb$i sel$i  dlb
+    device MPT$i mux_p bl$i  selb$i dl
+    device MPC$i mux_p blb$i selb$i dlb
+}
+
+device MPI1    wr_in_p   db   d    vdd
+device MNI1    wr_in_n   db   d    vss
+device MPI2    wr_buf_p  dt   db   vdd
+device MNI2    wr_buf_n  dt   db   vss
+device MPE1    wr_in_p   wenb wen  vdd
+device MNE1    wr_in_n   wenb wen  vss
+device MPE2    wr_buf_p  went wenb vdd
+device MNE2    wr_buf_n  went wenb vss
+device MPDLD   wr_pull_p pdl  db   vdd
+device MPDLE   wr_pull_p dl   wenb pdl
+device MNDLE   wr_pull_n dl   went ndl
+device MNDLD   wr_pull_n ndl  db   vss
+device MPDLBD  wr_pull_p pdlb dt   vdd
+device MPDLBE  wr_pull_p dlb  wenb pdlb
+device MNDLBE  wr_pull_n dlb  went ndlb
+device MNDLBD  wr_pull_n ndlb dt   vss
+
+device MINP0   sa_in    dp   dl   tail
+device MINN0   sa_in    dn   dlb  tail
+device MINP1   sa_in    dp   dl   tail
+device MINN1   sa_in    dn   dlb  tail
+device MTAIL0  sa_tail  tail sae  vss
+device MTAIL1  sa_tail  tail sae  vss
+device MLATP   sa_lat_n outn outp dp
+device MLATN   sa_lat_n outp outn dn
+device MPLATP  sa_lat_p outn outp vdd
+device MPLATN  sa_lat_p outp outn vdd
+device MRSTOUTP sa_rst  outp sae  vdd
+device MRSTOUTN sa_rst  outn sae  vdd
+device MRSTDP  sa_rst   dp   sae  vdd
+device MRSTDN  sa_rst   dn   sae  vdd
+
+# Dummies are one finger of their kind with every terminal on vss
+device DIN0  sa_in    vss vss vss
+device DIN1  sa_in    vss vss vss
+device DLAT0 sa_lat_n vss vss vss
+device DLAT1 sa_lat_n vss vss vss
+
+# Trim fingers and their switches, bit 3 has eight per side
+set fingers {0_0 1_0 1_1 2_0 2_1 2_2 2_3 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7}
+foreach f $fingers {
+    set bit [lindex [split $f _] 0]
+    device MFP$f sa_finger dp    dl    sp$f
+    device MSP$f sa_switch sp$f  enp$bit tail
+    device MFN$f sa_finger dn    dlb   sn$f
+    device MSN$f sa_switch sn$f  enn$bit tail
+}
+device MFPH sa_finger   dp  dl   sph
+device MSPH sa_switch_h sph enph tail
+device MFNH sa_finger   dn  dlb  snh
+device MSNH sa_switch_h snh ennh tail
+
+# Trim decode: an inverter per bit and a NOR of each inverted bit with t4 or t4b
+foreach bit {0 1 2 3 4 M} {
+    set t [expr {$bit eq "M" ? "tm" : "t$bit"}]
+    device MPIT$bit sa_inv_p ${t}b $t vdd
+    device MNIT$bit sa_inv_n ${t}b $t vss
+}
+foreach {en bit side} {enp0 0 t4 enp1 1 t4 enp2 2 t4 enp3 3 t4 enph h t4b
+                       enn0 0 t4b enn1 1 t4b enn2 2 t4b enn3 3 t4b ennh h t4} {
+    set tb [expr {$bit eq "h" ? "tmb" : "t${bit}b"}]
+    device MPA_$en en${bit}_p ${en}_m $tb  vdd
+    device MPB_$en en${bit}_p $en     $side ${en}_m
+    device MNA_$en en${bit}_n $en     $tb  vss
+    device MNB_$en en${bit}_n $en     $side vss
+}
+
+# Rows from top to bottom: name type tracks instances
+# Instances are device names, NAME.K for finger K, or tap (a substrate or well contact).
+# Columns rows give the gate x of each instance; the others are centred on the cell.
+# Tracks list the gate and source-drain channel tracks, each a group of nets that share it.
+set pitch 3.2
+set width [expr {4 * $pitch}]
+set rows {}
+proc row {name type gate sd instances {xs {}}} {
+    lappend ::rows [list $name $type $gate $sd $instances $xs]
+}
+
+set instances {}; set xs {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend instances MPBL$i MPEQ$i MPBLB$i
+    set x0 [expr {$i * $pitch}]
+    lappend xs [expr {$x0 + 0.535}] [expr {$x0 + 1.6}] [expr {$x0 + 2.665}]
+}
+row precharge pfet {preb} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} vdd} $instances $xs
+
+set instances {}; set xs {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend instances MPT$i MPC$i
+    set x0 [expr {$i * $pitch}]
+    lappend xs [expr {$x0 + 0.8}] [expr {$x0 + 2.4}]
+}
+row mux_p pfet {selb0 selb1 selb2 selb3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb} $instances $xs
+
+set instances {}; set xs {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend instances MNT$i tap MNC$i tap
+    set x0 [expr {$i * $pitch}]
+    lappend xs [expr {$x0 + 0.8}] [expr {$x0 + 1.6}] [expr {$x0 + 2.4}] [expr {$x0 + 3.2}]
+}
+row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb vss} \
+    [lrange $instances 0 end-1] [lrange $xs 0 end-1]
+
+row write_p pfet {} {} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
+row write_n nfet {} {} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
+
+row input nfet {} {} {tap MTAIL0 DIN0 MINP0 MINN0 MINN1 MINP1 DIN1 MTAIL1 tap}
+row latch_n nfet {} {} {tap DLAT0 MLATP.0 MLATN.0 MLATN.1 MLATP.1 DLAT1 tap}
+row latch_p pfet {} {{dp dn}} {MRSTDP MRSTOUTP MPLATP MPLATN MRSTOUTN MRSTDN}
+
+# Trim blocks: decode rows, then finger rows mirrored about the centre
+set pair_gate {{dl dlb} {%p %n}}
+set pair_sd {{dp dn} {sp* sn*} tail vss}
+proc pairs {name p n list} {
+    set left {}; set right {}
+    foreach f $list {
+        set left [linsert $left 0 MSP$f MFP$f]
+        lappend right MFN$f MSN$f
+    }
+    row $name nfet [string map [list %p $p %n $n] $::pair_gate] $::pair_sd [concat $left tap $right]
+}
+
+proc fingers {name kind} {
+    lassign $::size($kind) type w l n
+    if {$n == 1} {return [list $name]}
+    set list {}
+    for {set k 0} {$k < $n} {incr k} {lappend list $name.$k}
+    return $list
+}
+
+row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
+row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
+row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
+    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
+pairs trim3a enp3 enn3 {3_0 3_1}
+pairs trim3b enp3 enn3 {3_2 3_3}
+pairs trim3c enp3 enn3 {3_4 3_5}
+pairs trim3d enp3 enn3 {3_6 3_7}
+
+foreach {bit en_p en_n list} {2 enp2 enn2 {{2_0 2_1} {2_2 2_3}} 1 enp1 enn1 {{1_0 1_1}}
+                              0 enp0 enn0 {{0_0}} h enph ennh {{H}}} {
+    set inv [expr {$bit eq "h" ? "M" : $bit}]
+    set kind [expr {$bit eq "h" ? "enh" : "en$bit"}]
+    row decode${bit}_p pfet {} {{*_m} {en??}} [concat MPIT$inv [fingers MPA_$en_p ${kind}_p] [fingers MPB_$en_p ${kind}_p] \
+        [fingers MPB_$en_n ${kind}_p] [fingers MPA_$en_n ${kind}_p]]
+    row decode${bit}_n nfet {} {{en??}} [concat tap MNIT$inv [fingers MNA_$en_p ${kind}_n] [fingers MNB_$en_p ${kind}_n] \
+        [fingers MNB_$en_n ${kind}_n] [fingers MNA_$en_n ${kind}_n] tap]
+    set k 0
+    foreach group $list {
+        pairs trim$bit[incr k] $en_p $en_n $group
+    }
+}
+
+# Vertical m3 spines: net and x
+array set spine {
+    bl0 0.8   blb0 2.4   bl1 4.0   blb1 5.6   bl2 7.2   blb2 8.8   bl3 10.4  blb3 12.0
+    dl 1.6    dlb 11.2   vdd 4.8   vss 8.0
+    d 0.8     wen 12.0   db 3.2    dt 9.6    wenb 2.4  went 10.4
+    dp 4.0    dn 8.8     tail 6.4  sae 5.6   outp 3.2  outn 9.6
+    t4 0.8    t4b 12.0
+}
+foreach bit {0 1 2 3} {
+    array set spine [list t$bit 5.6 t${bit}b 7.2 enp$bit 2.4 enn$bit 10.4]
+}
+array set spine {tm 5.6 tmb 7.2 enph 2.4 ennh 10.4}
+
+# Ports in the order of the schematic; these run across the cell to the next group
+set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
+           preb wen d sae tm t0 t1 t2 t3 t4 outp outn vdd vss}
+set across {preb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3}
+
+# Drawing rules (um)
+set gap 0.34
+set track 0.44
+
+proc ongrid {x} {return [expr {round($x / 0.005) * 0.005}]}
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [ongrid $x1]] [format %.3fum [ongrid $y1]] [format %.3fum [ongrid $x2]] [format %.3fum [ongrid $y2]]
+    paint $layer
+}
+
+foreach entry $devices {
+    lassign $entry name kind d g s
+    set device($name) [list $kind $d $g $s]
+}
+
+# Finger geometry: type, W, L, diffusion width, drain gate source nets
+proc finger {instance} {
+    set name [lindex [split $instance .] 0]
+    if {![info exists ::device($name)]} {error "no device $name"}
+    lassign $::device($name) kind d g s
+    lassign $::size($kind) type w l n
+    return [list $type [ongrid [expr {double($w) / $n}]] $l [expr {$l + 0.58}] $d $g $s]
+}
+
+# Every finger drawn exactly once
+set drawn {}
+foreach entry $rows {
+    foreach instance [lindex $entry 4] {
+        if {$instance ne "tap"} {lappend drawn $instance}
+    }
+}
+foreach entry $devices {
+    set name [lindex $entry 0]
+    lassign $size([lindex $entry 1]) type w l n
+    if {$n == 1 || [string match D* $name]} {set expected [list $name]} else {set expected [fingers $name [lindex $entry 1]]}
+    foreach instance $expected {
+        if {[lsearch -exact $drawn $instance] < 0} {error "$instance is not placed"}
+    }
+}
+
+cellname rename (UNNAMED) colcore
+load colcore
+
+# Horizontal placement and channel nets
+set layout {}
+foreach entry $rows {
+    lassign $entry name type gate_groups sd_groups instances xs
+    set supply [expr {$type eq "pfet" ? "vdd" : "vss"}]
+    set items {}
+    set total 0.0
+    foreach instance $instances {
+        if {$instance eq "tap"} {
+            lappend items [list tap 0.26]
+            set total [expr {$total + 0.26}]
+        } else {
+            set geometry [finger $instance]
+            if {[lindex $geometry 0] ne $type} {error "$instance is not a $type"}
+            lappend items [list $instance [lindex $geometry 3] {*}$geometry]
+            set total [expr {$total + [lindex $geometry 3]}]
+        }
+    }
+    set total [expr {$total + $gap * ([llength $items] - 1)}]
+    set x [ongrid [expr {$width / 2.0 - $total / 2.0}]]
+    set placed {}
+    set k 0
+    foreach item $items {
+        set span [lindex $item 1]
+        if {$xs ne {}} {set x [ongrid [expr {[lindex $xs $k] - $span / 2.0}]]}
+        lappend placed [list $x {*}$item]
+        set x [expr {$x + $span + $gap}]
+        incr k
+    }
+    if {[lindex $placed 0 0] < 0 || [lindex $placed end 0] + [lindex $placed end 2] > $width} {
+        error "row $name is wider than the cell"
+    }
+
+    # Terminals: channel net x
+    set terminals {}
+    set wmax 0.0
+    foreach item $placed {
+        lassign $item x instance span kind w l dw d g s
+        if {$instance eq "tap"} {
+            lappend terminals [list sd $supply [expr {$x + 0.13}] tap]
+            continue
+        }
+        set wmax [expr {max($wmax, $w)}]
+        lappend terminals [list gate $g [expr {$x + $dw / 2.0}] $w]
+        lappend terminals [list sd $d [expr {$x + 0.145}] $w]
+        lappend terminals [list sd $s [expr {$x + $dw - 0.145}] $w]
+    }
+
+    # Tracks: declared groups first, then a track for each remaining net
+    foreach channel {gate sd} groups [list $gate_groups $sd_groups] {
+        set nets {}
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] eq $channel && [lsearch -exact $nets [lindex $terminal 1]] < 0} {
+                lappend nets [lindex $terminal 1]
+            }
+        }
+        set tracks {}
+        foreach group $groups {
+            set members {}
+            foreach net $nets {
+                foreach pattern $group {
+                    if {[string match $pattern $net]} {lappend members $net; break}
+                }
+            }
+            if {$members ne {}} {
+                lappend tracks $members
+                foreach net $members {set nets [lsearch -all -inline -exact -not $nets $net]}
+            }
+        }
+        foreach net $nets {lappend tracks [list $net]}
+        set channel_tracks($channel) $tracks
+    }
+    lappend layout [list $name $type $supply $placed $terminals $wmax $channel_tracks(gate) $channel_tracks(sd) $xs]
+}
+
+# Vertical placement, from the bottom row up
+set ybase 0.0
+set placedrows {}
+foreach entry [lreverse $layout] {
+    lassign $entry name type supply placed terminals wmax gate_tracks sd_tracks xs
+    set y0 [ongrid [expr {$ybase + 1.17 + $track * [llength $sd_tracks]}]]
+    set gate_y [ongrid [expr {$y0 + $wmax + 0.65}]]
+    set top [expr {$gate_y + $track * ([llength $gate_tracks] - 1) + 0.44}]
+    lappend placedrows [list {*}$entry $y0 $gate_y]
+    puts "row $name at $y0"
+    set ybase $top
+}
+set height [ongrid $ybase]
+set placedrows [lreverse $placedrows]
+
+# Devices, stubs, taps and wells
+set segments {}
+set previous {}
+foreach entry $placedrows {
+    lassign $entry name type supply placed terminals wmax gate_tracks sd_tracks xs y0 gate_y
+    set explicit [expr {$xs ne {}}]
+
+    foreach item $placed {
+        lassign $item x instance span kind w l dw
+        if {$instance eq "tap"} continue
+        if {$kind eq "nfet"} {set dx 0.0; set dy 0.13} else {set dx 0.18; set dy 0.31}
+        rect comment [expr {$x - $dx}] [expr {$y0 - $dy}] [expr {$x - $dx}] [expr {$y0 - $dy}]
+        erase comment
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 [string map {. _} $instance] \
+            w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
+            viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100
+    }
+
+    # Tap stripe under the row, contacted wherever a supply stub crosses it
+    set xmin [expr {[lindex $placed 0 0] - 0.3}]
+    set xmax [expr {[lindex $placed end 0] + [lindex $placed end 2] + 0.3}]
+    if {$explicit} {set xmin 0.0; set xmax $width}
+    set xmin [expr {max($xmin, 0.2)}]; set xmax [expr {min($xmax, $width - 0.2)}]
+    set ty [expr {$y0 - 0.61}]
+    if {$type eq "nfet"} {set tap psd; set tapc psc} else {set tap nsd; set tapc nsc}
+    rect $tap $xmin [expr {$ty - 0.21}] $xmax [expr {$ty + 0.21}]
+
+    foreach channel {gate sd} tracks [list $gate_tracks $sd_tracks] {
+        set k 0
+        foreach group $tracks {
+            if {$channel eq "gate"} {
+                set y [expr {$gate_y + $track * $k}]
+            } else {
+                set y [expr {$y0 - 1.17 - $track * $k}]
+            }
+            foreach net $group {
+                set ys($name,$channel,$net) $y
+            }
+            incr k
+        }
+    }
+
+    foreach terminal $terminals {
+        lassign $terminal channel net x w
+        set y $ys($name,$channel,$net)
+        if {$channel eq "gate"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y0 + $w + 0.3}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        } elseif {$w eq "tap"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$ty + 0.2}] [expr {$x + 0.13}] [expr {$y - 0.16}]
+        } else {
+            rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y - 0.16}]
+        }
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        if {$channel eq "sd" && $net eq $supply} {
+            rect locali [expr {$x - 0.085}] [expr {$ty - 0.165}] [expr {$x + 0.085}] [expr {$ty + 0.165}]
+            rect $tapc [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
+            rect viali [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
+        }
+        lappend segments [list $net $y $x $name $channel]
+    }
+
+    if {$type eq "pfet"} {
+        set well [list [expr {max($xmin - 0.2, 0.0)}] [expr {$y0 - 1.02}] [expr {min($xmax + 0.2, $width)}] [expr {$y0 + $wmax + 0.5}]]
+        rect nwell {*}$well
+        if {$previous ne {}} {
+            rect nwell [expr {max([lindex $well 0], [lindex $previous 0])}] [lindex $well 3] \
+                [expr {min([lindex $well 2], [lindex $previous 2])}] [lindex $previous 1]
+        }
+        set previous $well
+    } else {
+        set previous {}
+    }
+}
+
+# Channel tracks on m2, each reaching its net's spine
+foreach segment $segments {
+    lassign $segment net y x row channel
+    set key $row,$channel,$net
+    lappend track_x($key) $x
+    set track_y($key) $y
+    set track_net($key) $net
+}
+foreach key [array names track_x] {
+    set net $track_net($key)
+    set xs $track_x($key)
+    if {[info exists spine($net)]} {lappend xs $spine($net)}
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {[lsearch -exact $across $net] >= 0} {set x1 0.0; set x2 $width}
+    set extent($key) [list $x1 $x2]
+    set y $track_y($key)
+    rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+    lappend net_tracks($net) $key
+}
+
+# Nets that share a track must keep apart
+foreach key [array names extent] {
+    lassign [split $key ,] row channel net
+    foreach other [array names extent "$row,$channel,*"] {
+        if {$other eq $key || $track_y($other) != $track_y($key)} continue
+        lassign $extent($key) a1 a2
+        lassign $extent($other) b1 b2
+        if {$a1 < $b2 + 0.14 && $b1 < $a2 + 0.14} {error "$key and $other collide"}
+    }
+}
+
+# Spines on m3
+foreach net [array names net_tracks] {
+    set keys $net_tracks($net)
+    if {![info exists spine($net)]} {
+        if {[llength $keys] > 1} {error "$net spans [llength $keys] channels and has no spine"}
+        continue
+    }
+    set x $spine($net)
+    set ylist {}
+    foreach key $keys {
+        set y $track_y($key)
+        lappend ylist $y
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.2}]
+    if {[string match bl* $net]} {set y2 $height}
+    rect metal3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+    set spine_top($net) $y2
+}
+
+# Port labels
+set index 0
+foreach net $ports {
+    incr index
+    if {[info exists spine_top($net)]} {
+        set x $spine($net)
+        set y $spine_top($net)
+        box [format %.3fum [expr {$x - 0.19}]] [format %.3fum [expr {$y - 0.3}]] [format %.3fum [expr {$x + 0.19}]] [format %.3fum $y]
+        label $net c metal3
+    } else {
+        set key [lindex $net_tracks($net) 0]
+        lassign $extent($key) x1 x2
+        set y $track_y($key)
+        box [format %.3fum $x1] [format %.3fum [expr {$y - 0.14}]] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum [expr {$y + 0.14}]]
+        label $net c metal2
+    }
+    port make $index
+}
+
+select top cell
+puts "colcore: [format %.2f $width] x [format %.2f $height] um"
+if {[info exists ::env(COLCORE_GDS)]} {
+    gds write $::env(COLCORE_GDS)
+    quit -noprompt
+}
