@@ -119,7 +119,7 @@ foreach {en bit side} {enp0 0 t4 enp1 1 t4 enp2 2 t4 enp3 3 t4 enph h t4b
 
 # Rows from top to bottom: name type tracks instances
 # Instances are device names, NAME.K for finger K, or tap (a substrate or well contact).
-# Columns rows give the gate x of each instance; the others are centred on the cell.
+# Column rows give the gate x of each instance; the others are centred on the cell.
 # Tracks list the gate and source-drain channel tracks, each a group of nets that share it.
 set pitch 3.2
 set width [expr {4 * $pitch}]
@@ -249,7 +249,9 @@ proc finger {instance} {
 set drawn {}
 foreach entry $rows {
     foreach instance [lindex $entry 4] {
-        if {$instance ne "tap"} {lappend drawn $instance}
+        if {$instance eq "tap"} continue
+        if {[lsearch -exact $drawn $instance] >= 0} {error "$instance is placed twice"}
+        lappend drawn $instance
     }
 }
 foreach entry $devices {
@@ -348,7 +350,6 @@ foreach entry [lreverse $layout] {
     set gate_y [ongrid [expr {$y0 + $wmax + 0.65}]]
     set top [expr {$gate_y + $track * ([llength $gate_tracks] - 1) + 0.44}]
     lappend placedrows [list {*}$entry $y0 $gate_y]
-    puts "row $name at $y0"
     set ybase $top
 }
 set height [ongrid $ybase]
@@ -365,8 +366,8 @@ foreach entry $placedrows {
         lassign $item x instance span kind w l dw
         if {$instance eq "tap"} continue
         if {$kind eq "nfet"} {set dx 0.0; set dy 0.13} else {set dx 0.18; set dy 0.31}
-        rect comment [expr {$x - $dx}] [expr {$y0 - $dy}] [expr {$x - $dx}] [expr {$y0 - $dy}]
-        erase comment
+        set corner [list [format %.3fum [ongrid [expr {$x - $dx}]]] [format %.3fum [ongrid [expr {$y0 - $dy}]]]]
+        box {*}$corner {*}$corner
         magic::gencell sky130::sky130_fd_pr__${kind}_01v8 [string map {. _} $instance] \
             w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
             viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100
