@@ -156,22 +156,11 @@ row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl
 row write_p pfet {} {} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
 row write_n nfet {} {} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
 
-row input nfet {} {} {tap MTAIL0 DIN0 MINP0 MINN0 MINN1 MINP1 DIN1 MTAIL1 tap}
-row latch_n nfet {} {} {tap DLAT0 MLATP.0 MLATN.0 MLATN.1 MLATP.1 DLAT1 tap}
 row latch_p pfet {} {{dp dn}} {MRSTDP MRSTOUTP MPLATP MPLATN MRSTOUTN MRSTDN}
+row latch_n nfet {} {} {tap DLAT0 MLATP.0 MLATN.0 MLATN.1 MLATP.1 DLAT1 tap}
+row input nfet {} {} {tap MTAIL0 DIN0 MINP0 MINN0 MINN1 MINP1 DIN1 MTAIL1 tap}
 
-# Trim blocks: decode rows, then finger rows mirrored about the centre
-set pair_gate {{dl dlb} {%p %n}}
-set pair_sd {{dp dn} {sp* sn*} tail vss}
-proc pairs {name p n list} {
-    set left {}; set right {}
-    foreach f $list {
-        set left [linsert $left 0 MSP$f MFP$f]
-        lappend right MFN$f MSN$f
-    }
-    row $name nfet [string map [list %p $p %n $n] $::pair_gate] $::pair_sd [concat $left tap $right]
-}
-
+# Trim fingers, each side the mirror of the other, then their decode
 proc fingers {name kind} {
     lassign $::size($kind) type w l n
     if {$n == 1} {return [list $name]}
@@ -180,41 +169,51 @@ proc fingers {name kind} {
     return $list
 }
 
-row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
-row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
-row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
-    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
+proc pairs {name p n list} {
+    set left {}; set right {}
+    foreach f $list {
+        set left [linsert $left 0 MSP$f MFP$f]
+        lappend right MFN$f MSN$f
+    }
+    row $name nfet [list {dl dlb} [list $p $n]] {{dp dn} {sp* sn*} tail vss} [concat $left tap $right]
+}
+
+pairs trimh enph ennh {H}
+pairs trim0 enp0 enn0 {0_0}
+pairs trim1 enp1 enn1 {1_0 1_1}
+pairs trim2a enp2 enn2 {2_0 2_1}
+pairs trim2b enp2 enn2 {2_2 2_3}
 pairs trim3a enp3 enn3 {3_0 3_1}
 pairs trim3b enp3 enn3 {3_2 3_3}
 pairs trim3c enp3 enn3 {3_4 3_5}
 pairs trim3d enp3 enn3 {3_6 3_7}
 
-foreach {bit en_p en_n list} {2 enp2 enn2 {{2_0 2_1} {2_2 2_3}} 1 enp1 enn1 {{1_0 1_1}}
-                              0 enp0 enn0 {{0_0}} h enph ennh {{H}}} {
-    set inv [expr {$bit eq "h" ? "M" : $bit}]
-    set kind [expr {$bit eq "h" ? "enh" : "en$bit"}]
+row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
+row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
+row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
+    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
+foreach {bit inv kind en_p en_n} {2 2 en2 enp2 enn2 1 1 en1 enp1 enn1 0 0 en0 enp0 enn0 h M enh enph ennh} {
     row decode${bit}_p pfet {} {{*_m} {en??}} [concat MPIT$inv [fingers MPA_$en_p ${kind}_p] [fingers MPB_$en_p ${kind}_p] \
         [fingers MPB_$en_n ${kind}_p] [fingers MPA_$en_n ${kind}_p]]
     row decode${bit}_n nfet {} {{en??}} [concat tap MNIT$inv [fingers MNA_$en_p ${kind}_n] [fingers MNB_$en_p ${kind}_n] \
         [fingers MNB_$en_n ${kind}_n] [fingers MNA_$en_n ${kind}_n] tap]
-    set k 0
-    foreach group $list {
-        pairs trim$bit[incr k] $en_p $en_n $group
-    }
 }
 
-# Vertical m3 spines: net and x
+# Vertical spines: net and x, on a 0.8 um grid that every group repeats
+# Across the trim fingers all sixteen places are taken, so vdd runs on metal4 over the tail.
 array set spine {
-    bl0 0.8   blb0 2.4   bl1 4.0   blb1 5.6   bl2 7.2   blb2 8.8   bl3 10.4  blb3 12.0
-    dl 1.6    dlb 11.2   vdd 4.8   vss 8.0
-    d 0.8     wen 12.0   db 3.2    dt 9.6    wenb 2.4  went 10.4
-    dp 4.0    dn 8.8     tail 6.4  sae 5.6   outp 3.2  outn 9.6
-    t4 0.8    t4b 12.0
+    dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.8
+    bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
+    d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
+    dp 1.2    outp 2.0  sae 5.2    tail 6.0   outn 10.8  dn 11.6
+    enph 2.0  enp0 2.8  enp1 3.6   enp2 4.4   enp3 5.2
+    enn3 7.6  enn2 8.4  enn1 9.2   enn0 10.0  ennh 10.8
+    t4 0.4    t4b 12.4
 }
-foreach bit {0 1 2 3} {
-    array set spine [list t$bit 5.6 t${bit}b 7.2 enp$bit 2.4 enn$bit 10.4]
+foreach {bit name} {0 t0 1 t1 2 t2 3 t3 M tm} {
+    array set spine [list $name 1.2 ${name}b 11.6]
 }
-array set spine {tm 5.6 tmb 7.2 enph 2.4 ennh 10.4}
+array set spine_layer {vdd metal4}
 
 # Ports in the order of the schematic; these run across the cell to the next group
 set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
@@ -469,17 +468,24 @@ foreach net [array names net_tracks] {
         continue
     }
     set x $spine($net)
+    set layer metal3
+    if {[info exists spine_layer($net)]} {set layer $spine_layer($net)}
     set ylist {}
     foreach key $keys {
         set y $track_y($key)
         lappend ylist $y
         rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        if {$layer eq "metal4"} {
+            rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
     }
     set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
     set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.2}]
     if {[string match bl* $net]} {set y2 $height}
-    rect metal3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
-    set spine_top($net) $y2
+    set half [expr {$layer eq "metal4" ? 0.2 : 0.19}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    set spine_top($net) [list $y2 $layer]
 }
 
 # Port labels
@@ -488,9 +494,9 @@ foreach net $ports {
     incr index
     if {[info exists spine_top($net)]} {
         set x $spine($net)
-        set y $spine_top($net)
+        lassign $spine_top($net) y layer
         box [format %.3fum [expr {$x - 0.19}]] [format %.3fum [expr {$y - 0.3}]] [format %.3fum [expr {$x + 0.19}]] [format %.3fum $y]
-        label $net c metal3
+        label $net c $layer
     } else {
         set key [lindex $net_tracks($net) 0]
         lassign $extent($key) x1 x2
