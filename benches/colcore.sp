@@ -6,9 +6,9 @@
 .options klu method=gear
 vdd vdd 0 {vdd}
 
-* Column 0 selected, precharge released at 1 ns, sae at 3 ns. Controls arrive through inverters.
+* Column 0 selected, precharge released at 1 ns, sae at 4 ns. Controls arrive through inverters.
 vpre pre 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-vsae saeb 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vsae saeb 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 xipre pre preb vdd 0 ctrl_inv wn=1.68 wp=3.36
 xisae saeb sae vdd 0 ctrl_inv wn=0.84 wp=1.68
 xisel low sel0 vdd 0 ctrl_inv
@@ -57,15 +57,15 @@ xlatch outp outn q vdd 0 outlatch
 .save v(sae) v(outp) v(outn) v(vdd) v(bl0) v(blb0)
 .control
 set num_threads=1
-tran 5p 5n
+tran 5p 6n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran split find v(blb0) at=2.95n
-meas tran split_bl find v(bl0) at=2.95n
+meas tran split find v(blb0) at=3.95n
+meas tran split_bl find v(bl0) at=3.95n
 meas tran fire when v(sae)=half rise=1
 meas tran fall when v(outp)=half fall=1
-meas tran outp_end find v(outp) at=4.9n
-meas tran outn_end find v(outn) at=4.9n
+meas tran outp_end find v(outp) at=5.9n
+meas tran outn_end find v(outn) at=5.9n
 let split_mv = (split - split_bl) * 1e3
 let decide_ps = (fall - fire) * 1e12
 let correct = outn_end gt outp_end + half

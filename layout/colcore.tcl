@@ -132,7 +132,7 @@ set instances {}; set xs {}
 for {set i 0} {$i < 4} {incr i} {
     lappend instances MPBL$i MPEQ$i MPBLB$i
     set x0 [expr {$i * $pitch}]
-    lappend xs [expr {$x0 + 0.535}] [expr {$x0 + 1.6}] [expr {$x0 + 2.665}]
+    lappend xs [expr {$x0 + 0.545}] [expr {$x0 + 1.6}] [expr {$x0 + 2.655}]
 }
 row precharge pfet {preb} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} vdd} $instances $xs
 
