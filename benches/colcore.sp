@@ -57,15 +57,15 @@ xlatch outp outn q vdd 0 outlatch
 .save v(sae) v(outp) v(outn) v(vdd) v(bl0) v(blb0)
 .control
 set num_threads=1
-tran 5p 6n
+tran 5p 10n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran split find v(blb0) at=3.95n
 meas tran split_bl find v(bl0) at=3.95n
 meas tran fire when v(sae)=half rise=1
 meas tran fall when v(outp)=half fall=1
-meas tran outp_end find v(outp) at=5.9n
-meas tran outn_end find v(outn) at=5.9n
+meas tran outp_end find v(outp) at=9.9n
+meas tran outn_end find v(outn) at=9.9n
 let split_mv = (split - split_bl) * 1e3
 let decide_ps = (fall - fire) * 1e12
 let correct = outn_end gt outp_end + half

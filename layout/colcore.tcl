@@ -13,13 +13,13 @@ array set size {
     wr_pull_p   {pfet 2    0.18 1}
     wr_pull_n   {nfet 4    0.15 1}
     sa_in       {nfet 5    0.3  1}
-    sa_tail     {nfet 4    0.15 1}
-    sa_lat_n    {nfet 2    0.15 2}
+    sa_tail     {nfet 1.5  0.5  1}
+    sa_lat_n    {nfet 1    0.3  1}
     sa_lat_p    {pfet 1.5  0.15 1}
     sa_rst      {pfet 0.84 0.15 1}
-    sa_finger   {nfet 0.42 0.15 1}
-    sa_switch   {nfet 0.42 0.5  1}
-    sa_switch_h {nfet 0.42 0.65 1}
+    sa_finger   {nfet 0.42 0.3  1}
+    sa_switch   {nfet 0.42 0.15 1}
+    sa_switch_h {nfet 0.42 0.5  1}
     sa_inv_p    {pfet 0.42 0.15 1}
     sa_inv_n    {nfet 0.42 0.15 1}
     en0_p       {pfet 0.84 0.15 1}
@@ -67,14 +67,15 @@ device MPDLBE  wr_pull_p dlb  wenb pdlb
 device MNDLBE  wr_pull_n dlb  went ndlb
 device MNDLBD  wr_pull_n ndlb dt   vss
 
-device MINP0   sa_in    dp   dl   tail
-device MINN0   sa_in    dn   dlb  tail
-device MINP1   sa_in    dp   dl   tail
-device MINN1   sa_in    dn   dlb  tail
-device MTAIL0  sa_tail  tail sae  vss
-device MTAIL1  sa_tail  tail sae  vss
-device MLATP   sa_lat_n outn outp dp
-device MLATN   sa_lat_n outp outn dn
+for {set i 0} {$i < 4} {incr i} {
+    device MINP$i sa_in dp dl  tail
+    device MINN$i sa_in dn dlb tail
+}
+device MTAIL   sa_tail  tail sae  vss
+device MLATP0  sa_lat_n outn outp dp
+device MLATP1  sa_lat_n outn outp dp
+device MLATN0  sa_lat_n outp outn dn
+device MLATN1  sa_lat_n outp outn dn
 device MPLATP  sa_lat_p outn outp vdd
 device MPLATN  sa_lat_p outp outn vdd
 device MRSTOUTP sa_rst  outp sae  vdd
@@ -83,24 +84,25 @@ device MRSTDP  sa_rst   dp   sae  vdd
 device MRSTDN  sa_rst   dn   sae  vdd
 
 # Dummies are one finger of their kind with every terminal on vss
-device DIN0  sa_in    vss vss vss
-device DIN1  sa_in    vss vss vss
+foreach name {DIN0 DIN1 DIN2 DIN3 DIN4} {
+    device $name sa_in vss vss vss
+}
 device DLAT0 sa_lat_n vss vss vss
 device DLAT1 sa_lat_n vss vss vss
 
-# Trim fingers and their switches, bit 3 has eight per side
+# Trim units: a finger from the tail to its bit's node, switched onto dp or dn
 set fingers {0_0 1_0 1_1 2_0 2_1 2_2 2_3 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7}
 foreach f $fingers {
     set bit [lindex [split $f _] 0]
-    device MFP$f sa_finger dp    dl    sp$f
-    device MSP$f sa_switch sp$f  enp$bit tail
-    device MFN$f sa_finger dn    dlb   sn$f
-    device MSN$f sa_switch sn$f  enn$bit tail
+    device MFP$f sa_finger xp$bit dl      tail
+    device MSP$f sa_switch dp     enp$bit xp$bit
+    device MFN$f sa_finger xn$bit dlb     tail
+    device MSN$f sa_switch dn     enn$bit xn$bit
 }
-device MFPH sa_finger   dp  dl   sph
-device MSPH sa_switch_h sph enph tail
-device MFNH sa_finger   dn  dlb  snh
-device MSNH sa_switch_h snh ennh tail
+device MFPH sa_finger   xph dl   tail
+device MSPH sa_switch_h dp  enph xph
+device MFNH sa_finger   xnh dlb  tail
+device MSNH sa_switch_h dn  ennh xnh
 
 # Trim decode: an inverter per bit and a NOR of each inverted bit with t4 or t4b
 foreach bit {0 1 2 3 4 M} {
@@ -156,11 +158,7 @@ row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl
 row write_p pfet {} {} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
 row write_n nfet {} {} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
 
-row latch_p pfet {} {{dp dn}} {MRSTDP MRSTOUTP MPLATP MPLATN MRSTOUTN MRSTDN}
-row latch_n nfet {} {} {tap DLAT0 MLATP.0 MLATN.0 MLATN.1 MLATP.1 DLAT1 tap}
-row input nfet {} {} {tap MTAIL0 DIN0 MINP0 MINN0 MINN1 MINP1 DIN1 MTAIL1 tap}
-
-# Trim fingers, each side the mirror of the other, then their decode
+# Trim decode for bits 3 and 2 above the amplifier, the rest below the fingers
 proc fingers {name kind} {
     lassign $::size($kind) type w l n
     if {$n == 1} {return [list $name]}
@@ -169,48 +167,61 @@ proc fingers {name kind} {
     return $list
 }
 
-proc pairs {name p n list} {
-    set left {}; set right {}
-    foreach f $list {
-        set left [linsert $left 0 MSP$f MFP$f]
-        lappend right MFN$f MSN$f
-    }
-    row $name nfet [list {dl dlb} [list $p $n]] {{dp dn} {sp* sn*} tail vss} [concat $left tap $right]
-}
-
-pairs trimh enph ennh {H}
-pairs trim0 enp0 enn0 {0_0}
-pairs trim1 enp1 enn1 {1_0 1_1}
-pairs trim2a enp2 enn2 {2_0 2_1}
-pairs trim2b enp2 enn2 {2_2 2_3}
-pairs trim3a enp3 enn3 {3_0 3_1}
-pairs trim3b enp3 enn3 {3_2 3_3}
-pairs trim3c enp3 enn3 {3_4 3_5}
-pairs trim3d enp3 enn3 {3_6 3_7}
-
-row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
-row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
-row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
-    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
-foreach {bit inv kind en_p en_n} {2 2 en2 enp2 enn2 1 1 en1 enp1 enn1 0 0 en0 enp0 enn0 h M enh enph ennh} {
+proc decode {bit inv kind en_p en_n} {
     row decode${bit}_p pfet {} {{*_m} {en??}} [concat MPIT$inv [fingers MPA_$en_p ${kind}_p] [fingers MPB_$en_p ${kind}_p] \
         [fingers MPB_$en_n ${kind}_p] [fingers MPA_$en_n ${kind}_p]]
     row decode${bit}_n nfet {} {{en??}} [concat tap MNIT$inv [fingers MNA_$en_p ${kind}_n] [fingers MNB_$en_p ${kind}_n] \
         [fingers MNB_$en_n ${kind}_n] [fingers MNA_$en_n ${kind}_n] tap]
 }
 
+row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
+row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
+row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
+    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
+decode 2 2 en2 enp2 enn2
+
+# Amplifier: the input pair is a cross quad over two rows, dummies at every row end
+row latch_p pfet {} {{dp dn}} {MRSTDP MRSTOUTP MPLATP MPLATN MRSTOUTN MRSTDN}
+row latch_n nfet {} {} {tap DLAT0 MLATP0 MLATN0 MLATN1 MLATP1 DLAT1 tap}
+row input_a nfet {} {} {tap DIN0 MINP0 MINN0 MTAIL MINN1 MINP1 DIN1 tap}
+row input_b nfet {} {} {tap DIN2 MINN2 MINP2 DIN4 MINP3 MINN3 DIN3 tap}
+
+# Trim units, each side the mirror of the other
+proc pairs {name p n list} {
+    set left {}; set right {}
+    foreach f $list {
+        set left [linsert $left 0 MSP$f MFP$f]
+        lappend right MFN$f MSN$f
+    }
+    row $name nfet [list {dl dlb} [list $p $n]] {{dp dn} {xp* xn*} tail vss} [concat $left tap $right]
+}
+
+pairs trim3a enp3 enn3 {3_0 3_1}
+pairs trim3b enp3 enn3 {3_2 3_3}
+pairs trim3c enp3 enn3 {3_4 3_5}
+pairs trim3d enp3 enn3 {3_6 3_7}
+pairs trim2a enp2 enn2 {2_0 2_1}
+pairs trim2b enp2 enn2 {2_2 2_3}
+pairs trim1 enp1 enn1 {1_0 1_1}
+pairs trim0 enp0 enn0 {0_0}
+pairs trimh enph ennh {H}
+
+decode 1 1 en1 enp1 enn1
+decode 0 0 en0 enp0 enn0
+decode h M enh enph ennh
+
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
-# Across the trim fingers all sixteen places are taken, so vdd runs on metal4 over the tail.
+# Across the amplifier all sixteen places are taken, so vdd runs on metal4 over the tail.
 array set spine {
     dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.8
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
-    dp 1.2    outp 2.0  sae 5.2    tail 6.0   outn 10.8  dn 11.6
-    enph 2.0  enp0 2.8  enp1 3.6   enp2 4.4   enp3 5.2
-    enn3 7.6  enn2 8.4  enn1 9.2   enn0 10.0  ennh 10.8
-    t4 0.4    t4b 12.4
+    t4 2.0    enp3 2.8  enp2 3.6   enn2 9.2   enn3 10.0  t4b 10.8
+    dp 1.2    outp 4.4  sae 5.2    tail 6.0   outn 8.4   dn 11.6
+    xp3 4.4   xp2 4.4   xn3 8.4    xn2 8.4
+    enp1 2.8  enp0 3.6  enph 5.2   ennh 7.6   enn0 9.2   enn1 10.0
 }
-foreach {bit name} {0 t0 1 t1 2 t2 3 t3 M tm} {
+foreach name {t0 t1 t2 t3 tm} {
     array set spine [list $name 1.2 ${name}b 11.6]
 }
 array set spine_layer {vdd metal4}
