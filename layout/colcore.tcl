@@ -231,6 +231,14 @@ set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 s
            preb wen d sae tm t0 t1 t2 t3 t4 outp outn vdd vss}
 set across {preb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3}
 
+# Rows drawn as mirror images about the centre line, sources and drains included
+proc mirrored {name} {
+    foreach pattern {latch_? input_? trim*} {
+        if {[string match $pattern $name]} {return 1}
+    }
+    return 0
+}
+
 # Drawing rules (um)
 set gap 0.34
 set track 0.44
@@ -319,6 +327,7 @@ foreach entry $rows {
             continue
         }
         set wmax [expr {max($wmax, $w)}]
+        if {[mirrored $name] && $x + $dw / 2.0 > $width / 2.0} {lassign [list $s $d] d s}
         lappend terminals [list gate $g [expr {$x + $dw / 2.0}] $w]
         lappend terminals [list sd $d [expr {$x + 0.145}] $w]
         lappend terminals [list sd $s [expr {$x + $dw - 0.145}] $w]
