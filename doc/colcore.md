@@ -1,0 +1,85 @@
+# colcore layout
+
+colcore is the drawn core of one column group: four precharges, colmux4, wrdrv and sense_amp, with the same ports as the SPICE colcore. It is 12.8 um wide, so that it sits under four columns of the array at their 3.2 um pitch, and 187.5 um tall (2400 um2). One Magic Tcl script, layout/colcore.tcl, draws it from the kit's device generators, and `make layout` writes build/layout/colcore.gds together with the schematic that LVS compares against. `make layout-picture` renders doc/colcore_layout.png from the GDS.
+
+![colcore layout](colcore_layout.png)
+
+## Floorplan
+
+Every transistor is drawn as single fingers with vertical gates, in rows of one device type. Each row has a channel of horizontal metal2 tracks above it for the gates and one below it for sources and drains. Every terminal reaches its track on a metal1 stub. Nets that appear in more than one channel run vertically on metal3 spines, which sit on a 0.8 um grid from x = 0.4 um. The grid repeats in every group, so spines of neighbouring groups keep their spacing. A tap stripe runs under every row (p-tap in the substrate, n-tap in the well) and is contacted wherever a supply stub crosses it. Neighbouring PMOS rows share one well.
+
+The rows, from the array side down:
+
+| Rows | Contents |
+|---|---|
+| precharge | MPBL, MPEQ and MPBLB of each column at 0.545, 1.6 and 2.655 um in the column |
+| mux_p, mux_n | MPT and MPC, then MNT and MNC, at 0.8 and 2.4 um in the column |
+| write_p, write_n | the write driver, PMOS and NMOS |
+| decode3_p, decode3_q, decode3_n, decode2_p, decode2_n | trim decode of bits 3 and 2, and the t4 inverter |
+| latch_p | the reset PMOS and the latch PMOS |
+| latch_n | the latch NMOS (two fingers a side) between dummies |
+| input_a, input_b | the input pair (four fingers a side), the tail and five dummies |
+| trim3a to trim3d, trim2a, trim2b, trim1, trim0, trimh | the trim units, two per side in each row (one in trim0 and trimh) |
+| decode1, decode0, decodeh (p and n each) | trim decode of bits 1 and 0 and of the half unit |
+
+The decode of bits 3 and 2 is placed above the amplifier and the rest below the fingers. With all the decode below, the ten enable spines, dl, dlb, dp, dn, tail and vss would need seventeen places across the fingers, and the grid has sixteen. Across the amplifier rows all sixteen places are still taken, so vdd runs on metal4 over the tail spine.
+
+Every device size is a line in the table at the top of the script (type, total W, L and fingers). A new size is one edit, and the script places and wires the rows again. Changing a net or adding a device also needs its row and, if the net spans rows, a spine place.
+
+## Matching
+
+| Group | Arrangement |
+|---|---|
+| Input pair | Cross quad over two rows: P N (tail) N P above N P (dummy) P N, with a dummy at each row end |
+| Latch NMOS | P N N P in one row, with a dummy at each end |
+| Trim units | Each finger and its switch has its mirror image on the other side of the row's centre tap |
+| Amplifier and trim rows | Drawn as mirror images about the centre line, sources and drains included |
+| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places |
+
+Dummies have gate, source and drain on vss, and LVS drops them. The sides are not perfectly balanced in wiring. sae runs next to outp on one side only, and the tail spine faces vss on the other side, so outp and dp carry about 1 fF more than outn and dn (table below). The trim absorbs a static offset of this kind.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| bl0..bl3, blb0..blb3 | metal3 | top edge, bl at 1.2 um and blb at 2.0 um in each column |
+| sel0..sel3, selb0..selb3, preb | metal2 | tracks across the whole width, labelled at the left edge |
+| vdd | metal4 | spine at x = 6.0 um |
+| vss | metal3 | spine at x = 6.8 um |
+| wen, d, sae, tm, t0..t4, outp, outn | metal3 | top of each net's spine |
+
+## Results
+
+All figures come from the extracted layout (parasitics "c") unless marked as schematic. They were made with `make netlists layout`, then `signoff run signoff/colcore.toml` and `signoff extract signoff/colcore.toml`.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS, Magic extraction and netgen | match |
+| Area (colcore.area_um2) | 2400 um2 |
+| Wiring capacitance (colcore.wiring_fF) | 583 fF |
+| Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
+
+The figures below were summed over the coupling capacitors of each net in build/extracted/colcore.spice. The SPICE colcore estimates 3 fF for each data line.
+
+| Net | Wiring capacitance |
+|---|---|
+| dl, dlb | 53.6 fF, 53.8 fF |
+| dp, dn | 41.4 fF, 40.4 fF |
+| tail | 52.5 fF |
+| outp, outn | 10.2 fF, 9.0 fF |
+
+The data lines carry about 18 times their estimate because they reach the gate of every trim finger, which spreads them over most of the cell's height. In the macro this load sits on the selected bitline pair during a read, so the split at sae must be checked on the extracted colcore.
+
+## Read bench
+
+benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the bitlines settle to a 60 mV split from sources behind 5 kohm. sae rises at 4 ns through an inverter, and the output latch loads outp and outn. The trim code is all zeros and the write driver is off. The figure is the time from sae at half supply to outp at half supply.
+
+| Corner | Split at sae, extracted | Decision, extracted | Decision, schematic |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 58.5 mV | 940 ps | 532 ps |
+| ss, 1.62 V, 125 C | 58.1 mV | 1682 ps | 980 ps |
+| ff, 1.98 V, 125 C | 58.6 mV | 898 ps | 497 ps |
+| sf, 1.62 V, -40 C | 58.3 mV | 837 ps | 460 ps |
+
+The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle. The wiring on dp, dn and tail almost doubles the decision time of the current-limited amplifier, so its sizing should be judged on the extracted netlist.
