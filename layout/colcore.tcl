@@ -122,7 +122,7 @@ foreach {en bit side} {enp0 0 t4 enp1 1 t4 enp2 2 t4 enp3 3 t4 enph h t4b
 # Rows from top to bottom: name type tracks instances
 # Instances are device names, NAME.K for finger K, or tap (a substrate or well contact).
 # Column rows give the gate x of each instance; the others are centred on the cell.
-# Tracks list the gate and source-drain channel tracks, each a group of nets that share it.
+# Gate and source-drain tracks are given as groups of net patterns that share a track; other nets get one each.
 set pitch 3.2
 set width [expr {4 * $pitch}]
 set rows {}
@@ -255,6 +255,7 @@ foreach entry $devices {
 }
 
 # Finger geometry: type, W, L, diffusion width, drain gate source nets
+# The generator draws a finger's diffusion L + 0.58 um long with its contacts 0.145 um from each end.
 proc finger {instance} {
     set name [lindex [split $instance .] 0]
     if {![info exists ::device($name)]} {error "no device $name"}
@@ -384,6 +385,8 @@ foreach entry $placedrows {
     foreach item $placed {
         lassign $item x instance span kind w l dw
         if {$instance eq "tap"} continue
+        # The generator places a cell by its lower left corner, which lies below the poly end cap and,
+        # for a PMOS, outside its own well.
         if {$kind eq "nfet"} {set dx 0.0; set dy 0.13} else {set dx 0.18; set dy 0.31}
         set corner [list [format %.3fum [ongrid [expr {$x - $dx}]]] [format %.3fum [ongrid [expr {$y0 - $dy}]]]]
         box {*}$corner {*}$corner

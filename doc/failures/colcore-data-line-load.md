@@ -10,4 +10,4 @@ dl and dlb must reach the gate of every trim finger. With decode rows between th
 
 ## Fix
 
-The nine finger rows now sit together right under the input pair, with all the decode below them. Across the finger rows all sixteen spine places of the 12.8 um pitch are then taken (dl, dlb, dp, dn, tail, vss and ten enables), so vdd runs on metal4 above the tail spine. dl and dlb dropped to 46 and 45 fF, dp and dn to 38 and 37 fF, and tail to 54 fF. This is still about 15 times the estimate, and the split at sae in the macro must be checked on the extracted colcore.
+The trim finger rows now sit together right under the input pair. The decode of bits 3 and 2 is placed above the amplifier and the rest below the fingers, because with all of it below, the ten enable spines and dl, dlb, dp, dn, tail and vss would need seventeen of the sixteen spine places that the 12.8 um pitch gives. vdd runs on metal4 over the tail spine. With the current sense amplifier, dl and dlb are at 54 fF, dp and dn at 41 and 40 fF, and tail at 53 fF. This is still about 18 times the estimate, so the split at sae in the macro must be checked on the extracted colcore.
