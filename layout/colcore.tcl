@@ -211,18 +211,19 @@ decode 0 0 en0 enp0 enn0
 decode h M enh enph ennh
 
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
+# dp and dn keep one place away from the data lines to limit kickback onto them.
 # Across the amplifier all sixteen places are taken, so vdd runs on metal4 over the tail.
 array set spine {
     dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.8
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
-    t4 2.0    enp3 2.8  enp2 3.6   enn2 9.2   enn3 10.0  t4b 10.8
-    dp 1.2    outp 4.4  sae 5.2    tail 6.0   outn 8.4   dn 11.6
+    t4 1.2    enp3 2.8  enp2 3.6   enn2 9.2   enn3 10.0  t4b 11.6
+    dp 2.0    outp 4.4  sae 5.2    tail 6.0   outn 8.4   dn 10.8
     xp3 4.4   xp2 4.4   xn3 8.4    xn2 8.4
     enp1 2.8  enp0 3.6  enph 5.2   ennh 7.6   enn0 9.2   enn1 10.0
 }
 foreach name {t0 t1 t2 t3 tm} {
-    array set spine [list $name 1.2 ${name}b 11.6]
+    array set spine [list $name 2.0 ${name}b 10.8]
 }
 array set spine_layer {vdd metal4}
 

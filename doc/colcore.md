@@ -34,7 +34,7 @@ Every device size is a line in the table at the top of the script (type, total W
 | Latch NMOS | P N N P in one row, with a dummy at each end |
 | Trim units | Each finger and its switch has its mirror image on the other side of the row's centre tap |
 | Amplifier and trim rows | Drawn as mirror images about the centre line, sources and drains included |
-| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places |
+| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. dp and dn keep one place away from the data lines, which holds their coupling to 2.0 and 2.1 fF |
 
 Dummies have gate, source and drain on vss, and LVS drops them. The sides are not perfectly balanced in wiring. sae runs next to outp on one side only, and the tail spine faces vss on the other side, so outp and dp carry about 1 fF more than outn and dn (table below). The trim absorbs a static offset of this kind.
 
@@ -57,15 +57,15 @@ All figures come from the extracted layout (parasitics "c") unless marked as sch
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, Magic extraction and netgen | match |
 | Area (colcore.area_um2) | 2400 um2 |
-| Wiring capacitance (colcore.wiring_fF) | 583 fF |
+| Wiring capacitance (colcore.wiring_fF) | 580 fF |
 | Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
 
 The figures below were summed over the coupling capacitors of each net in build/extracted/colcore.spice. The SPICE colcore estimates 3 fF for each data line.
 
 | Net | Wiring capacitance |
 |---|---|
-| dl, dlb | 53.6 fF, 53.8 fF |
-| dp, dn | 41.4 fF, 40.4 fF |
+| dl, dlb | 54.2 fF, 53.7 fF |
+| dp, dn | 40.1 fF, 39.2 fF |
 | tail | 52.5 fF |
 | outp, outn | 10.2 fF, 9.0 fF |
 
@@ -77,9 +77,9 @@ benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the
 
 | Corner | Split at sae, extracted | Decision, extracted | Decision, schematic |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 58.5 mV | 940 ps | 532 ps |
-| ss, 1.62 V, 125 C | 58.1 mV | 1682 ps | 980 ps |
-| ff, 1.98 V, 125 C | 58.6 mV | 898 ps | 497 ps |
-| sf, 1.62 V, -40 C | 58.3 mV | 837 ps | 460 ps |
+| tt, 1.8 V, 27 C | 58.5 mV | 951 ps | 532 ps |
+| ss, 1.62 V, 125 C | 58.1 mV | 1696 ps | 980 ps |
+| ff, 1.98 V, 125 C | 58.6 mV | 909 ps | 497 ps |
+| sf, 1.62 V, -40 C | 58.3 mV | 850 ps | 460 ps |
 
 The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle. The wiring on dp, dn and tail almost doubles the decision time of the current-limited amplifier, so its sizing should be judged on the extracted netlist.
