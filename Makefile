@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/colcore.gds build/layout/colcore.spice
+layout: netlists build/layout/colcore.gds build/layout/colcore.spice
 
 build/layout/colcore.gds: layout/colcore.tcl
 	@mkdir -p $(@D)
