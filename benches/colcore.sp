@@ -16,8 +16,8 @@ xiselb vdd selb0 vdd 0 ctrl_inv
 vlow low 0 0
 
 * The split comes from bitline sources through 5 kohm, which the precharge overrides until 1 ns.
-vbl src 0 {vdd - 0.06}
 vblb srcb 0 {vdd}
+vsplit srcb src 0.06
 rbl src bl0 5k
 rblb srcb blb0 5k
 

@@ -87,8 +87,9 @@ device MRSTDN  sa_rst   dn   sae  vdd
 foreach name {DIN0 DIN1 DIN2 DIN3 DIN4} {
     device $name sa_in vss vss vss
 }
-device DLAT0 sa_lat_n vss vss vss
-device DLAT1 sa_lat_n vss vss vss
+foreach name {DLAT0 DLAT1 DLAT2 DLAT3} {
+    device $name sa_lat_n vss vss vss
+}
 
 # Trim units: a finger from the tail to its bit's node, switched onto dp or dn
 set fingers {0_0 1_0 1_1 2_0 2_1 2_2 2_3 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7}
@@ -180,11 +181,14 @@ row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] 
     [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
 decode 2 2 en2 enp2 enn2
 
-# Amplifier: the input pair is a cross quad over two rows, dummies at every row end
-row latch_p pfet {} {{dp dn}} {MRSTDP MRSTOUTP MPLATP MPLATN MRSTOUTN MRSTDN}
-row latch_n nfet {} {} {tap DLAT0 MLATP0 MLATN0 MLATN1 MLATP1 DLAT1 tap}
-row input_a nfet {} {} {tap DIN0 MINP0 MINN0 MTAIL MINN1 MINP1 DIN1 tap}
-row input_b nfet {} {} {tap DIN2 MINN2 MINP2 DIN4 MINP3 MINN3 DIN3 tap}
+# Amplifier: input pair and latch NMOS are cross quads over two rows, dummies at every row end
+# Each pair of rows lists its tracks in mirrored order, so that the two sides see the same wiring.
+row latch_p1 pfet {sae {outp outn}} {{dp dn} vdd outn outp} {MRSTDP MPLATP MPLATN MRSTDN}
+row latch_p2 pfet {sae} {vdd outp outn} {MRSTOUTP MRSTOUTN}
+row latch_n1 nfet {vss outp outn} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
+row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
+row input_a nfet {vss dl dlb sae} {vss dp tail dn} {tap DIN0 MINP0 MINN0 MTAIL MINN1 MINP1 DIN1 tap}
+row input_b nfet {vss dlb dl} {vss dn tail dp} {tap DIN2 MINN2 MINP2 DIN4 MINP3 MINN3 DIN3 tap}
 
 # Trim units, each side the mirror of the other
 proc pairs {name p n list} {
@@ -211,15 +215,16 @@ decode 0 0 en0 enp0 enn0
 decode h M enh enph ennh
 
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
-# dp and dn keep one place away from the data lines to limit kickback onto them.
+# dp and dn keep one place away from the data lines to limit kickback onto them, and sae has a spine
+# on each side so that it couples equally into outp and outn.
 # Across the amplifier all sixteen places are taken, so vdd runs on metal4 over the tail.
 array set spine {
     dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.8
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
-    t4 1.2    enp3 2.8  enp2 3.6   enn2 9.2   enn3 10.0  t4b 11.6
-    dp 2.0    outp 4.4  sae 5.2    tail 6.0   outn 8.4   dn 10.8
-    xp3 4.4   xp2 4.4   xn3 8.4    xn2 8.4
+    t4 1.2    enp3 2.8  enp2 4.4   enn2 8.4   enn3 10.0  t4b 11.6
+    dp 2.0    outp 3.6  sae {5.2 7.6}  tail 6.0  outn 9.2  dn 10.8
+    xp3 3.6   xp2 3.6   xn3 9.2    xn2 9.2
     enp1 2.8  enp0 3.6  enph 5.2   ennh 7.6   enn0 9.2   enn1 10.0
 }
 foreach name {t0 t1 t2 t3 tm} {
@@ -234,7 +239,7 @@ set across {preb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3}
 
 # Rows drawn as mirror images about the centre line, sources and drains included
 proc mirrored {name} {
-    foreach pattern {latch_? input_? trim*} {
+    foreach pattern {latch_* input_? trim*} {
         if {[string match $pattern $name]} {return 1}
     }
     return 0
@@ -463,7 +468,7 @@ foreach segment $segments {
 foreach key [array names track_x] {
     set net $track_net($key)
     set xs $track_x($key)
-    if {[info exists spine($net)]} {lappend xs $spine($net)}
+    if {[info exists spine($net)]} {lappend xs {*}$spine($net)}
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     if {[lsearch -exact $across $net] >= 0} {set x1 0.0; set x2 $width}
@@ -491,24 +496,25 @@ foreach net [array names net_tracks] {
         if {[llength $keys] > 1} {error "$net spans [llength $keys] channels and has no spine"}
         continue
     }
-    set x $spine($net)
     set layer metal3
     if {[info exists spine_layer($net)]} {set layer $spine_layer($net)}
-    set ylist {}
-    foreach key $keys {
-        set y $track_y($key)
-        lappend ylist $y
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        if {$layer eq "metal4"} {
-            rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
-            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-    }
-    set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.2}]
-    if {[string match bl* $net]} {set y2 $height}
     set half [expr {$layer eq "metal4" ? 0.2 : 0.19}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    foreach x $spine($net) {
+        set ylist {}
+        foreach key $keys {
+            set y $track_y($key)
+            lappend ylist $y
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            if {$layer eq "metal4"} {
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            }
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.2}]
+        if {[string match bl* $net]} {set y2 $height}
+        rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
     set spine_top($net) [list $y2 $layer]
 }
 
@@ -517,7 +523,7 @@ set index 0
 foreach net $ports {
     incr index
     if {[info exists spine_top($net)]} {
-        set x $spine($net)
+        set x [lindex $spine($net) 0]
         lassign $spine_top($net) y layer
         box [format %.3fum [expr {$x - 0.19}]] [format %.3fum [expr {$y - 0.3}]] [format %.3fum [expr {$x + 0.19}]] [format %.3fum $y]
         label $net c $layer
