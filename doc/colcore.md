@@ -1,6 +1,6 @@
 # colcore layout
 
-colcore is the drawn core of one column group: four precharges, colmux4, wrdrv and sense_amp, with the same ports as the SPICE colcore. It is 12.8 um wide, so that it sits under four columns of the array at their 3.2 um pitch, and 187.5 um tall (2400 um2). One Magic Tcl script, layout/colcore.tcl, draws it from the kit's device generators, and `make layout` writes build/layout/colcore.gds together with the schematic that LVS compares against. `make layout-picture` renders doc/colcore_layout.png from the GDS.
+colcore is the drawn core of one column group: four precharges, colmux4, wrdrv and sense_amp, with the same ports as the SPICE colcore. It is 12.8 um wide, so that it sits under four columns of the array at their 3.2 um pitch, and 197.8 um tall (2532 um2). One Magic Tcl script, layout/colcore.tcl, draws it from the kit's device generators, and `make layout` writes build/layout/colcore.gds together with the schematic that LVS compares against. `make layout-picture` renders doc/colcore_layout.png from the GDS.
 
 ![colcore layout](colcore_layout.png)
 
@@ -16,8 +16,8 @@ The rows, from the array side down:
 | mux_p, mux_n | MPT and MPC, then MNT and MNC, at 0.8 and 2.4 um in the column |
 | write_p, write_n | the write driver, PMOS and NMOS |
 | decode3_p, decode3_q, decode3_n, decode2_p, decode2_n | trim decode of bits 3 and 2, and the t4 inverter |
-| latch_p | the reset PMOS and the latch PMOS |
-| latch_n | the latch NMOS (two fingers a side) between dummies |
+| latch_p1, latch_p2 | the latch PMOS with the dp and dn resets, then the output resets |
+| latch_n1, latch_n2 | the latch NMOS (two fingers a side) and four dummies |
 | input_a, input_b | the input pair (four fingers a side), the tail and five dummies |
 | trim3a to trim3d, trim2a, trim2b, trim1, trim0, trimh | the trim units, two per side in each row (one in trim0 and trimh) |
 | decode1, decode0, decodeh (p and n each) | trim decode of bits 1 and 0 and of the half unit |
@@ -31,12 +31,13 @@ Every device size is a line in the table at the top of the script (type, total W
 | Group | Arrangement |
 |---|---|
 | Input pair | Cross quad over two rows: P N (tail) N P above N P (dummy) P N, with a dummy at each row end |
-| Latch NMOS | P N N P in one row, with a dummy at each end |
+| Latch NMOS | Cross quad over two rows: P N above N P, with a dummy at each row end |
 | Trim units | Each finger and its switch has its mirror image on the other side of the row's centre tap |
 | Amplifier and trim rows | Drawn as mirror images about the centre line, sources and drains included |
-| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. dp and dn keep one place away from the data lines, which holds their coupling to 2.0 and 2.1 fF |
+| Amplifier tracks | Each pair of amplifier rows lists its tracks in mirrored order (outn, dp, dn, outp above outp, dn, dp, outn), so each net sees the same neighbours as its twin |
+| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. sae has a spine on each side. dp and dn keep one place away from the data lines, which holds their coupling to 2.0 fF each |
 
-Dummies have gate, source and drain on vss, and LVS drops them. The sides are not perfectly balanced in wiring. sae runs next to outp on one side only, and the tail spine faces vss on the other side, so outp and dp carry about 1 fF more than outn and dn (table below). The trim absorbs a static offset of this kind.
+Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone. The sides are still not identical, because the centre line has the tail and vdd spines on one side and vss on the other. outn carries 1 fF more than outp in total, which the other couplings offset to within 1.2 mV (table below).
 
 ## Ports
 
@@ -56,30 +57,41 @@ All figures come from the extracted layout (parasitics "c") unless marked as sch
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, Magic extraction and netgen | match |
-| Area (colcore.area_um2) | 2400 um2 |
-| Wiring capacitance (colcore.wiring_fF) | 580 fF |
+| Area (colcore.area_um2) | 2532 um2 |
+| Wiring capacitance (colcore.wiring_fF) | 602 fF |
 | Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
 
 The figures below were summed over the coupling capacitors of each net in build/extracted/colcore.spice. The SPICE colcore estimates 3 fF for each data line.
 
 | Net | Wiring capacitance |
 |---|---|
-| dl, dlb | 54.2 fF, 53.7 fF |
-| dp, dn | 40.1 fF, 39.2 fF |
-| tail | 52.5 fF |
-| outp, outn | 10.2 fF, 9.0 fF |
+| dl, dlb | 55.7 fF, 55.3 fF |
+| dp, dn | 42.6 fF, 42.8 fF |
+| tail | 53.0 fF |
+| outp, outn | 12.4 fF, 13.5 fF |
 
 The data lines carry about 18 times their estimate because they reach the gate of every trim finger, which spreads them over most of the cell's height. In the macro this load sits on the selected bitline pair during a read, so the split at sae must be checked on the extracted colcore.
 
-## Read bench
+## Benches
 
 benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the bitlines settle to a 60 mV split from sources behind 5 kohm. sae rises at 4 ns through an inverter, and the output latch loads outp and outn. The trim code is all zeros and the write driver is off. The figure is the time from sae at half supply to outp at half supply.
 
 | Corner | Split at sae, extracted | Decision, extracted | Decision, schematic |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 58.5 mV | 951 ps | 532 ps |
-| ss, 1.62 V, 125 C | 58.1 mV | 1696 ps | 980 ps |
-| ff, 1.98 V, 125 C | 58.6 mV | 909 ps | 497 ps |
-| sf, 1.62 V, -40 C | 58.3 mV | 850 ps | 460 ps |
+| tt, 1.8 V, 27 C | 58.4 mV | 975 ps | 532 ps |
+| ss, 1.62 V, 125 C | 58.1 mV | 1720 ps | 980 ps |
+| ff, 1.98 V, 125 C | 58.5 mV | 934 ps | 497 ps |
+| sf, 1.62 V, -40 C | 58.2 mV | 893 ps | 460 ps |
 
 The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle. The wiring on dp, dn and tail almost doubles the decision time of the current-limited amplifier, so its sizing should be judged on the extracted netlist.
+
+benches/colcore_offset.sp runs the same read ten times and bisects the split at which the column group reads the other way. With no mismatch in the models this offset comes from the wiring alone, and the row holds it within 3 mV.
+
+| Corner | Offset, extracted |
+|---|---|
+| tt | 0.21 mV |
+| ss | 0.85 mV |
+| ff | -1.20 mV |
+| sf | 1.08 mV |
+
+These come from the same `signoff run signoff/colcore.toml`. The schematic gives -0.02 mV at tt.
