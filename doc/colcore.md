@@ -6,7 +6,7 @@ colcore is the drawn core of one column group: four precharges, colmux4, wrdrv a
 
 ## Floorplan
 
-Every transistor is drawn as single fingers with vertical gates, in rows of one device type. Each row has a channel of horizontal metal2 tracks above it for the gates and one below it for sources and drains. Every terminal reaches its track on a metal1 stub. Nets that appear in more than one channel run vertically on metal3 spines, which sit on a 0.8 um grid from x = 0.4 um. The grid repeats in every group, so spines of neighbouring groups keep their spacing. A tap stripe runs under every row (p-tap in the substrate, n-tap in the well) and is contacted wherever a supply stub crosses it. Neighbouring PMOS rows share one well.
+Every transistor is drawn in single fingers with vertical gates, in rows of one device type. Each row has a channel of horizontal metal2 tracks above it for the gates and one below it for sources and drains. Every terminal reaches its track on a metal1 stub. Nets that appear in more than one channel run vertically on metal3 spines, which sit on a 0.8 um grid from x = 0.4 um. The grid repeats in every group, so spines of neighbouring groups keep their spacing. A tap stripe runs under every row (p-tap in the substrate, n-tap in the well) and is contacted wherever a supply stub crosses it. Neighbouring PMOS rows share one well.
 
 The rows, from the array side down:
 
@@ -94,4 +94,4 @@ benches/colcore_offset.sp runs the same read ten times and bisects the split at 
 | ff | -1.20 mV |
 | sf | 1.08 mV |
 
-These come from the same `signoff run signoff/colcore.toml`. The schematic gives -0.02 mV at tt.
+These come from the same `signoff run signoff/colcore.toml`. The same bisection on the schematic gave -0.02 mV at tt.
