@@ -12,14 +12,15 @@ array set size {
     wr_buf_n    {nfet 0.84 0.15 1}
     wr_pull_p   {pfet 2    0.18 1}
     wr_pull_n   {nfet 4    0.15 1}
-    sa_in       {nfet 5    0.3  1}
-    sa_tail     {nfet 1.5  0.5  1}
-    sa_lat_n    {nfet 1    0.3  1}
+    sa_in       {nfet 4    0.4  1}
+    sa_tail     {nfet 1    0.5  1}
+    sa_lat_n    {nfet 2    0.3  1}
     sa_lat_p    {pfet 1.5  0.15 1}
     sa_rst      {pfet 0.84 0.15 1}
     sa_finger   {nfet 0.42 0.3  1}
     sa_switch   {nfet 0.42 0.15 1}
-    sa_switch_h {nfet 0.42 0.5  1}
+    sa_finger_h {nfet 0.42 0.39 1}
+    sa_switch_h {nfet 0.42 0.15 1}
     sa_inv_p    {pfet 0.42 0.15 1}
     sa_inv_n    {nfet 0.42 0.15 1}
     en0_p       {pfet 0.84 0.15 1}
@@ -100,9 +101,9 @@ foreach f $fingers {
     device MFN$f sa_finger xn$bit dlb     tail
     device MSN$f sa_switch dn     enn$bit xn$bit
 }
-device MFPH sa_finger   xph dl   tail
+device MFPH sa_finger_h xph dl   tail
 device MSPH sa_switch_h dp  enph xph
-device MFNH sa_finger   xnh dlb  tail
+device MFNH sa_finger_h xnh dlb  tail
 device MSNH sa_switch_h dn  ennh xnh
 
 # Trim decode: an inverter per bit and a NOR of each inverted bit with t4 or t4b
