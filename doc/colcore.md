@@ -37,7 +37,7 @@ Every device size is a line in the table at the top of the script (type, total W
 | Amplifier tracks | Each pair of amplifier rows lists its tracks in mirrored order (outn, dp, dn, outp above outp, dn, dp, outn), so each net sees the same neighbours as its twin |
 | Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. sae has a spine on each side. dp and dn keep one place away from the data lines, which holds their coupling to 2.0 fF each |
 
-Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone. The sides are still not identical, because the centre line has the tail and vdd spines on one side and vss on the other. outn carries 1 fF more than outp in total, which the other couplings offset to within 1.2 mV (table below).
+Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone. The sides are still not identical, because the centre line has the tail and vdd spines on one side and vss on the other. outn carries 1 fF more than outp in total, which the other couplings offset to within 1.9 mV (table below).
 
 ## Ports
 
@@ -65,10 +65,10 @@ The figures below were summed over the coupling capacitors of each net in build/
 
 | Net | Wiring capacitance |
 |---|---|
-| dl, dlb | 55.7 fF, 55.3 fF |
-| dp, dn | 42.6 fF, 42.8 fF |
-| tail | 53.0 fF |
-| outp, outn | 12.4 fF, 13.5 fF |
+| dl, dlb | 55.9 fF, 55.5 fF |
+| dp, dn | 42.0 fF, 42.2 fF |
+| tail | 50.1 fF |
+| outp, outn | 13.5 fF, 14.5 fF |
 
 The data lines carry about 18 times their estimate because they reach the gate of every trim finger, which spreads them over most of the cell's height. In the macro this load sits on the selected bitline pair during a read, so the split at sae must be checked on the extracted colcore.
 
@@ -78,20 +78,20 @@ benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the
 
 | Corner | Split at sae, extracted | Decision, extracted | Decision, schematic |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 58.4 mV | 975 ps | 532 ps |
-| ss, 1.62 V, 125 C | 58.1 mV | 1720 ps | 980 ps |
-| ff, 1.98 V, 125 C | 58.5 mV | 934 ps | 497 ps |
-| sf, 1.62 V, -40 C | 58.2 mV | 893 ps | 460 ps |
+| tt, 1.8 V, 27 C | 58.5 mV | 1340 ps | 785 ps |
+| ss, 1.62 V, 125 C | 58.2 mV | 2414 ps | 1485 ps |
+| ff, 1.98 V, 125 C | 58.5 mV | 1268 ps | 720 ps |
+| sf, 1.62 V, -40 C | 58.3 mV | 1215 ps | 663 ps |
 
-The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle. The wiring on dp, dn and tail almost doubles the decision time of the current-limited amplifier, so its sizing should be judged on the extracted netlist.
+The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle, and ss meets it by 0.6 ns. The wiring on dp, dn, outp, outn and tail adds about 0.9 ns at ss to the decision of the current-limited amplifier, which the macro's access time must absorb, so the amplifier's sizing should be judged on the extracted netlist.
 
 benches/colcore_offset.sp runs the same read ten times and bisects the split at which the column group reads the other way. With no mismatch in the models this offset comes from the wiring alone, and the row holds it within 3 mV.
 
 | Corner | Offset, extracted |
 |---|---|
-| tt | 0.21 mV |
-| ss | 0.85 mV |
-| ff | -1.20 mV |
-| sf | 1.08 mV |
+| tt | -0.79 mV |
+| ss | -0.03 mV |
+| ff | -1.85 mV |
+| sf | -0.03 mV |
 
-These come from the same `signoff run signoff/colcore.toml`. The same bisection on the schematic gave -0.02 mV at tt.
+These come from the same `signoff run signoff/colcore.toml`. The same bisection on the schematic gave 0.02 mV at tt.

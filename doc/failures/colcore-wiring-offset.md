@@ -10,4 +10,4 @@ The current-limited amplifier integrates slowly, so small differences in the wir
 
 ## Fix
 
-The latch NMOS became a cross quad over two rows like the input pair, the latch PMOS were split over two rows, and each pair of rows lists its tracks in mirrored order. sae got a second spine on the other side. The offset is now 0.21, 0.85, -1.20 and 1.08 mV at tt, ss, ff and sf, and the offset row of the colcore configuration holds it within 3 mV.
+The latch NMOS became a cross quad over two rows like the input pair, the latch PMOS were split over two rows, and each pair of rows lists its tracks in mirrored order. sae got a second spine on the other side. With the amplifier's current sizes the offset is now -0.79, -0.03, -1.85 and -0.03 mV at tt, ss, ff and sf, and the offset row of the colcore configuration holds it within 3 mV.
