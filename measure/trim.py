@@ -1,70 +1,144 @@
-"""Sense-amplifier trim: the controller's code search at 1.8 V and 27 C, then the residual offset held over supply and temperature."""
+"""Sense-amplifier trim on colcore: the controller's code search in test mode, then the residual offset held over supply and temperature."""
 
 import os
 import sys
+from pathlib import Path
 
 from measure.ngspice import Session, SimulationError, header, measured
 
+ROOT = Path(__file__).resolve().parents[1]
 NOMINAL = (1.8, 27.0)
 ENDS = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
 MAGNITUDE_BITS = 4
 STEP = "20p"
+STOP = "5.6n"
+RESOLUTION = 0.25e-3
+LSB_GUESS = 1.3e-3
+CELLS = 16
 
-# Each trial settles the lines for 1 ns, releases them at 1 ns and fires sae at 1.2 ns. The outputs are read
-# at 5 ns. A decision takes about 0.15 ns at ss, but a trial within a few uV of the threshold can take well
-# over 1 ns to resolve, and q must have followed it by the time it is read.
-DECK = """* PARVIS sense amplifier trim bench
+# Steps per LSB cost four offsets a temperature end, so they run on one sample in four.
+STEP_SAMPLES = 4
+
+# Timing of one trial, as in a read at tt: preb releases the lines at 1 ns and sae rises about 1.2 ns later.
+# In a read the split device holds the selected bitlines at vdd - dv from the release until 1.7 ns, and
+# the lines then float for 0.5 ns before sae. The outputs are read 3.3 ns after sae.
+DECK = """* PARVIS sense amplifier trim bench on colcore
 {header}
-* bench parameters, prefixed to keep clear of names in the model files
-.param tb_vs={vdd} tb_dvp=0 tb_dvn=0 tb_hold=1 tb_t0=0 tb_t1=0 tb_t2=0 tb_t3=0 tb_t4=0 tb_tm=1
+.include "{root}/spice/gates.sp"
+.include "{root}/spice/colcore.sp"
 
-* supply and trim pins, as the fuses or the controller hold them
-vsup vdd 0 {{tb_vs}}
-vt0 t0s 0 {{tb_vs*tb_t0}}
-vt1 t1s 0 {{tb_vs*tb_t1}}
-vt2 t2s 0 {{tb_vs*tb_t2}}
-vt3 t3s 0 {{tb_vs*tb_t3}}
-vt4 t4s 0 {{tb_vs*tb_t4}}
-vtm tms 0 {{tb_vs*tb_tm}}
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
-rt3 t3s t3 1k
-rt4 t4s t4 1k
-rtm tms tm 1k
+* colcore supply, and the drivers on their own so that colcore's charge can be read
+vsup vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vsaedrv vsaedrv 0 {vdd}
 
-* sense enable from the control block, 100 ps edge
-vsae saes 0 pwl(0 0 1.2n 0 1.3n {{tb_vs}})
-rsae saes sae 200
+* control edges through the control block's last inverters, 100 ps at their inputs
+vpreb preb_in 0 pwl({preb})
+xpreb preb_in preb vdrv 0 ctrl_inv wn=2 wp=4
+vsae sae_in 0 pwl({sae})
+xsae sae_in sae vsaedrv 0 ctrl_inv wn=3 wp=6
+* sae wire across the four groups (estimate)
+csae sae 0 7.7f
 
-* data lines: precharged to the split through the precharge's on resistance, then released unless held
-vpp pre_p 0 {{tb_vs-tb_dvp}}
-vpn pre_n 0 {{tb_vs-tb_dvn}}
-vhold hctl 0 pwl(0 1 1n 1 1.05n {{tb_hold}})
-.model precharge sw vt=0.5 vh=0 ron=3k roff=1e12
-spp pre_p inp hctl 0 precharge
-spn pre_n inn hctl 0 precharge
-* bitline, data line, mux and wire of one side (estimate)
-cdlp inp 0 70f
-cdln inn 0 70f
+* column 0 selected, write driver off
+vsel sel_in 0 0
+vdesel desel_in 0 {vdd}
+xsel0 sel_in sel0 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb0 desel_in selb0 vdrv 0 ctrl_inv wn=1.5 wp=3
+xsel1 desel_in sel1 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb1 sel_in selb1 vdrv 0 ctrl_inv wn=1.5 wp=3
+xsel2 desel_in sel2 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb2 sel_in selb2 vdrv 0 ctrl_inv wn=1.5 wp=3
+xsel3 desel_in sel3 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb3 sel_in selb3 vdrv 0 ctrl_inv wn=1.5 wp=3
+xwen desel_in wen vdrv 0 ctrl_inv wn=0.84 wp=1.68
+xd desel_in d vdrv 0 ctrl_inv
 
-xsa inp inn sae tm t0 t1 t2 t3 t4 outp outn vdd 0 sense_amp
+* test mode and code, as the trim controller or the fuses hold them
+vt0 t0_in 0 {vdd}
+vt1 t1_in 0 {vdd}
+vt2 t2_in 0 {vdd}
+vt3 t3_in 0 {vdd}
+vt4 t4_in 0 {vdd}
+vtm tm_in 0 0
+xt0 t0_in t0 vdrv 0 ctrl_inv
+xt1 t1_in t1 vdrv 0 ctrl_inv
+xt2 t2_in t2 vdrv 0 ctrl_inv
+xt3 t3_in t3 vdrv 0 ctrl_inv
+xt4 t4_in t4 vdrv 0 ctrl_inv
+xtm tm_in tm vdrv 0 ctrl_inv
+
+* split device: a PMOS on each selected bitline that pulls it to vdd - dv after the release (read only)
+vsplitp splitp 0 {vdd}
+vsplitn splitn 0 {vdd}
+vforce force_in 0 pwl({force})
+xforce force_in forceb vdrv 0 ctrl_inv
+xsplitp bl0 forceb splitp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsplitn blb0 forceb splitn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
++ preb wen d sae tm t0 t1 t2 t3 t4 outp outn vdd 0 colcore
+
+* one column of cells holding a checkerboard, RD and WR low; the other columns carry their wire only
+{cells}
+* bitline wires, 64 um at 0.15 fF/um (estimate)
+cbl0 bl0 0 9.6f
+cblb0 blb0 0 9.6f
+cbl1 bl1 0 9.6f
+cblb1 blb1 0 9.6f
+cbl2 bl2 0 9.6f
+cblb2 blb2 0 9.6f
+cbl3 bl3 0 9.6f
+cblb3 blb3 0 9.6f
+
+* output latch on 10 um of wire, and the flop D pin with 20 fF of wire on dout (estimates)
 xlatch outp outn q vdd 0 outlatch
-* wire to the latch, and the flop D pin with 20 fF of wire on dout (estimates)
-cwp outp 0 2f
-cwn outn 0 2f
+cwp outp 0 1.5f
+cwn outn 0 1.5f
 cq q 0 22f
 
 .save v(outp) v(outn) v(q)
-.meas tran vop find v(outp) at=5n
-.meas tran von find v(outn) at=5n
-.meas tran vq find v(q) at=5n
+.meas tran vop find v(outp) at=5.5n
+.meas tran von find v(outn) at=5.5n
+.meas tran vq find v(q) at=5.5n
 .end
 """
 
 
 class TrimError(RuntimeError):
     pass
+
+
+def column(count=CELLS):
+    """Cell instances on bl0 and blb0 with RD and WR low, and their alternating data."""
+    lines = [f"xcell{row} bl0 blb0 0 0 vdd 0 bitcell8t" for row in range(count)]
+    lines += [f".ic v(xcell{row}.{'qb' if row % 2 else 'q'})=0" for row in range(count)]
+    return "\n".join(lines)
+
+
+def edges(vdd, force):
+    """PWL points of preb, sae and the split device's gate at this supply."""
+    on = vdd if force else 0.0
+    return {"preb": f"0 {vdd:g} 1n {vdd:g} 1.1n 0",
+            "sae": f"0 {vdd:g} 2.1n {vdd:g} 2.2n 0",
+            "force": f"0 0 1.0n 0 1.1n {on:g} 1.6n {on:g} 1.7n 0"}
+
+
+def deck(header_text, vdd=NOMINAL[0]):
+    return DECK.format(header=header_text, root=ROOT, vdd=vdd, cells=column(), **edges(vdd, False))
+
+
+def settings(vdd, code, tm, split):
+    """ngspice alter commands that set up one trial. A read (tm low) puts the split on the bitlines."""
+    sign, magnitude = bits(code)
+    levels = {f"vt{bit}": (magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS)}
+    levels.update({"vt4": sign, "vtm": 1 if tm else 0})
+    # the pin drivers invert
+    commands = [f"alter {source} dc={vdd * (1 - level):.9g}" for source, level in levels.items()]
+    commands += [f"alter {source} dc={vdd:.9g}" for source in ("vsup", "vdrv", "vsaedrv", "vdesel")]
+    commands += [f"alter vsplitp dc={vdd - max(0.0, -split):.9g}", f"alter vsplitn dc={vdd - max(0.0, split):.9g}"]
+    commands += [f"alter @v{name}[pwl] = [ {points} ]" for name, points in edges(vdd, not tm).items()]
+    return commands
 
 
 def signed(sign, magnitude):
@@ -96,26 +170,31 @@ def search(polarity):
     return sign, magnitude
 
 
-def threshold(decide, span=0.03, tolerance=0.01, floor=100e-6, most=40):
-    """The input split (V) at which decide(split) turns from False to True.
+def threshold(decide, guess=0.0, width=2e-3, resolution=RESOLUTION, widest=0.2, most=40):
+    """The input split (V) at which decide(split) turns from False to True, to within resolution.
 
-    decide is True when the inp side wins. The search stops at a relative tolerance of the result, or at an
-    absolute floor, because a purely relative stop would never end for an offset near zero.
+    decide is True when the inp side wins. The bracket starts at guess +- width, from what is already known of
+    the offset, and only a side that misses is widened, so a good guess costs two trials and the halvings.
     """
-    for _ in range(4):
-        low_wins, high_wins = decide(-span), decide(span)
+    low, high = guess - width, guess + width
+    low_wins, high_wins = decide(low), decide(high)
+    step = width
+    while low_wins or not high_wins:
         if low_wins and not high_wins:
-            raise TrimError(f"the inp side wins at -{span * 1e3:g} mV and loses at +{span * 1e3:g} mV")
-        if high_wins and not low_wins:
-            break
-        span *= 2
-    else:
-        raise TrimError(f"no decision change within +-{span * 1e3 / 2:g} mV")
-    low, high = -span, span
+            raise TrimError(f"the inp side wins at {low * 1e3:g} mV and loses at {high * 1e3:g} mV")
+        step *= 2
+        if step > widest:
+            raise TrimError(f"no decision change between {low * 1e3:g} and {high * 1e3:g} mV")
+        if low_wins:
+            high, low = low, low - step
+            low_wins = decide(low)
+        else:
+            low, high = high, high + step
+            high_wins = decide(high)
     for _ in range(most):
+        if high - low <= resolution * (1 + 1e-9):
+            return 0.5 * (low + high)
         middle = 0.5 * (low + high)
-        if high - low <= max(tolerance * abs(middle), floor):
-            return middle
         if decide(middle):
             high = middle
         else:
@@ -131,20 +210,16 @@ class Bench:
         self.trials = 0
 
     def trial(self, vdd, temp, code, tm, split):
-        sign, magnitude = bits(code)
-        settings = {"vs": vdd, "t4": sign, "tm": 1 if tm else 0, "hold": 1 if tm else 0,
-                    "dvp": max(0.0, -split), "dvn": max(0.0, split)}
-        settings.update({f"t{bit}": (magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS)})
-        text = self.session.send(*[f"alterparam tb_{name}={value:.9g}" for name, value in settings.items()],
-                                 "reset", f"option temp={temp:g}", f"tran {STEP} 5.1n")
+        # alter rather than alterparam, since a reset rebuilds every device's binned model and costs more than the run
+        text = self.session.send(*settings(vdd, code, tm, split), f"option temp={temp:g}", f"tran {STEP} {STOP}")
         self.trials += 1
         return decision(text, vdd)
 
     def polarity(self, sign, magnitude):
         return self.trial(*NOMINAL, signed(sign, magnitude), True, 0.0)
 
-    def offset(self, vdd, temp, code):
-        return threshold(lambda split: self.trial(vdd, temp, code, False, split))
+    def offset(self, vdd, temp, code, guess=0.0, width=2e-3):
+        return threshold(lambda split: self.trial(vdd, temp, code, False, split), guess, width)
 
 
 def decision(text, vdd):
@@ -176,27 +251,38 @@ def label(vdd, temp):
     return f"{vdd:.2f}".replace(".", "v") + ("_m" if temp < 0 else "_") + f"{abs(temp):.0f}c"
 
 
+def steps_wanted(seed):
+    return int(seed) % STEP_SAMPLES == 1
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = DECK.format(header=header(), vdd=NOMINAL[0])
+    seed = os.environ.get("SIGNOFF_SEED", "1")
 
-    with Session(deck, "trim") as session:
+    with Session(deck(header()), "trim") as session:
         bench = Bench(session)
 
-        # code search at 1.8 V and 27 C
+        # code search in test mode at 1.8 V and 27 C
         sign, magnitude = search(bench.polarity)
         code = signed(sign, magnitude)
 
-        # residual with the code held
-        residuals = {point: bench.offset(*point, code) for point in conditions(vdd, temp)}
-        raw = bench.offset(*NOMINAL, 0)
+        # residual in a read with the code held, bracketed from what is known so far
+        nominal = bench.offset(*NOMINAL, code, 0.0, LSB_GUESS)
+        raw = bench.offset(*NOMINAL, 0, nominal + code * LSB_GUESS, 3e-3)
+        lsb = (raw - nominal) / code if code else LSB_GUESS
+        residuals = {NOMINAL: nominal}
+        for point in conditions(vdd, temp)[1:]:
+            residuals[point] = bench.offset(*point, code, nominal, 1.5e-3)
 
         # step per LSB at both temperature ends
         steps = {}
-        for name, cold_or_hot in (("cold", -40.0), ("hot", 125.0)):
-            plus, zero, minus = (bench.offset(vdd, cold_or_hot, c) for c in (8, 0, -8))
-            steps[name] = ((minus - plus) / 16, (minus - zero) / 8, (zero - plus) / 8)
+        if steps_wanted(seed):
+            for name, cold_or_hot in (("cold", -40.0), ("hot", 125.0)):
+                zero = bench.offset(vdd, cold_or_hot, 0, raw, 3e-3)
+                plus = bench.offset(vdd, cold_or_hot, 8, zero - 8 * lsb, 3e-3)
+                minus = bench.offset(vdd, cold_or_hot, -8, zero + 8 * lsb, 3e-3)
+                steps[name] = ((minus - plus) / 16, (minus - zero) / 8, (zero - plus) / 8)
 
     worst = largest(residuals)
     print(f"trim_code = {code}")

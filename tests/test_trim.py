@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from measure.ngspice import SimulationError
-from measure.trim import TrimError, bits, conditions, decision, largest, search, signed, threshold
+from measure.trim import (RESOLUTION, ROOT, TrimError, bits, column, conditions, deck, decision, largest, search,
+                          settings, signed, steps_wanted, threshold)
 
 CASES = Path(__file__).parent / "cases" / "trim"
 
@@ -47,15 +48,36 @@ def test_code_bits_round_trip():
         bits(16)
 
 
-@pytest.mark.parametrize("flip", [12.0e-3, -8.0e-3, 31.0e-3, -70.0e-3])
-def test_threshold_to_one_percent(flip):
-    found = threshold(lambda split: split > flip)
-    assert abs(found - flip) <= 0.01 * abs(flip)
+class Counted:
+    """A comparator with a known threshold that counts its trials."""
+
+    def __init__(self, flip):
+        self.flip = flip
+        self.calls = 0
+
+    def __call__(self, split):
+        self.calls += 1
+        return split > self.flip
 
 
-def test_threshold_near_zero_stops_at_the_floor():
-    found = threshold(lambda split: split > 20e-6, floor=50e-6)
-    assert abs(found - 20e-6) <= 50e-6
+@pytest.mark.parametrize("flip", [12.0e-3, -8.0e-3, 31.0e-3, -70.0e-3, 0.1e-3])
+def test_threshold_to_the_resolution(flip):
+    found = threshold(Counted(flip))
+    assert abs(found - flip) <= 0.51 * RESOLUTION
+
+
+def test_threshold_with_a_good_guess_is_cheap():
+    near = Counted(4.3e-3)
+    assert abs(threshold(near, 4.0e-3, 1.0e-3) - 4.3e-3) <= 0.51 * RESOLUTION
+    assert near.calls == 5
+    far = Counted(4.3e-3)
+    threshold(far, -20e-3, 1.0e-3)
+    assert far.calls > near.calls
+
+
+def test_threshold_widens_either_side():
+    assert abs(threshold(Counted(-9.0e-3), 0.0, 1.0e-3) + 9.0e-3) <= 0.51 * RESOLUTION
+    assert abs(threshold(Counted(9.0e-3), 0.0, 1.0e-3) - 9.0e-3) <= 0.51 * RESOLUTION
 
 
 def test_threshold_with_swapped_sides_fails():
@@ -66,6 +88,8 @@ def test_threshold_with_swapped_sides_fails():
 def test_threshold_without_a_flip_fails():
     with pytest.raises(TrimError):
         threshold(lambda split: True)
+    with pytest.raises(TrimError):
+        threshold(lambda split: False)
 
 
 def test_largest_residual_in_both_orders():
@@ -96,3 +120,35 @@ def test_bad_trial_output_fails(name):
 def test_empty_output_fails():
     with pytest.raises(SimulationError):
         decision("", 1.8)
+
+
+def test_column_holds_a_checkerboard():
+    text = column()
+    assert text.count("bitcell8t") == 16
+    assert "xcell0 bl0 blb0 0 0 vdd 0 bitcell8t" in text
+    assert ".ic v(xcell0.q)=0" in text and ".ic v(xcell1.qb)=0" in text
+    assert "xcell1.q)" not in text
+
+
+def test_deck_drives_colcore_from_the_project():
+    text = deck("* models")
+    assert f'.include "{ROOT}/spice/colcore.sp"' in text
+    assert "\nxcore bl0 bl1 bl2 bl3 blb0" in text
+    assert text.count("+ preb wen d sae tm t0 t1 t2 t3 t4 outp outn vdd 0 colcore\n") == 1
+    assert "{" not in text and "vsae sae_in 0 pwl(0 1.8 2.1n 1.8 2.2n 0)" in text
+
+
+def test_steps_on_one_sample_in_four():
+    assert [seed for seed in range(1, 17) if steps_wanted(seed)] == [1, 5, 9, 13]
+
+
+def test_settings_drive_the_inverting_pins_and_the_split():
+    commands = settings(1.62, 5, False, 2e-3)
+    assert "alter vt0 dc=0" in commands and "alter vt2 dc=0" in commands
+    assert "alter vt1 dc=1.62" in commands and "alter vt3 dc=1.62" in commands
+    assert "alter vt4 dc=1.62" in commands and "alter vtm dc=1.62" in commands
+    assert "alter vsplitp dc=1.62" in commands and "alter vsplitn dc=1.618" in commands
+    assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 1.62 1.6n 1.62 1.7n 0 ]" in commands
+    search_trial = settings(1.8, -3, True, 0.0)
+    assert "alter vt4 dc=0" in search_trial and "alter vtm dc=0" in search_trial
+    assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 0 1.6n 0 1.7n 0 ]" in search_trial

@@ -1,0 +1,213 @@
+"""Offset share of each device group of sense_amp: a fixed gate shift on one side, then the input offset bisected."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from measure.ngspice import Session, SimulationError, measured
+from measure.trim import ROOT, STEP, Bench, TrimError, deck, threshold
+
+SHIFT = 10e-3
+RESOLUTION = 10e-6
+LEAVES = ["precharge", "colmux4", "wrdrv", "outlatch", "bitcell8t"]
+KIT = "sky130A/libs.tech/combined"
+
+# Devices on the inp side of each group; the gate of every one of them moves up by SHIFT.
+GROUPS = {
+    "input pair": r"XMINP\d*",
+    "latch NMOS": r"XMLATP\d*",
+    "latch PMOS": r"XMPLATP",
+    "reset of outp": r"XMRSTOUTP",
+    "reset of dp": r"XMRSTDP",
+}
+
+
+class SensitivityError(RuntimeError):
+    pass
+
+
+def vt_sigma(kind, width, length):
+    """The kit's Vt sigma (mV) of one device, W and L in um, small-device factor included for nfet_01v8."""
+    area = width * length
+    if kind == "nfet":
+        return 3.356 / math.sqrt(area) * (0.064 / length + 0.992) * (0.245 / width + 0.965) * (0.056 / area + 0.999)
+    if kind == "pfet":
+        return 5.856 / math.sqrt(area)
+    raise SensitivityError(f"no mismatch model for {kind}")
+
+
+def devices(netlist, pattern):
+    """(name, kind, W, L) of every device whose name matches, from a flat subcircuit with continuation lines."""
+    joined = re.sub(r"\n\+", " ", netlist)
+    found = []
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields or not re.fullmatch(pattern, fields[0], re.I):
+            continue
+        kind = re.search(r"sky130_fd_pr__([np]fet)_01v8", line)
+        width = re.search(r"\bW=([\d.]+)", line, re.I)
+        length = re.search(r"\bL=([\d.]+)", line, re.I)
+        if not (kind and width and length):
+            raise SensitivityError(f"no device type, W or L in: {line[:80]}")
+        found.append((fields[0], kind[1], float(width[1]), float(length[1])))
+    if not found:
+        raise SensitivityError(f"no device matches {pattern}")
+    return found
+
+
+def side_sigma(group):
+    """Vt sigma (mV) of one side of a group, its parallel devices weighted by W/L."""
+    weights = [width / length for _, _, width, length in group]
+    spread = sum((weight * vt_sigma(kind, width, length)) ** 2
+                 for weight, (_, kind, width, length) in zip(weights, group))
+    return math.sqrt(spread) / sum(weights)
+
+
+def shifted(netlist, pattern, shift=SHIFT):
+    """The netlist with a source of shift volts in series with the gate of every matching device."""
+    lines = netlist.splitlines()
+    gates = set()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and re.fullmatch(pattern, fields[0], re.I):
+            gates.add(fields[2])
+            fields[2] = f"{fields[2]}_shifted"
+            lines[index] = " ".join(fields)
+    if not gates:
+        raise SensitivityError(f"no device matches {pattern}")
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if not ends:
+        raise SensitivityError("the netlist has no .ends")
+    sources = [f"vshift_{gate} {gate}_shifted {gate} {shift:g}" for gate in sorted(gates)]
+    return "\n".join(lines[:ends[0]] + sources + lines[ends[0]:]) + "\n"
+
+
+def factors(offsets, shift=SHIFT):
+    """Gain from a group's Vt to the line offset. A higher gate on the inp side acts as a lower Vt."""
+    base = offsets["none"]
+    return {group: (base - value) / shift for group, value in offsets.items() if group != "none"}
+
+
+def corners(path=ROOT / "signoff/parvis.limits.toml"):
+    with open(path, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def model_header(corner):
+    """The corner's models with mismatch off, as signoff sets them up."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    process = corner["process"]
+    rescap = f"res_{corner.get('res', 'typical')}__cap_{corner.get('cap', 'typical')}"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+                 "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+                 "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+                 "continuous/models_resistors.spice", "continuous/models_capacitors.spice", f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                 f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]:
+        if not (kit / name).exists():
+            raise SensitivityError(f"the kit has no {kit / name}")
+        lines.append(f".include {kit / name}")
+    lines.append(f".temp {corner['temp']}")
+    return "\n".join(lines) + "\n"
+
+
+def cells(sense_amp):
+    texts = []
+    for leaf in LEAVES:
+        path = ROOT / "build/xschem" / f"{leaf}.spice"
+        if not path.exists():
+            raise SensitivityError(f"{path} is missing; run make netlists")
+        texts.append(path.read_text())
+    return "\n".join(texts + [sense_amp])
+
+
+def offset(job):
+    """The offset (V) at the corner's own supply and temperature, code 0, in a read."""
+    group, netlist, corner, folder = job
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells(netlist))
+    text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
+    with Session(text, "sensitivity", folder) as session:
+        bench = Bench(session)
+        return group, threshold(lambda split: bench.trial(corner["vdd"], corner["temp"], 0, False, split),
+                                0.0, 2e-3, RESOLUTION)
+
+
+def charge(netlist, corner, folder):
+    """colcore's supply charge (fC) over one test-mode read cycle, and that of the sae driver."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells(netlist))
+    text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n', corner["vdd"])
+    cycle = {"vpreb preb_in 0 pwl(0 {tb_vs} 1n {tb_vs} 1.1n 0)":
+             "vpreb preb_in 0 pwl(0 {tb_vs} 1n {tb_vs} 1.1n 0 11n 0 11.1n {tb_vs})",
+             "vsae sae_in 0 pwl(0 {tb_vs} 2.1n {tb_vs} 2.2n 0)":
+             "vsae sae_in 0 pwl(0 {tb_vs} 2.1n {tb_vs} 2.2n 0 11n 0 11.1n {tb_vs})"}
+    for old, new in cycle.items():
+        if old not in text:
+            raise SensitivityError(f"the trim deck has no line {old}")
+        text = text.replace(old, new)
+    measures = (".meas tran q_core integ i(vsup) from=0.5n to=20.5n\n"
+                ".meas tran q_sae integ i(vsaedrv) from=0.5n to=20.5n\n")
+    text = text.replace(".end\n", measures + ".option num_threads=1\n.end\n")
+    with Session(text, "charge", folder) as session:
+        output = session.send("alterparam tb_tm=0", "reset", f"option temp={corner['temp']:g}", f"tran {STEP} 20.6n")
+    return -measured(output, "q_core") * 1e15, -measured(output, "q_sae") * 1e15
+
+
+def table(netlist, found):
+    """Markdown rows: group, devices a side, size, Vt sigma a device, factor, offset sigma. Then the total."""
+    rows = ["| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |",
+            "|---|---|---|---|---|---|"]
+    total = 0.0
+    for group, factor in found.items():
+        members = devices(netlist, GROUPS[group])
+        share = abs(factor) * math.sqrt(2) * side_sigma(members)
+        total += share ** 2
+        sizes = sorted({f"{width:g}/{length:g}" for _, _, width, length in members})
+        sigmas = sorted({f"{vt_sigma(kind, width, length):.2f}" for _, kind, width, length in members})
+        rows.append(f"| {group} | {len(members)} | {', '.join(sizes)} | {', '.join(sigmas)} | {abs(factor):.3f} | {share:.2f} |")
+    rows.append(f"| all | | | | | {math.sqrt(total):.2f} |")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", default=None, help="corner name (repeat); default tt")
+    parser.add_argument("--netlist", default=str(ROOT / "build/xschem/sense_amp.spice"))
+    parser.add_argument("--folder", default=str(ROOT / "build/sensitivity"))
+    parser.add_argument("--charge", action="store_true", help="also print the charge per test-mode read")
+    arguments = parser.parse_args(argv)
+
+    netlist = Path(arguments.netlist).read_text()
+    known = corners()
+    for name in arguments.corner or ["tt"]:
+        if name not in known:
+            raise SensitivityError(f"no corner {name}")
+        corner = known[name]
+        folder = Path(arguments.folder) / name
+        jobs = [("none", netlist, corner, folder / "none")]
+        jobs += [(group, shifted(netlist, pattern), corner, folder / re.sub(r"\W+", "_", group))
+                 for group, pattern in GROUPS.items()]
+        with ProcessPoolExecutor(3) as pool:
+            offsets = dict(pool.map(offset, jobs))
+        print(f"## {name}, {corner['vdd']:g} V, {corner['temp']:g} C, offset at code 0 {offsets['none'] * 1e3:.3f} mV\n")
+        print(table(netlist, factors(offsets)))
+        if arguments.charge:
+            core, sae = charge(netlist, corner, folder / "charge")
+            print(f"\ncharge per test-mode read: colcore {core:.1f} fC, sae driver {sae:.1f} fC")
+        print()
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, TrimError, SensitivityError, OSError) as failure:
+        print(f"sensitivity failed: {failure}", file=sys.stderr)
+        sys.exit(1)
