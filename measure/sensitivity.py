@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from measure.ngspice import Session, SimulationError, measured
-from measure.trim import ROOT, STEP, Bench, TrimError, deck, threshold
+from measure.trim import ROOT, STEP, Bench, TrimError, deck, edges, threshold
 
 SHIFT = 10e-3
 RESOLUTION = 10e-6
@@ -93,6 +93,14 @@ def factors(offsets, shift=SHIFT):
     return {group: (base - value) / shift for group, value in offsets.items() if group != "none"}
 
 
+def start_up(folder):
+    """The ngspice start-up file that signoff gives a sky130 run, so that a command run alone parses alike."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
 def corners(path=ROOT / "signoff/parvis.limits.toml"):
     with open(path, "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
@@ -139,15 +147,45 @@ def offset(job):
                                 0.0, 2e-3, RESOLUTION)
 
 
+# (vdd, temp, code, tm) of each offset that the step figures need
+STEP_POINTS = [(1.8, 27.0, 8, False), (1.8, 27.0, -8, False), (1.8, 27.0, 0, False), (1.8, 27.0, 0, True),
+               (1.8, -40.0, 8, False), (1.8, -40.0, -8, False), (1.8, 125.0, 8, False), (1.8, 125.0, -8, False),
+               (1.62, 27.0, 8, False), (1.62, 27.0, -8, False), (1.98, 27.0, 8, False), (1.98, 27.0, -8, False)]
+
+
+def held(job):
+    """The offset (V) of one (vdd, temp, code, tm) point with the split on the lines, no mismatch."""
+    point, netlist, corner, folder = job
+    vdd, temp, code, tm = point
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells(netlist))
+    text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
+    with Session(text, "step", folder) as session:
+        bench = Bench(session)
+        return point, threshold(lambda split: bench.trial(vdd, temp, code, tm, split, True), 0.0, 20e-3, RESOLUTION)
+
+
+def step_figures(offsets):
+    """Step per LSB (mV) at each supply and temperature, and the half unit's weight in LSB at 1.8 V and 27 C."""
+    steps = {}
+    for vdd, temp, code, _ in STEP_POINTS:
+        if code == 8:
+            steps[(vdd, temp)] = (offsets[(vdd, temp, -8, False)] - offsets[(vdd, temp, 8, False)]) / 16 * 1e3
+    # tm high with sign 0 puts the half unit on the inn side, which raises the offset
+    half = (offsets[(1.8, 27.0, 0, True)] - offsets[(1.8, 27.0, 0, False)]) * 1e3 / steps[(1.8, 27.0)]
+    return steps, half
+
+
 def charge(netlist, corner, folder):
     """colcore's supply charge (fC) over one test-mode read cycle, and that of the sae driver."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells(netlist))
     text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n', corner["vdd"])
-    cycle = {"vpreb preb_in 0 pwl(0 {tb_vs} 1n {tb_vs} 1.1n 0)":
-             "vpreb preb_in 0 pwl(0 {tb_vs} 1n {tb_vs} 1.1n 0 11n 0 11.1n {tb_vs})",
-             "vsae sae_in 0 pwl(0 {tb_vs} 2.1n {tb_vs} 2.2n 0)":
-             "vsae sae_in 0 pwl(0 {tb_vs} 2.1n {tb_vs} 2.2n 0 11n 0 11.1n {tb_vs})"}
+    vdd = corner["vdd"]
+    start = edges(vdd, False)
+    cycle = {f"vpreb preb_in 0 pwl({start['preb']})": f"vpreb preb_in 0 pwl({start['preb']} 11n 0 11.1n {vdd:g})",
+             f"vsae sae_in 0 pwl({start['sae']})": f"vsae sae_in 0 pwl({start['sae']} 11n 0 11.1n {vdd:g})",
+             ".save v(outp) v(outn) v(q)": ".save v(outp) v(outn) v(q) i(vsup) i(vsaedrv)"}
     for old, new in cycle.items():
         if old not in text:
             raise SensitivityError(f"the trim deck has no line {old}")
@@ -156,7 +194,7 @@ def charge(netlist, corner, folder):
                 ".meas tran q_sae integ i(vsaedrv) from=0.5n to=20.5n\n")
     text = text.replace(".end\n", measures + ".option num_threads=1\n.end\n")
     with Session(text, "charge", folder) as session:
-        output = session.send("alterparam tb_tm=0", "reset", f"option temp={corner['temp']:g}", f"tran {STEP} 20.6n")
+        output = session.send(f"option temp={corner['temp']:g}", f"tran {STEP} 20.6n")
     return -measured(output, "q_core") * 1e15, -measured(output, "q_sae") * 1e15
 
 
@@ -182,22 +220,38 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(ROOT / "build/xschem/sense_amp.spice"))
     parser.add_argument("--folder", default=str(ROOT / "build/sensitivity"))
     parser.add_argument("--charge", action="store_true", help="also print the charge per test-mode read")
+    parser.add_argument("--steps", action="store_true", help="also print the step per LSB and the half unit")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--no-groups", action="store_true", help="skip the group factors")
     arguments = parser.parse_args(argv)
 
     netlist = Path(arguments.netlist).read_text()
+    start_up(Path(arguments.folder))
     known = corners()
     for name in arguments.corner or ["tt"]:
         if name not in known:
             raise SensitivityError(f"no corner {name}")
         corner = known[name]
         folder = Path(arguments.folder) / name
-        jobs = [("none", netlist, corner, folder / "none")]
-        jobs += [(group, shifted(netlist, pattern), corner, folder / re.sub(r"\W+", "_", group))
-                 for group, pattern in GROUPS.items()]
-        with ProcessPoolExecutor(3) as pool:
-            offsets = dict(pool.map(offset, jobs))
-        print(f"## {name}, {corner['vdd']:g} V, {corner['temp']:g} C, offset at code 0 {offsets['none'] * 1e3:.3f} mV\n")
-        print(table(netlist, factors(offsets)))
+        print(f"## {name}, {corner['vdd']:g} V, {corner['temp']:g} C")
+        if not arguments.no_groups:
+            jobs = [("none", netlist, corner, folder / "none")]
+            jobs += [(group, shifted(netlist, pattern), corner, folder / re.sub(r"\W+", "_", group))
+                     for group, pattern in GROUPS.items()]
+            with ProcessPoolExecutor(arguments.jobs) as pool:
+                offsets = dict(pool.map(offset, jobs))
+            print(f"\noffset at code 0: {offsets['none'] * 1e3:.3f} mV\n")
+            print(table(netlist, factors(offsets)))
+        if arguments.steps:
+            jobs = [(point, netlist, corner, folder / "step_{}_{}_{}_{}".format(*point)) for point in STEP_POINTS]
+            with ProcessPoolExecutor(arguments.jobs) as pool:
+                steps, half = step_figures(dict(pool.map(held, jobs)))
+            print("\n| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |")
+            print("|---|---|---|---|")
+            for (vdd, temp), step in steps.items():
+                change = 12.0 * (step / steps[(1.8, 27.0)] - 1)
+                print(f"| {vdd:g} | {temp:g} | {step:.3f} | {change:+.2f} |")
+            print(f"\nhalf unit: {half:.2f} LSB")
         if arguments.charge:
             core, sae = charge(netlist, corner, folder / "charge")
             print(f"\ncharge per test-mode read: colcore {core:.1f} fC, sae driver {sae:.1f} fC")

@@ -12,6 +12,7 @@ ENDS = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
 MAGNITUDE_BITS = 4
 STEP = "20p"
 STOP = "5.6n"
+LATE = ("9.5n", "9.6n")
 RESOLUTION = 0.25e-3
 LSB_GUESS = 1.3e-3
 CELLS = 16
@@ -128,8 +129,9 @@ def deck(header_text, vdd=NOMINAL[0]):
     return DECK.format(header=header_text, root=ROOT, vdd=vdd, cells=column(), **edges(vdd, False))
 
 
-def settings(vdd, code, tm, split):
+def settings(vdd, code, tm, split, force=None):
     """ngspice alter commands that set up one trial. A read (tm low) puts the split on the bitlines."""
+    force = not tm if force is None else force
     sign, magnitude = bits(code)
     levels = {f"vt{bit}": (magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS)}
     levels.update({"vt4": sign, "vtm": 1 if tm else 0})
@@ -137,7 +139,7 @@ def settings(vdd, code, tm, split):
     commands = [f"alter {source} dc={vdd * (1 - level):.9g}" for source, level in levels.items()]
     commands += [f"alter {source} dc={vdd:.9g}" for source in ("vsup", "vdrv", "vsaedrv", "vdesel")]
     commands += [f"alter vsplitp dc={vdd - max(0.0, -split):.9g}", f"alter vsplitn dc={vdd - max(0.0, split):.9g}"]
-    commands += [f"alter @v{name}[pwl] = [ {points} ]" for name, points in edges(vdd, not tm).items()]
+    commands += [f"alter @v{name}[pwl] = [ {points} ]" for name, points in edges(vdd, force).items()]
     return commands
 
 
@@ -209,9 +211,20 @@ class Bench:
         self.session = session
         self.trials = 0
 
-    def trial(self, vdd, temp, code, tm, split):
+    def trial(self, vdd, temp, code, tm, split, force=None):
         # alter rather than alterparam, since a reset rebuilds every device's binned model and costs more than the run
-        text = self.session.send(*settings(vdd, code, tm, split), f"option temp={temp:g}", f"tran {STEP} {STOP}")
+        text = self.session.send(*settings(vdd, code, tm, split, force), f"option temp={temp:g}", f"tran {STEP} {STOP}")
+        self.trials += 1
+        try:
+            return decision(text, vdd)
+        except SimulationError:
+            pass
+
+        # A split within a few uV of the threshold can take several ns to resolve at ss and 125 C, so an
+        # undecided trial runs again to a later read before it counts as a failure.
+        read, stop = LATE
+        text = self.session.send(f"tran {STEP} {stop}", *[f"meas tran {name} find v({node}) at={read}"
+                                                          for name, node in (("vop", "outp"), ("von", "outn"), ("vq", "q"))])
         self.trials += 1
         return decision(text, vdd)
 

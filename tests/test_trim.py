@@ -152,3 +152,31 @@ def test_settings_drive_the_inverting_pins_and_the_split():
     search_trial = settings(1.8, -3, True, 0.0)
     assert "alter vt4 dc=0" in search_trial and "alter vtm dc=0" in search_trial
     assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 0 1.6n 0 1.7n 0 ]" in search_trial
+
+
+class Replies:
+    """A session that answers each batch from a list of trial logs."""
+
+    def __init__(self, *names):
+        self.texts = [(CASES / name).read_text() for name in names]
+        self.batches = []
+
+    def send(self, *lines):
+        self.batches.append(lines)
+        return self.texts[len(self.batches) - 1]
+
+
+def test_an_undecided_trial_is_read_again_later():
+    from measure.trim import Bench
+    session = Replies("trial_unresolved.log", "trial_inp_wins.log")
+    bench = Bench(session)
+    assert bench.trial(1.8, 27.0, 0, False, 1e-3) is True
+    assert bench.trials == 2
+    assert any("at=9.5n" in line for line in session.batches[1])
+
+
+def test_a_trial_undecided_twice_fails():
+    from measure.trim import Bench
+    bench = Bench(Replies("trial_unresolved.log", "trial_latch_disagrees.log"))
+    with pytest.raises(SimulationError):
+        bench.trial(1.8, 27.0, 0, False, 1e-3)

@@ -1,0 +1,99 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from measure.sensitivity import (GROUPS, STEP_POINTS, SensitivityError, corners, devices, factors, model_header, shifted,
+                                 side_sigma, step_figures, table, vt_sigma)
+
+AMP = (Path(__file__).parent / "cases" / "sensitivity" / "amp.spice").read_text()
+
+
+def test_vt_sigma_matches_the_kit_figures():
+    assert vt_sigma("nfet", 5, 0.3) == pytest.approx(3.47, abs=0.01)
+    assert vt_sigma("nfet", 2, 0.15) == pytest.approx(11.2, abs=0.05)
+    assert vt_sigma("nfet", 0.42, 0.25) == pytest.approx(30.7, abs=0.3)
+    assert vt_sigma("pfet", 1.5, 0.15) == pytest.approx(5.856 / math.sqrt(0.225))
+    with pytest.raises(SensitivityError):
+        vt_sigma("nfet_03v3", 1, 1)
+
+
+def test_devices_read_across_continuation_lines():
+    pair = devices(AMP, GROUPS["input pair"])
+    assert [(name, kind, width, length) for name, kind, width, length in pair] == [
+        ("XMINP0", "nfet", 5.0, 0.3), ("XMINP1", "nfet", 5.0, 0.3)]
+    assert devices(AMP, GROUPS["latch PMOS"]) == [("XMPLATP", "pfet", 1.5, 0.15)]
+
+
+def test_devices_without_a_match_or_a_size_fail():
+    with pytest.raises(SensitivityError):
+        devices(AMP, GROUPS["reset of dp"])
+    with pytest.raises(SensitivityError):
+        devices(AMP.replace("W=2 ", ""), GROUPS["latch NMOS"])
+
+
+def test_side_sigma_of_equal_devices_halves_with_four():
+    one = [("X1", "nfet", 4.0, 0.4)]
+    assert side_sigma(one * 4) == pytest.approx(vt_sigma("nfet", 4.0, 0.4) / 2)
+    assert side_sigma(one) == pytest.approx(vt_sigma("nfet", 4.0, 0.4))
+
+
+def test_shift_moves_only_the_inp_side_gates():
+    text = shifted(AMP, GROUPS["input pair"], 0.01)
+    assert "XMINP0 dp inp_shifted tail vss" in text and "XMINP1 dp inp_shifted tail vss" in text
+    assert "XMINN0 dn inn tail vss" in text
+    assert text.count("vshift_inp inp_shifted inp 0.01") == 1
+    assert text.index("vshift_inp") < text.index(".ends")
+    latch = shifted(AMP, GROUPS["latch NMOS"])
+    assert "XMLATP outn outp_shifted dp vss" in latch and "XMPLATP outn outp vdd vdd" in latch
+
+
+def test_shift_without_a_match_or_an_end_fails():
+    with pytest.raises(SensitivityError):
+        shifted(AMP, r"XMTAIL\d*")
+    with pytest.raises(SensitivityError):
+        shifted(AMP.replace(".ends", ""), GROUPS["input pair"])
+
+
+def test_factors_from_known_offsets():
+    found = factors({"none": 1.0e-3, "input pair": -11.2e-3, "latch NMOS": -8.8e-3}, 10e-3)
+    assert found == pytest.approx({"input pair": 1.22, "latch NMOS": 0.98})
+    # a group that weakens the inp side gives a negative factor
+    assert factors({"none": 0.0, "latch PMOS": 0.5e-3}, 10e-3)["latch PMOS"] == pytest.approx(-0.05)
+
+
+def test_table_sums_the_shares_in_quadrature():
+    rows = table(AMP, {"input pair": 1.0, "latch NMOS": 0.5}).splitlines()
+    pair = math.sqrt(2) * vt_sigma("nfet", 5, 0.3) / math.sqrt(2)
+    latch = 0.5 * math.sqrt(2) * vt_sigma("nfet", 2, 0.15)
+    assert f"{pair:.2f} |" in rows[2] and f"{latch:.2f} |" in rows[3]
+    assert rows[-1].endswith(f"{math.hypot(pair, latch):.2f} |")
+
+
+def test_corners_come_from_the_limits():
+    known = corners()
+    assert (known["tt"]["vdd"], known["tt"]["temp"]) == (1.8, 27)
+    assert (known["sf"]["vdd"], known["sf"]["temp"]) == (1.62, -40)
+
+
+def test_header_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SensitivityError):
+        model_header(corners()["tt"])
+
+
+def test_step_figures_from_known_offsets():
+    lsb = 1.3e-3
+    offsets = {}
+    for vdd, temp, code, tm in STEP_POINTS:
+        scale = 1.1 if temp > 100 else 1.0
+        offsets[(vdd, temp, code, tm)] = -code * lsb * scale + (0.5 * lsb if tm else 0.0)
+    steps, half = step_figures(offsets)
+    assert steps[(1.8, 27.0)] == pytest.approx(1.3)
+    assert steps[(1.8, 125.0)] == pytest.approx(1.43)
+    assert half == pytest.approx(0.5)
+
+
+def test_step_figures_need_every_point():
+    with pytest.raises(KeyError):
+        step_figures({(1.8, 27.0, 8, False): 0.0})
