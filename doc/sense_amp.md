@@ -22,11 +22,25 @@ The port order above is the .subckt order: `sense_amp inp inn sae tm t0 t1 t2 t3
 
 ## Circuit
 
-The input pair is two 5/0.3 devices a side (3 um2 a side). The tail is two 4/0.15 devices on sae, the regenerative latch is 2/0.15 NMOS and 1.5/0.15 PMOS, and four 0.84/0.15 PMOS pull outp, outn and the pair's drains (dp, dn) to vdd during reset.
+The first amplifier had a strong tail (two 4/0.15 devices), so the pair ran at about 1 V of overdrive and had almost no gain before the latch NMOS turned on. The 2/0.15 latch NMOS then passed their mismatch to the input nearly 1:1, and they made 14.8 of the 15.6 mV of offset sigma at tt (sensitivity tables below). The present amplifier limits the tail current with a single 1/0.5 device on sae instead. The pair integrates at lower overdrive, so dp and dn split further before the latch NMOS conduct, and the latch NMOS factor falls from 0.94 to 0.41 at tt. Buying that share with latch area alone would have cost 20 to 34 uA of supply current.
 
-The trim unit is a minimum finger (0.42/0.15) with its gate on the input and its drain on dp or dn, over a 0.42/0.50 switch to the tail. The switch sets the unit's weight. Bit k has 2^k units of its own, so each side has 15 unit fingers and 15 switches, and one half unit (the same finger over a 0.42/0.65 switch). The units sit outside the pair and are repeated instances, never m=. The reasons for this arrangement, which differs from long-L fingers on the input, are in the failure note "Trim fingers: long-L finger on the input".
+| Device | Count a side | W/L (um) | Drain, gate, source | Why |
+|---|---|---|---|---|
+| MINP0..3, MINN0..3 | 4 | 4/0.4 | dp, inp, tail (dn, inn, tail) | 6.4 um2 a side, 3.24 mV of Vt sigma a finger (kit factor included). More area buys little, see below |
+| MTAIL | 1 | 1/0.5 | tail, sae, vss | Sets the current by its own geometry, so no bias circuit is needed |
+| MLATP0..1, MLATN0..1 | 2 | 2/0.3 | outn, outp, dp (outp, outn, dn) | 6.2 mV a device, against 11.2 mV for the old 2/0.15 |
+| MPLATP, MPLATN | 1 | 1.5/0.15 pfet | outn, outp, vdd (outp, outn, vdd) | Factor under 0.03, left as it was |
+| MRSTOUTP/N, MRSTDP/N | 1 each | 0.84/0.15 pfet | outp, outn, dp, dn to vdd, gate sae | Factor under 0.03 |
+| MFPk_j, MFNk_j | 2^k for bit k | 0.42/0.3 | xpk, inp, tail (xnk, inn, tail) | Unit finger, on the tail |
+| MSPk_j, MSNk_j | 2^k for bit k | 0.42/0.15 | dp, enpk, xpk (dn, ennk, xnk) | Unit switch |
+| MFPH, MFNH | 1 | 0.42/0.39 | xph, inp, tail (xnh, inn, tail) | Half-unit finger |
+| MSPH, MSNH | 1 | 0.42/0.15 | dp, enph, xph (dn, ennh, xnh) | Half-unit switch |
+| MPIT0..4, MPITM / MNIT0..4, MNITM | 1 each | 0.42/0.15 pfet and nfet | tkb, tk | Code inverters |
+| MPA_, MPB_, MNA_, MNB_ EN** | NOR2 each | pfet 0.84 x 2^k, nfet 0.42 x 2^k, L 0.15 | enable of bit k | Bit k at 2^k times the minimum, so that its enable holds while the tail falls |
 
-The static decode inside sense_amp drives the switch gates:
+Each unit is a finger from the tail to a node of its bit (xpk or xnk), switched onto dp or dn by an NMOS. Every finger and switch of one bit on one side shares its drain, gate and inner node, so the layout can draw a bit as one multi-finger finger and one multi-finger switch, and LVS merges the parallel units. The schematic keeps them as repeated instances with no m=. With the finger on the tail, every finger's channel forms as the tail falls whatever the code, so the kickback onto the lines no longer depends on the code (failure note "Trim units: switch at the tail with a current-limited tail"). The half unit is a longer finger over the same switch (failure note "Trim: half unit on a long finger").
+
+The decode is static and unchanged:
 
 | Enable | Logic | Switches |
 |---|---|---|
@@ -35,7 +49,7 @@ The static decode inside sense_amp drives the switch gates:
 | enph | tm and t4 | half unit on the inp side |
 | ennh | tm and not t4 | half unit on the inn side |
 
-Each enable is a NOR2 of the inverted inputs, sized 2^k times the minimum for bit k so that its output holds while the tail falls (failure note "Trim decode: enable droop while the tail falls").
+The widest device is the 6.72 um PMOS of the bit 3 NOR2. The other devices stay at 5 um or less for the 12.8 um column group.
 
 In outlatch, outp and outn each drive two minimum inverters, and these drive the NAND latch. The StrongARM then sees the same load on both outputs whatever bit the latch holds (failure note "Output latch: load that depends on the stored bit"). Two inverters (0.84/0.42 and 2.5/1.2) buffer the latch node onto q for a flop D pin and 20 fF of wire.
 
@@ -47,44 +61,207 @@ The trim search holds tm high, so the half unit sits on the side opposite the si
 
 ## Normal operation
 
-A read-like trial at ss (no mismatch, 8 mV split, lines floating on 70 fF) decides outn at 0.14 ns after sae crosses half supply, and q follows 0.6 ns after sae at 1.62 V, both at -40 C and at 125 C. The winning output dips to about 1.0 V before the PMOS latch restores it. These delays come from a scratch deck and are not a bench figure; the rw bench gives the read access time.
+The rw bench at ss (`signoff sim signoff/parvis.toml rw --corner ss`, schematic, no mismatch) reads with 0 errors in 28 bits at both temperature ends. The access time is 4.44 ns at 125 C and 4.12 ns at -40 C, against 3.61 ns with the first amplifier, so the slower decision of the limited tail costs about 0.8 ns and leaves 0.06 ns to the 4.5 ns schematic budget. The split at sae is 68 mV at -40 C and 111 mV at 125 C (126 and 166 mV before), because the larger input gate loads the data lines. The split with a mismatched read cell has not been run.
 
-Note that the enabled side's units add kickback to that data line when the tail falls. Both lines drop by about 0.38 V in common mode as sae rises, from the pair's gate capacitance on 70 fF.
+### Charge per read
+
+`python3 -m measure.sensitivity --corner tt --charge` runs one full test-mode cycle of the trim deck (below) at tt and integrates colcore's own supply and the supply of the sae driver.
+
+| Amplifier | colcore (fC) | sae driver (fC) | Sum (fC) |
+|---|---|---|---|
+| First (two 4/0.15 tails) | 218.9 | 54.5 | 273.4 |
+| Present | 273.4 | 39.4 | 312.8 |
+
+The present amplifier takes 39 fC (14%) more a read. With four groups and one read every two cycles at 50 MHz, as in the power bench, that is about 4 uA, so the charge is not kept at today's level. The larger pair and fingers switch more gate and junction charge each cycle, and the smaller tail gives back only part of it on sae.
+
+## Offset sensitivity
+
+`python3 -m measure.sensitivity --corner tt --corner sf --corner ff` puts a 10 mV source in series with the gates of one group on the inp side, with no mismatch, and bisects the offset to 0.01 mV in the trim deck (a read on colcore, code 0, at the corner's own supply and temperature). The factor is the offset change over 10 mV. The offset sigma of a group is factor x sqrt(2) x the group's Vt sigma a side, from the kit's formula with its small-device factor. `--netlist` takes another sense_amp netlist, which is how the first amplifier's tables were made from its netlist of commit bfa57e3. The command writes a start-up file with the settings that signoff gives a sky130 run.
+
+First amplifier at tt, 1.8 V, 27 C:
+
+| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| input pair | 2 | 5/0.3 | 3.47 | 1.359 | 4.72 |
+| latch NMOS | 1 | 2/0.15 | 11.21 | 0.935 | 14.82 |
+| latch PMOS | 1 | 1.5/0.15 | 12.35 | 0.003 | 0.05 |
+| reset of outp | 1 | 0.84/0.15 | 16.50 | 0.016 | 0.38 |
+| reset of dp | 1 | 0.84/0.15 | 16.50 | 0.004 | 0.09 |
+| all | | | | | 15.56 |
+
+Present amplifier at tt, 1.8 V, 27 C:
+
+| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| input pair | 4 | 4/0.4 | 3.24 | 1.595 | 3.66 |
+| latch NMOS | 2 | 2/0.3 | 6.20 | 0.405 | 2.52 |
+| latch PMOS | 1 | 1.5/0.15 | 12.35 | 0.002 | 0.03 |
+| reset of outp | 1 | 0.84/0.15 | 16.50 | 0.009 | 0.20 |
+| reset of dp | 1 | 0.84/0.15 | 16.50 | 0.002 | 0.04 |
+| all | | | | | 4.44 |
+
+First amplifier at sf, 1.62 V, -40 C:
+
+| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| input pair | 2 | 5/0.3 | 3.47 | 1.498 | 5.20 |
+| latch NMOS | 1 | 2/0.15 | 11.21 | 0.960 | 15.22 |
+| latch PMOS | 1 | 1.5/0.15 | 12.35 | 0.005 | 0.10 |
+| reset of outp | 1 | 0.84/0.15 | 16.50 | 0.028 | 0.66 |
+| reset of dp | 1 | 0.84/0.15 | 16.50 | 0.005 | 0.13 |
+| all | | | | | 16.10 |
+
+Present amplifier at sf, 1.62 V, -40 C:
+
+| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| input pair | 4 | 4/0.4 | 3.24 | 1.623 | 3.72 |
+| latch NMOS | 2 | 2/0.3 | 6.20 | 0.405 | 2.51 |
+| latch PMOS | 1 | 1.5/0.15 | 12.35 | 0.002 | 0.04 |
+| reset of outp | 1 | 0.84/0.15 | 16.50 | 0.010 | 0.24 |
+| reset of dp | 1 | 0.84/0.15 | 16.50 | 0.002 | 0.05 |
+| all | | | | | 4.50 |
+
+First amplifier at ff, 1.98 V, 125 C:
+
+| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| input pair | 2 | 5/0.3 | 3.47 | 1.509 | 5.24 |
+| latch NMOS | 1 | 2/0.15 | 11.21 | 1.369 | 21.70 |
+| latch PMOS | 1 | 1.5/0.15 | 12.35 | 0.046 | 0.80 |
+| reset of outp | 1 | 0.84/0.15 | 16.50 | 0.002 | 0.05 |
+| reset of dp | 1 | 0.84/0.15 | 16.50 | 0.004 | 0.09 |
+| all | | | | | 22.33 |
+
+Present amplifier at ff, 1.98 V, 125 C:
+
+| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| input pair | 4 | 4/0.4 | 3.24 | 1.429 | 3.28 |
+| latch NMOS | 2 | 2/0.3 | 6.20 | 0.399 | 2.48 |
+| latch PMOS | 1 | 1.5/0.15 | 12.35 | 0.023 | 0.40 |
+| reset of outp | 1 | 0.84/0.15 | 16.50 | 0.002 | 0.04 |
+| reset of dp | 1 | 0.84/0.15 | 16.50 | 0.002 | 0.04 |
+| all | | | | | 4.13 |
+
+The groups add up to 4.4 mV at tt, while 16 mismatch samples on the trim bench give 6.0 mV (table below). The unit fingers and their switches, which are off at code 0 but still sit on the lines and the tail, are not a group of the command, and 16 samples leave the sigma uncertain by about 18%.
+
+The pair's factor is well above 1 because the gate of the pair and the unit fingers (about 8 um2 a side) kicks back onto data lines of a few tens of fF. That charge cancels part of a split on the lines, while a shift in the pair's own gate stays whole. Since the factor grows with the pair's area, a larger pair lowers its share only slowly, and the pair alone stays at 3.3 to 3.7 mV over the three corners.
+
+### Step per LSB
+
+`--steps` adds the step per LSB from codes +8 and -8 at 1.8 V and 27 C, at both temperature ends and at both supply ends, and the half unit's weight in LSB from the offset with tm high at code 0. The change column is what a 12 mV correction found at 1.8 V and 27 C leaves at the other condition.
+
+First amplifier at tt:
+
+| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |
+|---|---|---|---|
+| 1.8 | 27 | 0.469 | +0.00 |
+| 1.8 | -40 | 0.009 | -11.78 |
+| 1.8 | 125 | 1.146 | +17.29 |
+| 1.62 | 27 | 0.230 | -6.12 |
+| 1.98 | 27 | 0.795 | +8.33 |
+
+half unit: 2.68 LSB
+
+Present amplifier at tt:
+
+| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |
+|---|---|---|---|
+| 1.8 | 27 | 2.493 | +0.00 |
+| 1.8 | -40 | 2.448 | -0.22 |
+| 1.8 | 125 | 2.660 | +0.80 |
+| 1.62 | 27 | 2.416 | -0.37 |
+| 1.98 | 27 | 2.615 | +0.59 |
+
+half unit: 0.58 LSB
+
+First amplifier at sf:
+
+| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |
+|---|---|---|---|
+| 1.8 | 27 | 1.342 | +0.00 |
+| 1.8 | -40 | 0.400 | -8.42 |
+| 1.8 | 125 | 2.803 | +13.08 |
+| 1.62 | 27 | 0.964 | -3.38 |
+| 1.98 | 27 | 1.224 | -1.05 |
+
+half unit: 1.94 LSB
+
+Present amplifier at sf:
+
+| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |
+|---|---|---|---|
+| 1.8 | 27 | 5.247 | +0.00 |
+| 1.8 | -40 | 5.227 | -0.04 |
+| 1.8 | 125 | 5.358 | +0.26 |
+| 1.62 | 27 | 5.401 | +0.35 |
+| 1.98 | 27 | 5.247 | +0.00 |
+
+half unit: 0.66 LSB
+
+First amplifier at ff:
+
+| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |
+|---|---|---|---|
+| 1.8 | 27 | 1.290 | +0.00 |
+| 1.8 | -40 | 0.511 | -7.25 |
+| 1.8 | 125 | 1.801 | +4.75 |
+| 1.62 | 27 | 0.856 | -4.03 |
+| 1.98 | 27 | 3.403 | +19.67 |
+
+half unit: 1.01 LSB
+
+Present amplifier at ff:
+
+| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |
+|---|---|---|---|
+| 1.8 | 27 | 4.055 | +0.00 |
+| 1.8 | -40 | 3.962 | -0.27 |
+| 1.8 | 125 | 4.276 | +0.66 |
+| 1.62 | 27 | 4.026 | -0.08 |
+| 1.98 | 27 | 4.160 | +0.31 |
+
+half unit: 0.70 LSB
+
+With the present amplifier a 12 mV correction moves by at most 0.80 mV over supply and temperature at tt, sf and ff, inside the 1.5 mV budget, and the first amplifier moved by up to 17 mV. The step itself is 2.49 mV at tt, 5.25 mV at sf and 4.06 mV at ff, outside the 1.2 to 1.5 mV target at every one of them, and the half unit rounds at 0.58, 0.66 and 0.70 LSB, so only tt is within 0.5 +- 0.1 LSB.
 
 ## Trim bench
 
-The trim bench (`python3 -m measure.trim`, cells sense_amp and outlatch) runs one ngspice process in pipe mode for each corner and mismatch sample, so the mismatch draw stays the same through every trial. The data lines have 70 fF each (bitline, data line and mux estimate) and reach their precharge level through 3 kOhm switches that stand for the precharge devices. Trim pins are driven through 1 kOhm and sae through 200 Ohm with a 100 ps edge. outp and outn carry 2 fF of wire and q carries 22 fF.
+The trim bench (`python3 -m measure.trim`, cells precharge, colmux4, wrdrv, sense_amp, outlatch and bitcell8t) drives colcore (instance xcore) from spice/colcore.sp with its real precharges, mux and write driver. Column 0 is selected and carries 16 bitcell8t cells holding a checkerboard with RD and WR low, and every bitline has 9.6 fF of wire (64 um at 0.15 fF/um). outp and outn carry 1.5 fF each into outlatch, and q carries 22 fF. preb, sae, sel, selb, wen, d, tm and t0..t4 come through the control block's own inverters (ctrl_inv in spice/gates.sp, at the sizes that ctrl uses for preb and sae) from 100 ps edges. The drivers have their own supply, so colcore's supply charge can be read.
 
-1. Search at 1.8 V and 27 C with tm high and both lines held at vdd through the 3 kOhm switches.
-2. Hold the code with tm low. Precharge the lines to vdd and vdd - dv, release them 0.2 ns before sae and bisect dv to 1% of the offset or 0.1 mV, whichever is larger.
-3. Do this at 1.8 V and 27 C, at the corner's own supply and temperature, and at 1.62 and 1.98 V by -40 and 125 C. The largest magnitude is offset_trimmed_mv and the 1.8 V, 27 C value is residual_nominal_mv.
-4. offset_raw_mv is the offset at code 0, 1.8 V and 27 C (signed).
-5. step_cold_mv and step_hot_mv are (offset(-8) - offset(+8)) / 16 at -40 and 125 C at the corner's own supply. The halves from code 0 are printed as step_*_minus_mv and step_*_plus_mv, so a bank placed on the wrong side shows as a negative half.
+A trial releases preb at 1 ns and raises sae about 1.2 ns later. In a read, a 0.84/0.15 PMOS on each bitline of column 0 pulls it to vdd - dv from a source at that level from the release until 1.7 ns, and the lines then float for 0.5 ns before sae. We chose this over a mismatched cell because it gives an exact, static split that does not depend on the cell current or on the time to sae, so the bisected value is the amplifier's offset alone, while the lines, mux and precharge stay real. The two PMOS are identical and switch together, so their charge injection falls on both lines. In test mode both stay off, the lines float at their precharged level, and tm is high, as the control block runs a read with no wordline.
 
-Every decision comes from the measured outp, outn and q at 5 ns. A trial whose outputs have not separated by half the supply, or whose q disagrees with them, stops the run.
+1. Search at 1.8 V and 27 C in test mode by the controller's algorithm (above).
+2. Hold the code with tm low and bisect the offset in a read to 0.25 mV. The bracket starts from what is already known, so most bisections take six or seven trials: the residual at 1.8 V and 27 C from zero, the raw offset (code 0) from that residual plus the code at 1.3 mV a code, and the other conditions from the nominal residual.
+3. Do this at 1.8 V and 27 C, at the corner's own supply and temperature, and at 1.62 and 1.98 V by -40 and 125 C. The largest magnitude is offset_trimmed_mv and the 1.8 V, 27 C value is residual_nominal_mv. offset_raw_mv is the offset at code 0, 1.8 V and 27 C (signed).
+4. step_cold_mv and step_hot_mv are (offset(-8) - offset(+8)) / 16 at -40 and 125 C at the corner's own supply, with the halves from code 0 as step_*_minus_mv and step_*_plus_mv. They run on one sample in four (seeds 1, 5, 9 and 13) to save time.
+
+Every decision comes from outp, outn and q at 5.5 ns. A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns, and fails the run if it is still undecided. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial). The bench prints `trials`.
 
 ## Results
 
-The CI run of commit 821425f (`signoff run signoff/parvis.toml`, 16 mismatch samples at each of the five corners, schematic) gives:
+`signoff sim signoff/parvis.toml trim --corner C --samples 16` for each corner C, schematic. tt and sf ran on commit 72cd0fc and ss on 7f03b8c, which adds the late read. fs and ff ran while that change went in, and none of their trials needed the late read.
 
-| Corner | Code range | Raw offset range (mV) | Raw sigma (mV) | Residual at 1.8 V, 27 C (mV) | offset_trimmed, worst (mV) | step_cold_mv | step_hot_mv |
-|---|---|---|---|---|---|---|---|
-| tt | -15 to +12 | -27.8 to 20.0 | 12.9 | -2.31 to 1.03 | 6.59 | 1.11 to 1.36 | 2.19 to 2.59 |
-| ss | -15 to +15 | -29.6 to 21.3 | 13.8 | -9.11 to 1.61 | 11.57 | 0.74 to 0.97 | 1.03 to 1.30 |
-| ff | -12 to +9 | -37.6 to 29.2 | 17.7 | -2.84 to 1.85 | 11.28 | 2.11 to 2.70 | 3.18 to 3.90 |
-| sf | -14 to +10 | -40.4 to 32.0 | 19.0 | -2.72 to 1.79 | 12.48 | 1.51 to 1.87 | 2.69 to 3.22 |
-| fs | -15 to +15 | -27.8 to 19.4 | 12.8 | -7.76 to 0.91 | 12.13 | 0.70 to 0.93 | 0.96 to 1.22 |
+| Corner | Samples | Code range | Raw offset range (mV) | Raw sigma (mV) | Residual at 1.8 V, 27 C (mV) | offset_trimmed, worst (mV) | Over 5 mV | step_cold_mv | step_hot_mv | Trials, mean |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | -3 to +3 | -10.64 to 10.24 | 5.97 | -6.09 to 4.79 | 7.12 (sample 11, 1.62 V, -40 C) | 2 | 1.79 to 2.69 | 2.04 to 2.94 | 56 |
+| ss | 16 | -9 to +11 | -12.54 to 11.41 | 6.90 | -4.47 to 3.98 | 7.00 (sample 1, 1.62 V, -40 C) | 2 | 0.30 to 1.05 | 0.48 to 1.19 | 57 |
+| ff | 16 | -2 to +2 | -8.88 to 8.93 | 5.20 | -4.96 to 3.01 | 5.42 (sample 8, 1.98 V, 125 C) | 1 | 3.34 to 4.35 | 3.64 to 4.64 | 57 |
+| sf | 16 | -2 to +2 | -10.04 to 10.76 | 5.68 | -4.79 to 2.84 | 4.94 (sample 6, 1.62 V, 125 C) | 0 | 4.49 to 5.78 | 4.67 to 5.88 | 59 |
+| fs | 16 | -15 to +13 | -10.71 to 9.90 | 6.17 | -4.31 to 5.44 | 7.79 (sample 16, 1.62 V, -40 C) | 3 | -0.14 to 0.39 | 0.03 to 0.63 | 58 |
 
-The offset_trimmed row (at most 5 mV) is missed: 16 of the 80 samples are over 5 mV, and the worst is 12.48 mV at sf, sample 15, at 1.98 V and 125 C. It stands in signoff/pending. Two causes show in the table:
+Steps are from the four samples with seeds 1, 5, 9 and 13, at the corner's own supply. The bench took 773 to 834 CPU s for 16 samples, 48 to 52 CPU s a sample, with 56 to 59 trials a sample on average.
 
-- The raw offset sigma is 13 to 19 mV, four to six times the budget of 3 mV. The input pair alone (3 um2 a side, 3.356 mV um of Vt matching) accounts for about 2.7 mV, so most of the offset comes from elsewhere in the StrongARM (the latch pair, the reset devices or the trim switches). Which one has not been run yet.
-- At ss and fs the step is 0.7 to 1.3 mV per LSB, so a code of 15 covers only 11 to 20 mV, and samples beyond it keep up to 9 mV at 1.8 V and 27 C, before any drift. At ff and sf the hot step is 1.5 to 1.8 times the cold one, and a large code found at 27 C overcorrects by several mV at 125 C.
+The offset_trimmed row (at most 5 mV for every sample) holds at sf but not at tt, fs, ff and ss, so it stays pending. The failure note "Trimmed offset with a current-limited tail" gives the causes and the next fix. In short:
 
-The bench takes about 1.8 CPU minutes a run (doc/runtime.md), against 40 s in the plan.
+- The step per LSB follows the corner's NMOS threshold, from about 0.3 mV at fs to 5 mV at sf. At fs and ss the code range covers too little, and at sf one LSB of rounding is already 2.5 mV.
+- The raw sigma is 5 to 6 mV, against a target of 3.5 mV, mostly from the pair's factor of 1.6.
+- The half unit's weight depends on mismatch, so the search sometimes stops a code or two off and leaves 4 to 6 mV at 1.8 V and 27 C.
 
 ## Open points
 
-- The raw offset must come down to its 3 mV budget before the trim can meet 5 mV. The next step is a mismatch run with each device group of the StrongARM ideal in turn.
-- The step per LSB tracks temperature and process poorly, from 0.70 mV at fs and -40 C to 3.90 mV at ff and 125 C. The unit's weight is the difference of its current and its channel charge, and the two scale differently with temperature.
-- The half unit rounds at about 0.64 LSB instead of 0.5. A longer half-unit switch (near 0.70 um) should fix it, but was not tried.
+- The step's spread over the corners, the half unit and the gate area on the data lines must be fixed before the trimmed offset can hold (see the failure note).
+- The amplifier takes 15% more charge a read than the first one.
+- The split at sae with a mismatched read cell (60 mV at ss and sf, -40 C) has not been run with this amplifier.
 - Every figure is from the schematic. The row is judged extracted once colcore is drawn.
