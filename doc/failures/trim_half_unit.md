@@ -10,4 +10,4 @@ Once dp or dn falls, the enabled half unit's devices go into triode and their ch
 
 ## Fix
 
-The half unit's finger is set between the two effects, at 0.42/0.39, which gave 0.42 to 0.60 LSB for lengths of 0.40 and 0.37 um at tt with no mismatch. This is a balance of two terms of opposite sign, and it does not hold with mismatch. On the trim bench at tt (16 samples) the search on one sample stopped at code -1 for a raw offset of -7.3 mV, and the held code left -6.1 mV in a read at 1.8 V and 27 C. See the note on the first attempt at the trimmed offset with a current-limited tail.
+The half unit's finger is set between the two effects, at 0.42/0.39, which gave 0.42 to 0.60 LSB for lengths of 0.40 and 0.37 um at tt with no mismatch. This is a balance of two terms of opposite sign, so mismatch can move it far. On the trim bench at tt (16 samples) the search on one sample stopped at code -1 for a raw offset of -7.3 mV, and the held code left -6.1 mV in a read at 1.8 V and 27 C, which points at the half unit but has not been separated from other causes. See the note "Trimmed offset with a current-limited tail".
