@@ -110,6 +110,10 @@ class TrimError(RuntimeError):
     pass
 
 
+class Undecided(SimulationError):
+    """A trial that printed its figures but has no consistent winner yet."""
+
+
 def column(count=CELLS):
     """Cell instances on bl0 and blb0 with RD and WR low, and their alternating data."""
     lines = [f"xcell{row} bl0 blb0 0 0 vdd 0 bitcell8t" for row in range(count)]
@@ -217,11 +221,13 @@ class Bench:
         self.trials += 1
         try:
             return decision(text, vdd)
-        except SimulationError:
+        except Undecided:
             pass
 
         # A split within a few uV of the threshold can take several ns to resolve at ss and 125 C, so an
-        # undecided trial runs again to a later read before it counts as a failure.
+        # undecided trial runs again to a later read before it counts as a failure. Near zero input the
+        # outputs can also fall together for about 1 ns before they part, which leaves q still moving at
+        # the first read, so a q that disagrees with outp and outn is read again as well.
         read, stop = LATE
         text = self.session.send(f"tran {STEP} {stop}", *[f"meas tran {name} find v({node}) at={read}"
                                                           for name, node in (("vop", "outp"), ("von", "outn"), ("vq", "q"))])
@@ -239,10 +245,10 @@ def decision(text, vdd):
     """True when the inp side won (outn fell and q is 1), from the figures that one trial printed."""
     outp, outn, q = (measured(text, name) for name in ("vop", "von", "vq"))
     if abs(outp - outn) < 0.5 * vdd:
-        raise SimulationError(f"the latch did not resolve: outp {outp:.3f} V, outn {outn:.3f} V")
+        raise Undecided(f"the latch did not resolve: outp {outp:.3f} V, outn {outn:.3f} V")
     won = outp > outn
     if won != (q > 0.5 * vdd):
-        raise SimulationError(f"outlatch q = {q:.3f} V disagrees with outp {outp:.3f} V and outn {outn:.3f} V")
+        raise Undecided(f"outlatch q = {q:.3f} V disagrees with outp {outp:.3f} V and outn {outn:.3f} V")
     return won
 
 

@@ -111,7 +111,8 @@ def test_decision_reads_either_winner():
     assert decision((CASES / "trial_inn_wins.log").read_text(), 1.8) is False
 
 
-@pytest.mark.parametrize("name", ["trial_garbled.log", "trial_cut.log", "trial_unresolved.log", "trial_latch_disagrees.log"])
+@pytest.mark.parametrize("name", ["trial_garbled.log", "trial_cut.log", "trial_unresolved.log", "trial_latch_disagrees.log",
+                                  "trial_q_lags.log"])
 def test_bad_trial_output_fails(name):
     with pytest.raises(SimulationError):
         decision((CASES / name).read_text(), 1.8)
@@ -180,3 +181,29 @@ def test_a_trial_undecided_twice_fails():
     bench = Bench(Replies("trial_unresolved.log", "trial_latch_disagrees.log"))
     with pytest.raises(SimulationError):
         bench.trial(1.8, 27.0, 0, False, 1e-3)
+
+
+def test_a_lagging_latch_is_read_again_later():
+    # outp and outn have parted for inn at the first read, while q still shows the inp side
+    from measure.trim import Bench
+    session = Replies("trial_q_lags.log", "trial_inn_wins.log")
+    bench = Bench(session)
+    assert bench.trial(1.8, 27.0, 0, False, -1e-3) is False
+    assert bench.trials == 2
+    assert any("at=9.5n" in line for line in session.batches[1])
+
+
+def test_a_latch_that_still_disagrees_late_fails():
+    from measure.trim import Bench
+    bench = Bench(Replies("trial_q_lags.log", "trial_q_lags.log"))
+    with pytest.raises(SimulationError, match="disagrees"):
+        bench.trial(1.8, 27.0, 0, False, -1e-3)
+
+
+@pytest.mark.parametrize("name", ["trial_garbled.log", "trial_cut.log"])
+def test_a_garbled_trial_fails_without_a_late_read(name):
+    from measure.trim import Bench
+    session = Replies(name, "trial_inp_wins.log")
+    with pytest.raises(SimulationError):
+        Bench(session).trial(1.8, 27.0, 0, False, 1e-3)
+    assert len(session.batches) == 1
