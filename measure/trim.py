@@ -26,7 +26,6 @@ STEP_SAMPLES = 4
 DECK = """* PARVIS sense amplifier trim bench on colcore
 {header}
 .include "{root}/spice/gates.sp"
-.include "{root}/spice/colcore.sp"
 
 * colcore supply, and the drivers on their own so that colcore's charge can be read
 vsup vdd 0 {vdd}

@@ -32,7 +32,7 @@ xcol ra0 ra1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss coldec
 
 * precharge released while clk is high on a selected cycle, test mode included
 xpre0 clki csrb prebb vdd vss ctrl_nand2
-xpre1 prebb preb vdd vss ctrl_inv wn=1.5 wp=3
+xpre1 prebb preb vdd vss ctrl_inv wn=1 wp=2
 
 * Decode replica: four stages cover clk to q, predecode and the row NOR. In the macro at tt the
 * chain takes 1.09 ns from clki to cdly rising and 1.04 ns falling.
@@ -56,7 +56,7 @@ xsd0 trig sd1 vdd vss delayline
 xsd1 sd1 sd1b vdd vss ctrl_inv
 xsd2 sd1b saed vdd vss ctrl_inv
 xsb0 saed saeb vdd vss ctrl_inv wn=0.84 wp=1.68
-xsb1 saeb sae vdd vss ctrl_inv wn=3 wp=6
+xsb1 saeb sae vdd vss ctrl_inv wn=2 wp=4
 
 * Write window: one stage and three small inverters. The stage alone gave a 0.25 ns pulse that
 * left wren at 1.3 V on its 56 fF of row-driver inputs.

@@ -131,9 +131,11 @@ def test_column_holds_a_checkerboard():
     assert "xcell1.q)" not in text
 
 
-def test_deck_drives_colcore_from_the_project():
+def test_deck_takes_colcore_from_the_netlist_it_is_given():
+    # colcore is a listed cell, so its drawn and extracted netlist arrives with SIGNOFF_NETLIST and a copy of
+    # the SPICE level here would define it twice
     text = deck("* models")
-    assert f'.include "{ROOT}/spice/colcore.sp"' in text
+    assert "colcore.sp" not in text
     assert "\nxcore bl0 bl1 bl2 bl3 blb0" in text
     assert text.count("+ preb wen d sae tm t0 t1 t2 t3 t4 outp outn vdd 0 colcore\n") == 1
     assert "{" not in text and "vsae sae_in 0 pwl(0 1.8 2.1n 1.8 2.2n 0)" in text
