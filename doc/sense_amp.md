@@ -237,7 +237,7 @@ A trial releases preb at 1 ns and raises sae about 1.2 ns later. In a read, a 0.
 3. Do this at 1.8 V and 27 C, at the corner's own supply and temperature, and at 1.62 and 1.98 V by -40 and 125 C. The largest magnitude is offset_trimmed_mv and the 1.8 V, 27 C value is residual_nominal_mv. offset_raw_mv is the offset at code 0, 1.8 V and 27 C (signed).
 4. step_cold_mv and step_hot_mv are (offset(-8) - offset(+8)) / 16 at -40 and 125 C at the corner's own supply, with the halves from code 0 as step_*_minus_mv and step_*_plus_mv. They run on one sample in four (seeds 1, 5, 9 and 13) to save time.
 
-Every decision comes from outp, outn and q at 5.5 ns. A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns, and fails the run if it is still undecided. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial). The bench prints `trials`.
+Every decision comes from outp, outn and q at 5.5 ns. A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns, and fails the run if it is still undecided. The disagreement case matters on the drawn colcore, where the amplifier decides slowly near zero input: outp and outn fall together for about 1 ns before they part, so q can still be moving at 5.5 ns (one tt sample read q = 1.650 V with outp at 0.300 V and outn at 1.518 V). A missing or garbled figure fails the trial at once. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial). The bench prints `trials`.
 
 ## Results
 
@@ -257,11 +257,24 @@ The offset_trimmed row (at most 5 mV for every sample) holds at sf but not at tt
 
 - The step per LSB follows the corner's NMOS threshold, from about 0.3 mV at fs to 5 mV at sf. At fs and ss the code range covers too little, and at sf one LSB of rounding is already 2.5 mV.
 - The raw sigma is 5 to 6 mV, against a target of 3.5 mV, mostly from the pair's factor of 1.6.
-- The half unit's weight depends on mismatch, so the search sometimes stops a code or two off and leaves 4 to 6 mV at 1.8 V and 27 C.
+- On some draws the bits are far from binary, so the search stops a code or two off and leaves 4 to 7 mV at 1.8 V and 27 C. Sample 11 holds code -1 in every attempt. With the present sizes its bits weigh 6.6 mV (bit 0) and 0.9 mV (bit 1) on the inp side, and 1.25, 8.63 and 11.1 mV (bits 0, 1 and 2) on the inn side, bisected in a read at tt, 1.8 V and 27 C with the bench's own draw for that sample.
+
+### Later attempts
+
+Two more attempts changed only the trim units, each checked first with the step points of the sensitivity command at fs and sf. Both ran the trim bench at fs and tt with 16 samples, on the schematic, and neither holds 5 mV.
+
+| Attempt | Unit finger | Unit switch | Half-unit finger | Worst tt (mV) | Worst fs (mV) | Over 5 mV, tt and fs | Raw sigma, tt (mV) | step_cold_mv, tt | Charge a read, tt (fC) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.42/0.3 | 0.42/0.15 | 0.42/0.39 | 7.12 | 7.79 | 5 | 5.97 | 1.79 to 2.69 | 312.8 |
+| 2 | 1.26/0.4 | 0.42/0.15 | 1.1/0.55 | 8.48 | 6.11 | 4 | 9.07 | 3.01 to 4.28 | 369.8 |
+| 3 | 1.68/0.4 | 0.84/0.3 | 1.47/0.55 | 7.75 | 7.38 | 7 | 10.31 | 4.18 to 5.46 | 434.4 |
+
+A wider finger lifts the step at fs (2 to 2.8 mV in attempt 2 against -0.1 to 0.6 mV in attempt 1), but it adds gate on the data lines, so the raw sigma and the charge a read grow with it and the step at tt rises to 3 to 5.5 mV. The charge is from `python3 -m measure.sensitivity --corner tt --no-groups --charge`, with `--netlist` for the edited netlists of attempts 2 and 3. Their access time was not run. The design keeps the first attempt's sizes, which have the lowest worst figure over every corner, the least charge and a measured access time. The failure notes "Trimmed offset with wide unit fingers" and "Trimmed offset with a larger unit switch" have the figures, the causes and the next fix.
 
 ## Open points
 
-- The step's spread over the corners, the half unit and the gate area on the data lines must be fixed before the trimmed offset can hold (see the failure note).
+- The step's spread over the corners, the half unit and the gate area on the data lines must be fixed before the trimmed offset can hold (see the failure notes).
+- The spread of the unit weights on sample 11 has not been traced to a device group.
 - The amplifier takes 15% more charge a read than the first one.
 - The split at sae with a mismatched read cell (60 mV at ss and sf, -40 C) has not been run with this amplifier.
 - Every figure is from the schematic. The row is judged extracted once colcore is drawn.

@@ -10,7 +10,7 @@ Three causes show in the runs.
 
 - The step per LSB follows the corner's NMOS threshold. With no mismatch it is 2.49 mV at tt. On the trim bench it is 4.5 to 5.9 mV at sf, 3.3 to 4.6 mV at ff and -0.1 to 0.6 mV at fs, and the kit's continuous corners shift the nfet_01v8 threshold by -27 mV (sf), -15 mV (ff), +15 mV (ss) and +27 mV (fs). At fs the code hardly moves the offset, so samples run to code 15 and keep 5 to 8 mV. Changing the latch PMOS (0.75 to 3 um), the reset PMOS (0.42 to 2 um), the decode (four times wider) or the tail (1 to 4 um) each moved the step at ss and sf by under 15% in a scratch deck. A wider unit switch (1.26 um against 0.42 um) moved the step at 1.8 V and 27 C from +0.22 to -1.20 mV at fs and from 3.82 to 2.51 mV at sf in the same deck, so the switch's own channel charge is the term that opposes the unit's current. Once dp falls, the enabled switch fills its channel from dp and its inner node and slows the side that it should help. A higher threshold lowers the unit's current while that charge stays, so the step falls towards zero and then changes sign. A 0.42/0.15 finger, which carries more current, did not help: it gave 0.03 mV at tt, 3.74 mV at sf and -0.96 mV at fs in the same deck, so the balance is not set by the unit's current alone.
 - The pair's factor is 1.6, against 1.36 for the first amplifier on the same deck. The pair and the unit fingers put about 8 um2 of gate a side on data lines of a few tens of fF, and the kickback of that gate cancels part of any split on the lines while a shift in the pair's own gate stays whole. More pair area buys little, because the factor grows with it.
-- The half unit's weight is a balance of its current against its channel charge (failure note "Trim: half unit on a long finger"). It rounds at 0.58 LSB at tt with no mismatch (0.66 at sf and 0.70 at ff). On tt sample 11 the search stopped at code -1 for a raw offset of -7.3 mV, two codes short, and the held code left -6.1 mV at 1.8 V and 27 C. A test-mode trial differs from a read only in tm, which turns on the half unit, and in the idle split device, so the half unit's mismatch is the likely cause. The two have not been separated yet.
+- The half unit's weight is a balance of its current against its channel charge (failure note "Trim: half unit on a long finger"). It rounds at 0.58 LSB at tt with no mismatch (0.66 at sf and 0.70 at ff). On tt sample 11 the search stopped at code -1 for a raw offset of -7.3 mV, two codes short, and the held code left -6.1 mV at 1.8 V and 27 C. A test-mode trial differs from a read only in tm, which turns on the half unit, and in the idle split device, so the half unit's mismatch is the likely cause. The two have not been separated yet. The same draw rebuilt later shows single units differing by several times in weight, which accounts for this code without the half unit (failure note "Trimmed offset with a larger unit switch").
 
 ## Next fix
 
