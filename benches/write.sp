@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vprebb prebb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vgob gob 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
 vlow low 0 0
-xpreb prebb preb vdd 0 ctrl_inv wn=1.5 wp=3
+xpreb prebb preb vdd 0 ctrl_inv wn=1 wp=2
 xgo gob go vdd 0 ctrl_inv wn=0.84 wp=1.68
 xsel low sel0 vdd 0 ctrl_inv wn=1.5 wp=3
 xselb vdd selb0 vdd 0 ctrl_inv wn=1 wp=2

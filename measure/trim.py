@@ -34,9 +34,9 @@ vsaedrv vsaedrv 0 {vdd}
 
 * control edges through the control block's last inverters, 100 ps at their inputs
 vpreb preb_in 0 pwl({preb})
-xpreb preb_in preb vdrv 0 ctrl_inv wn=2 wp=4
+xpreb preb_in preb vdrv 0 ctrl_inv wn=1 wp=2
 vsae sae_in 0 pwl({sae})
-xsae sae_in sae vsaedrv 0 ctrl_inv wn=3 wp=6
+xsae sae_in sae vsaedrv 0 ctrl_inv wn=2 wp=4
 * sae wire across the four groups (estimate)
 csae sae 0 7.7f
 
