@@ -1,9 +1,9 @@
 PARVIS design review
 ====================
 
-The plan was reviewed twice by reading, before any simulation. The first review raised findings R1 to R12, and the plan was corrected for each one. The second review raised three more cases (W1 to W3 below). This table keeps the failing case of each, what was done about it in the design, and the test or run that now covers it. Where the covering part is not built yet, the case stands in signoff/pending under the key named here.
+The plan was reviewed twice by reading, before any simulation. The first review raised findings R1 to R12, and the plan was corrected for each one. The second review raised three more cases (W1 to W3 below). After the first circuit ran whole, a third review read the circuit and its runs and raised V1 to V14. This table keeps the failing case of each, what was done about it in the design, and the test or run that now covers it. Where the covering part is not built yet, the case stands in signoff/pending under the key named here.
 
-Runs named here are the configuration signoff/parvis.toml, run with ``signoff sim`` for one bench or ``signoff run`` for all of it. Every figure is from the schematic.
+Runs named here are the configuration signoff/parvis.toml, run with ``signoff sim`` for one bench or ``signoff run`` for all of it. Figures are from the schematic unless the row says extracted (colcore drawn and extracted with capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
      - A drawn colgroup and the SPICE colgroup would be two circuits with one name.
      - minor
      - The block to be drawn is colcore (sense_amp, four precharges, colmux4, wrdrv). colgroup stays a SPICE level with outlatch.
-     - spice/colcore.sp and spice/colgroup.sp. Pending: colcore_layout (LVS in its own configuration).
+     - colcore is drawn by layout/colcore.tcl and judged in signoff/colcore.toml (DRC, LVS, extraction, its rows and a layout fault). In signoff/parvis.toml colcore is a listed cell with its layout, and spice/colgroup.sp stays a SPICE level.
    * - R12
      - An offset beyond the code's range ends the search at magnitude 15 with nothing on the pins.
      - minor
@@ -87,5 +87,75 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - W3
      - The trim could be judged on driven inputs while a read senses floating bitlines, where kickback through the enabled fingers shifts the offset.
      - serious
-     - The trim bench finds the code with tm high as the controller does, then bisects the residual with tm low, the lines precharged to the split on 70 fF and released 0.2 ns before sae, as in a read.
+     - The trim bench runs on colcore with its own precharge, mux and write driver and one column of cells. It finds the code in test mode, which is a read with no wordline, and bisects the residual in a read with the split put on the floating bitlines (V4, V12).
      - trim bench, row offset_trimmed.
+   * - V1
+     - Raw offset sigma 13 to 19 mV against 3 mV. The 2/0.15 latch NMOS pass their mismatch to the input almost 1:1, because the pair integrates at about 1 V of overdrive and gives no gain before the latch turns on.
+     - serious
+     - A single 1/0.5 tail limits the current, so the pair (four 4/0.4 fingers a side) integrates at low overdrive. The latch NMOS factor fell from 0.94 to 0.41 and the group sum from 15.6 to 4.4 mV at tt (sensitivity command). The raw sigma on the trim bench is 5.2 to 6.9 mV over 16 samples a corner, over the 3.5 mV budget, because the pair's factor rose to 1.6: its gate charge on the floating lines cancels part of any split.
+     - ``python3 -m measure.sensitivity`` (tables at tt, sf and ff in the sense amplifier document); trim bench, offset_raw at every corner.
+   * - V2
+     - At ss and fs the step is 0.7 to 1.3 mV, so 15 LSB cover too little, and the step doubles from -40 to 125 C.
+     - serious
+     - Not met. The step now drifts by at most 0.8 mV at a 12 mV correction over supply and temperature, within 1.5 mV, but it follows the NMOS threshold corner (2.5 mV at tt, 4.5 to 5.9 mV at sf, -0.1 to 0.6 mV at fs), because the enabled switch's channel charge opposes the unit's current. Two more sizings (wider fingers, larger switches) lifted the step at fs but raised the raw sigma and the charge (failure notes on the three attempts).
+     - trim bench, step_cold_mv and step_hot_mv on one sample in four; row offset_trimmed, pending with its best figure.
+   * - V3
+     - Supply current met by 0.8%, with the drawn core's wiring still to come.
+     - serious
+     - A breakdown with a supply source on each instance (macro document). The flops take both clock phases from the control block, RD closes at sae, the write window is one delay stage, the delay line is narrower, the precharge devices are halved and their driver and the sae driver are sized down. 129.8 uA at tt on the schematic, against 130.
+     - power bench (supply_current), schematic and extracted; breakdown in the macro document.
+   * - V4
+     - The trim bench precharged 70 fF lumped lines through ideal 3 kOhm switches, which stand for the precharge devices.
+     - serious
+     - The trim bench drives colcore with its own precharge, mux and write driver, one column of sixteen cells and the bitline wire, with preb, sae, sel, tm and the trim pins through the control block's inverters. It reads the drawn and extracted colcore in CI.
+     - trim bench (measure/trim.py), extracted colcore.
+   * - V5
+     - The standby bench averaged from one period after the last falling edge while its docstring said 1.5.
+     - minor
+     - The docstring and the failure note now say one period, as the bench does.
+     - standby bench.
+   * - V6
+     - The write bench printed written with no row, so a cell that crossed and fell back still had a spare, and its controls came from ideal sources.
+     - minor
+     - The spare is printed only when the cell ends written, so a cell that flips back fails the row. preb, go, the selects and the data come through inverters sized as their drivers.
+     - write bench, write_spare.
+   * - V7
+     - The power deck uses device bypass, checked only on a delay chain, with 1.2 uA of margin.
+     - minor
+     - One run with bypass off and reltol 1e-4 gave 1.0 uA (0.8%) less than the deck's settings (macro document).
+     - power bench, recorded once.
+   * - V8
+     - The replica comment gave 0.79 ns at tt where the chain measured 1.01 and 0.95 ns.
+     - minor
+     - The comment gives the chain's delay as measured in the macro at tt with the resized delay line, 1.09 ns rising and 1.04 ns falling.
+     - none needed.
+   * - V9
+     - The 60 mV split at the slowest sample was never run with mismatch, and the read pass has about 31 mV of Vt sigma.
+     - serious
+     - A read of a mismatched cell against fifteen leaking cells through the real control block, row decoder and column groups, 16 samples at sf and ss at -40 C.
+     - split bench, project rows read_split (60 mV min) and read_split_wrong.
+   * - V10
+     - Latch NMOS as large as the pair would add 20 to 34 uA of supply current.
+     - serious
+     - Gain before the latch instead of latch area (V1). The amplifiers' charge per read is 313 fC at tt on the schematic, 14% more than before, and is counted in the power bench.
+     - power bench; ``python3 -m measure.sensitivity --charge``.
+   * - V11
+     - The raw sigma budget used group factors from tt only, while sf gave 1.5 times the offset on the same seeds.
+     - serious
+     - The sensitivity command runs at any corner, and its tables at tt, sf and ff are recorded. The trim bench prints offset_raw at every corner.
+     - sensitivity tables; trim bench, offset_raw.
+   * - V12
+     - The search held the lines through the precharge while a read floats them, so the residual at the search's own conditions was 1.0 to 1.7 LSB.
+     - serious
+     - Test mode is a read with no wordline: preb rises, the lines float, sae fires on the read timing with the half unit on, and rden and wren stay low. The rw bench ends with a test-mode cycle after a read and prints the largest RD or WR level in it.
+     - rw bench, project row testmode_rows (at most 10% of vdd on any row); trim bench.
+   * - V13
+     - At the first machine's rates CI would take about 600 CPU minutes with the later parts.
+     - serious
+     - The march's transient iterations fell 17% (175 cycles, inputs on the falling edge, vntol 1e-4 and abstol 1e-10), with no control delay or access moving more than 0.92%. That is short of the 40% cut in the run-time budget. Trapezoidal integration cut 32% but moved dout by up to 13%. The trim bench bisects to 0.25 mV from bracketed starts and runs its steps on one sample in four, and the configurations run side by side.
+     - run times of the CI run in the run-time document.
+   * - V14
+     - The passives crossing changes nothing here.
+     - minor
+     - The design holds no kit resistor or capacitor, and extracted wiring is a fixed capacitance, so the crossing of passives against transistors does not apply. The two transistor crossings were run (crossings document).
+     - ``make crossings``, crossings document.
