@@ -54,12 +54,13 @@ clean:
 # Each block's shortest bench once at the crossings of the ranges, outside CI: slow process at low supply and
 # cold, fast process at low supply and hot. The results are recorded in doc/crossings.md.
 CROSSING_BENCHES := snm qcrit write split trim rw
+CROSSING_FLAGS ?=
 crossings: netlists
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/parvis.toml $$bench --corner ss --at temp=-40 --samples 4 -j 4 \
+	    signoff sim signoff/parvis.toml $$bench --corner ss --at temp=-40 --samples 4 -j 4 $(CROSSING_FLAGS) \
 	        --out build/crossings/$$bench.ss_cold > build/crossings/$$bench.ss_cold.log 2>&1 || echo "$$bench failed at ss cold"; \
-	    signoff sim signoff/parvis.toml $$bench --corner ff --at vdd=1.62 --samples 4 -j 4 \
+	    signoff sim signoff/parvis.toml $$bench --corner ff --at vdd=1.62 --at temp=125 --samples 4 -j 4 $(CROSSING_FLAGS) \
 	        --out build/crossings/$$bench.ff_low_hot > build/crossings/$$bench.ff_low_hot.log 2>&1 || echo "$$bench failed at ff low hot"; \
 	done
 	tail -n 4 build/crossings/*.log
