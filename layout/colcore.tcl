@@ -160,7 +160,7 @@ row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl
 row write_p pfet {} {} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
 row write_n nfet {} {} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
 
-# Trim decode for bits 3 and 2 above the amplifier, the rest below the fingers
+# Trim decode, an inverter and two NORs per bit
 proc fingers {name kind} {
     lassign $::size($kind) type w l n
     if {$n == 1} {return [list $name]}
@@ -176,12 +176,6 @@ proc decode {bit inv kind en_p en_n} {
         [fingers MNB_$en_n ${kind}_n] [fingers MNA_$en_n ${kind}_n] tap]
 }
 
-row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
-row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
-row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
-    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
-decode 2 2 en2 enp2 enn2
-
 # Amplifier: input pair and latch NMOS are cross quads over two rows, dummies at every row end
 # Each pair of rows lists its tracks in mirrored order, so that the two sides see the same wiring.
 row latch_p1 pfet {sae {outp outn}} {{dp dn} vdd outn outp} {MRSTDP MPLATP MPLATN MRSTDN}
@@ -192,46 +186,57 @@ row input_a nfet {vss dl dlb sae} {vss dp tail dn} {tap DIN0 MINP0 MINN0 MTAIL M
 row input_b nfet {vss dlb dl} {vss dn tail dp} {tap DIN2 MINN2 MINP2 DIN4 MINP3 MINN3 DIN3 tap}
 
 # Trim units, each side the mirror of the other
-proc pairs {name p n list} {
+# Bit 0 and the half unit share the lowest row, where all ten enable spines pass.
+proc pairs {name enables list} {
     set left {}; set right {}
     foreach f $list {
         set left [linsert $left 0 MSP$f MFP$f]
         lappend right MFN$f MSN$f
     }
-    row $name nfet [list {dl dlb} [list $p $n]] {{dp dn} {xp* xn*} tail vss} [concat $left tap $right]
+    row $name nfet [concat {{dl dlb}} $enables] {{dp dn} {xp* xn*} tail vss} [concat $left tap $right]
 }
 
-pairs trim3a enp3 enn3 {3_0 3_1}
-pairs trim3b enp3 enn3 {3_2 3_3}
-pairs trim3c enp3 enn3 {3_4 3_5}
-pairs trim3d enp3 enn3 {3_6 3_7}
-pairs trim2a enp2 enn2 {2_0 2_1}
-pairs trim2b enp2 enn2 {2_2 2_3}
-pairs trim1 enp1 enn1 {1_0 1_1}
-pairs trim0 enp0 enn0 {0_0}
-pairs trimh enph ennh {H}
+pairs trim3a {{enp3 enn3}} {3_0 3_1}
+pairs trim3b {{enp3 enn3}} {3_2 3_3}
+pairs trim3c {{enp3 enn3}} {3_4 3_5}
+pairs trim3d {{enp3 enn3}} {3_6 3_7}
+pairs trim2a {{enp2 enn2}} {2_0 2_1}
+pairs trim2b {{enp2 enn2}} {2_2 2_3}
+pairs trim1 {{enp1 enn1}} {1_0 1_1}
+pairs trim0 {{enp0 enn0} {enph ennh}} {0_0 H}
 
+# Static decode below the fingers, away from the switching nets
+row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
+row decode3_q pfet {} {{*_m} {en??}} [concat MPIT4 [fingers MPB_enn3 en3_p] [fingers MPA_enn3 en3_p]]
+row decode3_n nfet {} {{en??}} [concat tap MNIT3 MNIT4 [fingers MNA_enp3 en3_n] [fingers MNB_enp3 en3_n] \
+    [fingers MNB_enn3 en3_n] [fingers MNA_enn3 en3_n] tap]
+decode 2 2 en2 enp2 enn2
 decode 1 1 en1 enp1 enn1
 decode 0 0 en0 enp0 enn0
 decode h M enh enph ennh
 
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
 # dp and dn keep one place away from the data lines to limit kickback onto them, and sae has a spine
-# on each side so that it couples equally into outp and outn.
-# Across the amplifier all sixteen places are taken, so vdd runs on metal4 over the tail.
+# on each side so that it couples equally into outp and outn. All sixteen places are taken across the
+# lowest trim row, so vdd runs on metal4 over the tail.
 array set spine {
-    dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.8
+    dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.8   vss 6.0
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
-    t4 1.2    enp3 2.8  enp2 4.4   enn2 8.4   enn3 10.0  t4b 11.6
-    dp 2.0    outp 3.6  sae {5.2 7.6}  tail 6.0  outn 9.2  dn 10.8
+    dp 2.0    outp 3.6  sae {5.2 7.6}  tail 6.8  outn 9.2  dn 10.8
     xp3 3.6   xp2 3.6   xn3 9.2    xn2 9.2
-    enp1 2.8  enp0 3.6  enph 5.2   ennh 7.6   enn0 9.2   enn1 10.0
+    enp3 1.2  enp2 2.8  enp1 3.6   enp0 4.4   enph 5.2
+    ennh 7.6  enn0 8.4  enn1 9.2   enn2 10.0  enn3 11.6
+    t4 0.4    t4b 12.4
 }
 foreach name {t0 t1 t2 t3 tm} {
     array set spine [list $name 2.0 ${name}b 10.8]
 }
 array set spine_layer {vdd metal4}
+
+# The bit 0 enables run on up to the latch as static shields between sae and outp, outn. Without them
+# sae couples twice as hard into the outputs and the wiring offset reaches -4.8 mV at ff.
+array set reach {enp0 latch_p1 enn0 latch_p1}
 
 # Ports in the order of the schematic; these run across the cell to the next group
 set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
@@ -377,6 +382,8 @@ foreach entry [lreverse $layout] {
     set gate_y [ongrid [expr {$y0 + $wmax + 0.65}]]
     set top [expr {$gate_y + $track * ([llength $gate_tracks] - 1) + 0.44}]
     lappend placedrows [list {*}$entry $y0 $gate_y]
+    puts [format "row %-10s %7.2f to %7.2f um" $name $ybase $top]
+    set row_top($name) [expr {$top - 0.44}]
     set ybase $top
 }
 set height [ongrid $ybase]
@@ -513,6 +520,7 @@ foreach net [array names net_tracks] {
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.2}]
+        if {[info exists reach($net)]} {set y2 [expr {max($y2, $row_top($reach($net)) + 0.2)}]}
         if {[string match bl* $net]} {set y2 $height}
         rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     }
