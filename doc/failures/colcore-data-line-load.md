@@ -10,4 +10,4 @@ dl and dlb must reach the gate of every trim finger. With decode rows between th
 
 ## Fix
 
-The trim finger rows now sit together right under the input pair. The decode of bits 3 and 2 is placed above the amplifier and the rest below the fingers, because with all of it below, the ten enable spines and dl, dlb, dp, dn, tail and vss would need seventeen of the sixteen spine places that the 12.8 um pitch gives. vdd runs on metal4 over the tail spine. With the current sense amplifier, dl and dlb are at 56 fF, dp and dn at 42 fF, and tail at 50 fF. This is still about 18 times the estimate, so the split at sae in the macro must be checked on the extracted colcore.
+The trim finger rows sit together right under the input pair, and all of the trim decode is placed below them, so the decode no longer lies between the mux and the fingers. Bit 0 and the half unit share the lowest trim row. With the current sense amplifier, dl and dlb are at 48 fF, dp and dn at 38 fF, and tail at 50 fF. This is still about 16 times the estimate, so the split at sae in the macro must be checked on the extracted colcore.
