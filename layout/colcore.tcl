@@ -157,8 +157,8 @@ for {set i 0} {$i < 4} {incr i} {
 row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb vss} \
     [lrange $instances 0 end-1] [lrange $xs 0 end-1]
 
-row write_p pfet {} {} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
-row write_n nfet {} {} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
+row write_p pfet {{d dt}} {{dl dlb} {pdl pdlb}} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
+row write_n nfet {{d dt}} {{dl dlb} {ndl ndlb}} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
 
 # Trim decode, an inverter and two NORs per bit
 proc fingers {name kind} {
