@@ -225,8 +225,8 @@ array set spine {
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
     dp 2.0    outp 3.6  sae {5.2 7.6}  tail 6.8  outn 9.2  dn 10.8
     xp3 3.6   xp2 3.6   xn3 9.2    xn2 9.2
-    enp3 1.2  enp2 2.8  enp1 3.6   enp0 4.4   enph 5.2
-    ennh 7.6  enn0 8.4  enn1 9.2   enn2 10.0  enn3 11.6
+    enp0 1.2  enp2 2.8  enp1 3.6   enp3 4.4   enph 5.2
+    ennh 7.6  enn3 8.4  enn1 9.2   enn2 10.0  enn0 11.6
     t4 0.4    t4b 12.4
 }
 foreach name {t0 t1 t2 t3 tm} {
@@ -234,9 +234,9 @@ foreach name {t0 t1 t2 t3 tm} {
 }
 array set spine_layer {vdd metal4}
 
-# The bit 0 enables run on up to the latch as static shields between sae and outp, outn. Without them
+# The bit 3 enables run on up to the latch as static shields between sae and outp, outn. Without them
 # sae couples twice as hard into the outputs and the wiring offset reaches -4.8 mV at ff.
-array set reach {enp0 latch_p1 enn0 latch_p1}
+array set reach {enp3 latch_p1 enn3 latch_p1}
 
 # Ports in the order of the schematic; these run across the cell to the next group
 set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
