@@ -10,4 +10,4 @@ dl and dlb must reach the gate of every trim finger. With decode rows between th
 
 ## Fix
 
-The trim finger rows sit together right under the input pair, and all of the trim decode is placed below them, so the decode no longer lies between the mux and the fingers. Bit 0 and the half unit share the lowest trim row. With the current sense amplifier, dl and dlb are at 48 fF, dp and dn at 38 fF, and tail at 50 fF. This is still about 16 times the estimate, so the split at sae in the macro must be checked on the extracted colcore.
+The trim finger rows sit together right under the input pair, and all of the trim decode is placed below them, so the decode no longer lies between the mux and the fingers. Bit 0 and the half unit share the lowest trim row. With the current sense amplifier, dl and dlb are at 46 and 45 fF, dp and dn at 36 fF, and tail at 50 fF. This is still about 15 times the estimate, so the split at sae in the macro must be checked on the extracted colcore.

@@ -10,4 +10,4 @@ The enp3, enp2, enn2 and enn3 spines used to run up through the amplifier rows t
 
 ## Fix
 
-The enp0 and enn0 spines (at 4.4 and 8.4 um) continue up to the latch PMOS rows as shields, and the tail and vss spines swapped places. The offset is now -2.26, -0.32, -2.90 and -2.72 mV at tt, ss, ff and sf, so ff has only 0.1 mV to spare.
+An enable pair at 4.4 and 8.4 um continues up to the latch PMOS rows as shields, and the tail and vss spines swapped places. With enp0 and enn0 there the offset came to -2.26, -0.32, -2.90 and -2.72 mV at tt, ss, ff and sf. The shields are now enp3 and enn3, with the bit 0 enables beside the data lines and the write driver rows sharing tracks, and the offset is -1.20, 0.44, -1.61 and -1.49 mV.
