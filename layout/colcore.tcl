@@ -2,8 +2,8 @@
 
 # Device sizes: kind {type W L fingers}, with W the total over all fingers
 array set size {
-    pre_bl      {pfet 1.2  0.15 1}
-    pre_eq      {pfet 0.84 0.15 1}
+    pre_bl      {pfet 0.6  0.15 1}
+    pre_eq      {pfet 0.42 0.15 1}
     mux_n       {nfet 2    0.15 1}
     mux_p       {pfet 1    0.15 1}
     wr_in_p     {pfet 0.84 0.18 1}

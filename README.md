@@ -2,7 +2,7 @@
 
 PARVIS is a 256-bit single-event-hardened SRAM hard macro in SKY130. It holds 64 words of 4 bits in a 16 by 16 array of an 8T cell, reads and writes one word per clock at 50 MHz, and runs from 1.62 to 1.98 V over -40 to 125 C on nfet_01v8 and pfet_01v8 only. Each access transistor of the 6T core has a second one in parallel. RD alone opens the weak read pair, and RD with WR opens all four for a write, so the pull-up can be sized strong for critical charge. Each of the four column groups reads through a StrongARM sense amplifier whose offset is trimmed by a 5-bit sign-and-magnitude code.
 
-This is a first cut of the whole macro on transistors. Every block is a schematic or hand-written SPICE, and nothing is drawn yet.
+The whole macro runs on transistors. Leaf cells are xschem schematics and the levels above them hand-written SPICE. colcore, the precharges, mux, write driver and sense amplifier of one column group, is drawn by a Magic Tcl script, passes DRC and LVS in its own configuration, and is simulated extracted wherever the macro's benches use it.
 
 ```
  addr[5:2] --> rowdec: predec2 x2, rowdrv x16 --RD[15:0], WR[15:0]--> array16x16: bitcell8t x256
@@ -54,11 +54,11 @@ The planted fault (tests/faults/pullup_reference_width.patch, the 8T pull-ups at
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and the tools on its PATH: ngspice 45, xschem, make and Python 3 with NumPy and pytest, with the SKY130 kit under `PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. The macro ends in SIGNOFF OPEN for now, because the parts listed in signoff/pending are not built or not met.
+The project needs `signoff`, the sign-off command installed on this machine, and the tools on its PATH: ngspice 45, xschem, Magic, netgen, KLayout, make and Python 3 with NumPy and pytest, with the SKY130 kit under `PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. The macro ends in SIGNOFF OPEN for now, because the parts listed in signoff/pending are not built or not met.
 
-The main job, the march over the whole macro at the typical corner, after the leaf netlists are built:
+The main job, the march over the whole macro at the typical corner, after the leaf netlists and the drawn core are built:
 
-    make netlists && signoff sim signoff/parvis.toml march --corner tt
+    make netlists layout && signoff sim signoff/parvis.toml march --corner tt
 
 The tests, as .ci/run calls them:
 
@@ -72,8 +72,9 @@ The tests, as .ci/run calls them:
 |---|---|
 | xschem/ | Leaf cells, one schematic each |
 | spice/ | Hand-written levels above the leaves (array16x16, rowdec, colcore, colgroup, ctrl, parvis) with estimated wire loads |
+| layout/ | The Magic Tcl script that draws colcore, and the script that renders its picture. `make layout` builds the GDS and the schematic that LVS compares against |
 | benches/ | ngspice decks. march, rw, power and standby are written by `python3 -m measure.stimulus` |
-| measure/ | SNM, critical-charge and trim searches, the stimulus writer and the pull-up sweep |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement code, their cases and the planted fault |
-| doc/ | Block documents, the design review, run times and failure notes |
+| measure/ | SNM, critical-charge and trim searches, the sense-amplifier sensitivity command, the stimulus writer and the pull-up sweep |
+| signoff/ | Sign-off configurations (parvis.toml for the macro, colcore.toml for the drawn core), the locked limits and the pending list |
+| tests/ | Tests of the measurement code, their cases and the planted faults |
+| doc/ | Block documents, the design review, the crossings, run times and failure notes |

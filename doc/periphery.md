@@ -31,7 +31,7 @@ Inner nodes that a bench may probe: dff has the master nodes m1 and m2 and the s
 
 **coldec.** Input inverters and four NAND2 gates decode the address. Each sel is driven by an inverter of 1.5/3.0 um straight from its NAND. Each selb is one stage later, through a small splitter and an inverter of 1.0/2.0 um. They are sized for 4 colmux4 inputs (8 mux gates) and 60 um of wire.
 
-**precharge.** PMOS of 1.2 um from vdd to each bitline and an equalizer of 0.84 um between them, all at L = 0.15 um.
+**precharge.** PMOS of 0.6 um from vdd to each bitline and an equalizer of 0.42 um between them, all at L = 0.15 um. They were halved from 1.2 and 0.84 um because preb switches 48 of them every cycle. At 0.6 um they still restore a written bitline and its data line within the low half cycle, and the rw bench at ss reads every bit with an access of 4.40 ns (schematic). The halving and the smaller preb and sae drivers in the control block took the supply current at tt from 134.4 to 129.8 uA on the schematic (`signoff sim signoff/parvis.toml power --corner tt --schematic`).
 
 **colmux4.** NMOS 2.0 um and PMOS 1.0 um in each transmission gate. The wide NMOS is in series with the write driver when a bitline is pulled low. The PMOS passes the small read split near vdd, where the NMOS is off.
 
@@ -59,6 +59,8 @@ All figures are from the schematics (the netlists in build/xschem, junction area
 | coldec | a0 or a1 to any sel or selb, worst, loaded with 4 colmux4 and 9 fF each | 330 | 447 | 447 |
 | precharge | preb fall to bl within 10 mV of vdd, bl from 0 V, 28 fF, with dl of the selected column (15 fF) behind the mux | 1145 | 1410 | 1564 |
 | precharge | the same for dl | 1273 | 1577 | 1730 |
+
+The two precharge lines above were measured with the 1.2 um devices and were not run again after the halving.
 | colmux4 | rd rise to 60 mV between dl and dlb, one bitcell8t reading, 15 idle cells, 9.6 fF of wire | 93 | 135 | 100 |
 | wrdrv | wen rise to bl below 10% of vdd, through colmux4, 16 cells on the bitline | 444 | 712 | 433 |
 | wrdrv | wr rise to the written cell's q crossing vdd/2, writing 0 / writing 1 | 323 / 460 | 538 / 697 | 338 / 616 |
