@@ -59,11 +59,11 @@ All figures are from the schematics (the netlists in build/xschem, junction area
 | coldec | a0 or a1 to any sel or selb, worst, loaded with 4 colmux4 and 9 fF each | 330 | 447 | 447 |
 | precharge | preb fall to bl within 10 mV of vdd, bl from 0 V, 28 fF, with dl of the selected column (15 fF) behind the mux | 1145 | 1410 | 1564 |
 | precharge | the same for dl | 1273 | 1577 | 1730 |
-
-The two precharge lines above were measured with the 1.2 um devices and were not run again after the halving.
 | colmux4 | rd rise to 60 mV between dl and dlb, one bitcell8t reading, 15 idle cells, 9.6 fF of wire | 93 | 135 | 100 |
 | wrdrv | wen rise to bl below 10% of vdd, through colmux4, 16 cells on the bitline | 444 | 712 | 433 |
 | wrdrv | wr rise to the written cell's q crossing vdd/2, writing 0 / writing 1 | 323 / 460 | 538 / 697 | 338 / 616 |
+
+The two precharge lines of this table were measured with the 1.2 um devices and were not run again after the halving.
 
 The decode path as a whole was run from four dff through two predec2 to 16 rowdrv (40 and 75 fF loads), with rden held high. The table gives the clock edge to the new row's rd crossing vdd/2. The worst case is a change of a0 alone, which goes through the predecoder's input inverter.
 
