@@ -24,11 +24,13 @@ xwt0 go vdd vdd wtrigb vdd 0 ctrl_nand3
 xwt1 wtrigb wtrig vdd 0 ctrl_inv
 xwd0 wtrig wd1 vdd 0 delayline
 xwd1 wd1 wd1b vdd 0 ctrl_inv
-xwd2 wd1b wdone vdd 0 ctrl_inv
+xwd2 wd1b wd2 vdd 0 ctrl_inv
+xwd4 wd2 wd2b vdd 0 ctrl_inv
+xwd5 wd2b wdone vdd 0 ctrl_inv
 xwd3 wdone wdoneb vdd 0 ctrl_inv
 xwe0 wtrig wdoneb wrenb vdd 0 ctrl_nand2 wn=1.26 wp=1.68
 xwe1 wrenb wren vdd 0 ctrl_inv wn=1.5 wp=3
-xwe2 wrenb wen vdd 0 ctrl_inv wn=0.84 wp=1.68
+xwe2 wrenb wen vdd 0 ctrl_inv wn=2 wp=4
 xrd1 vdd wrenb rden vdd 0 ctrl_nand2 wn=2 wp=4
 
 * the selected row driver and the fifteen others that load rden and wren
@@ -54,23 +56,17 @@ cwren wren 0 9.6f
 crden rden 0 9.6f
 cwen wen 0 7.7f
 
-* the written row, with column group 0 on colcore and the other twelve bitline pairs precharged
+* the written row on the four column groups, each writing its column 0 as the macro does
 xcells bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rd wr vdd 0 row16
 xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
 + preb wen d low low low low low low low outp outn vdd 0 colcore
-xpre4 bl4 blb4 preb vdd precharge
-xpre5 bl5 blb5 preb vdd precharge
-xpre6 bl6 blb6 preb vdd precharge
-xpre7 bl7 blb7 preb vdd precharge
-xpre8 bl8 blb8 preb vdd precharge
-xpre9 bl9 blb9 preb vdd precharge
-xpre10 bl10 blb10 preb vdd precharge
-xpre11 bl11 blb11 preb vdd precharge
-xpre12 bl12 blb12 preb vdd precharge
-xpre13 bl13 blb13 preb vdd precharge
-xpre14 bl14 blb14 preb vdd precharge
-xpre15 bl15 blb15 preb vdd precharge
+xcore1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
++ preb wen d low low low low low low low outp1 outn1 vdd 0 colcore
+xcore2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
++ preb wen d low low low low low low low outp2 outn2 vdd 0 colcore
+xcore3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
++ preb wen d low low low low low low low outp3 outn3 vdd 0 colcore
 
 * the fifteen other cells of column 0, and the bitline wire of every column (estimate, as in the array)
 xcol1 bl0 blb0 low low vdd 0 bitcell8t
@@ -102,7 +98,11 @@ cblb3 blb3 0 9.6f
 * which the cell flips.
 vstatic line 0 pwl(0 {vdd} 10n {vdd} 110n -0.3)
 vstaticb lineb 0 {vdd}
-xsmux sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 vdd low low low low vdd vdd vdd line lineb vdd 0 colmux4
+* column 0's transmission gates, sized as in colmux4, since the mux is drawn inside colcore
+xsmuxn sbl0 vdd line 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmuxp sbl0 low line vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmuxbn sblb0 vdd lineb 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmuxbp sblb0 low lineb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xscell sbl0 sblb0 vdd vdd vdd 0 bitcell8t
 
 * every cell holds 1 before the write, the other cells of column 0 hold 0

@@ -58,13 +58,16 @@ xsd2 sd1b saed vdd vss ctrl_inv
 xsb0 saed saeb vdd vss ctrl_inv wn=0.84 wp=1.68
 xsb1 saeb sae vdd vss ctrl_inv wn=2 wp=4
 
-* Write window: one stage and three small inverters. The stage alone gave a 0.25 ns pulse that
-* left wren at 1.3 V on its 56 fF of row-driver inputs.
+* Write window: one stage and five small inverters. The stage alone gave a 0.25 ns pulse that
+* left wren at 1.3 V on its 56 fF of row-driver inputs, and with three inverters wen reached only
+* 1.0 V at sf and -40 C once it carried the drawn write drivers' wiring.
 xwt0 go webrb tmrb wtrigb vdd vss ctrl_nand3
 xwt1 wtrigb wtrig vdd vss ctrl_inv
 xwd0 wtrig wd1 vdd vss delayline
 xwd1 wd1 wd1b vdd vss ctrl_inv
-xwd2 wd1b wdone vdd vss ctrl_inv
+xwd2 wd1b wd2 vdd vss ctrl_inv
+xwd4 wd2 wd2b vdd vss ctrl_inv
+xwd5 wd2b wdone vdd vss ctrl_inv
 xwd3 wdone wdoneb vdd vss ctrl_inv
 
 * Read close: five inverters after the trigger, so that RD falls about when sae rises. The row
@@ -79,7 +82,7 @@ xcl4 cl4 closeb vdd vss ctrl_inv
 * row enables: WR and the write drivers for the window, RD for a write or until the read close
 xwe0 wtrig wdoneb wrenb vdd vss ctrl_nand2 wn=1.26 wp=1.68
 xwe1 wrenb wren vdd vss ctrl_inv wn=1.5 wp=3
-xwe2 wrenb wen vdd vss ctrl_inv wn=0.84 wp=1.68
+xwe2 wrenb wen vdd vss ctrl_inv wn=2 wp=4
 xrd0 go rdrow closeb rdenb vdd vss ctrl_nand3 wn=1.26 wp=1.68
 xrd1 rdenb wrenb rden vdd vss ctrl_nand2 wn=3 wp=4
 .ends ctrl

@@ -17,3 +17,9 @@ Attempt 2: sense delay one stage, write window two. 146.8 uA at tt and every rw 
 Attempt 3: sense delay one stage and two small inverters, write window two. 148.8 uA at tt, met by under 1%. The split at sae is 112 to 166 mV at fs, sf and ss at both temperature ends, and access at ss is 3.61 ns. The write bench at sf keeps 90% of its window to spare. The macro document has the figures of the CI run.
 
 Attempt 4, against the 130 uA kept on the schematic for the drawn core's wiring: a supply source on each top-level instance of a copy of the power deck gave 54.1 uA in ctrl (flops 12.7, clock 4.5, delay lines 9.4, column decoder 2.3, glue and global-line drivers 25.2), 10.2 uA in the row decoder, 2.3 uA in the array, 16.5 uA in each column group and 16.2 uA in the four sense amplifiers. The flops now take both clock phases from ctrl, rden falls five inverters after the sense trigger, the delay line is narrower at the same delay and the write window is one stage and three inverters. That gives 129.4 uA at tt, with every rw run at ss, ff and sf at both temperature ends correct. The macro document has the breakdown, and the failure notes on the write window and on the read close have the two steps that went too far.
+
+## With colcore drawn
+
+With colcore drawn and extracted, the power bench at tt gives 170.7 uA against 150, while the same commit with colcore's schematic gives 128.5 uA (`signoff sim signoff/parvis.toml power --corner tt`, with and without `--schematic`). An earlier extracted run gave 145.8 uA, but in it the one-stage write window left wen as a runt with the drawn write drivers' wiring, so the write drivers barely switched. Once the window was mended (failure note on the write window runt) the writes land and the figure rose to 170.7 uA.
+
+The difference is colcore's wiring. The drawn core is 12.8 um wide and 191 um tall, three times the array's height, and its extraction holds 592 fF. dl and dlb carry 45 fF each (3 fF was estimated), dp and dn 36 fF, the tail 50 fF and each output 13 fF, and every one of them swings on each read or write in all four groups. A compaction that moved the decode below the trim rows cut the switching nets by a sixth only (colcore document). The next step is a placement in which the trim units share their gate and source-drain channels in mirrored pairs, so that the input pair, the trim units and the latch fit in a few rows next to the mux, and the static decode sits away from them. The row stands in signoff/pending until then.

@@ -11,3 +11,9 @@ The window is the stage delay (about 0.25 ns at tt) less the edge times of the e
 ## Fix
 
 The window is one stage followed by three small inverters, and wrenb comes from a NAND2 of wtrig and wdoneb with a 1.68 um pull-up. rden's NAND2 has a 4 um pull-up and a 3 um pull-down. In the same run wren reaches 1.62 V and rden 1.74 V, and in the whole macro (rw at tt) WR and RD reach the rail on every write. The row driver closes WR about 0.3 ns after wren falls, so the WR pulse at the cell is longer than the window in ctrl. The write bench at sf keeps at least 85.7% of the window to spare over 32 samples (`signoff sim signoff/parvis.toml write --corner sf --samples 32`), where the two-stage window kept 90%.
+
+## Again with the drawn core
+
+With colcore drawn and extracted, the write bench at sf, 1.62 V and -40 C wrote nothing: wen peaked at 1.04 V and fell back, so the write driver's went never rose, and the selected cell was read instead of written (blb0 discharged through it, bl0 stayed at 1.50 V). The bench by then wrote through all four column groups, as the macro does, and each drawn write driver adds about 5.5 fF of wiring to wen. The same bench on the schematic still flipped the cell 0.1 ns into a 0.62 ns window. The window had no room for a slower enable edge at the cold corner.
+
+The window now has five inverters after the stage instead of three, and wen's driver is 2/4 um instead of 0.84/1.68 um. On the extracted colcore the write bench then keeps 59.9 and 64.5% of the window to spare on two samples at sf (`signoff sim signoff/parvis.toml write --corner sf --samples 2`).
