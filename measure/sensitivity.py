@@ -132,17 +132,23 @@ def cells(sense_amp):
         if not path.exists():
             raise SensitivityError(f"{path} is missing; run make netlists")
         texts.append(path.read_text())
-    return "\n".join(texts + [sense_amp])
+    # the trim deck takes colcore from the netlist it is given, so its SPICE level goes in here
+    return "\n".join(texts + [sense_amp, (ROOT / "spice/colcore.sp").read_text()])
+
+
+def session(netlist, corner, folder, name):
+    """An ngspice session on the trim deck with this sense_amp netlist, at the corner's models."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells(netlist))
+    text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
+    return Session(text, name, folder)
 
 
 def offset(job):
     """The offset (V) at the corner's own supply and temperature, code 0, in a read."""
     group, netlist, corner, folder = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells(netlist))
-    text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
-    with Session(text, "sensitivity", folder) as session:
-        bench = Bench(session)
+    with session(netlist, corner, folder, "sensitivity") as running:
+        bench = Bench(running)
         return group, threshold(lambda split: bench.trial(corner["vdd"], corner["temp"], 0, False, split),
                                 0.0, 2e-3, RESOLUTION)
 
@@ -157,11 +163,8 @@ def held(job):
     """The offset (V) of one (vdd, temp, code, tm) point with the split on the lines, no mismatch."""
     point, netlist, corner, folder = job
     vdd, temp, code, tm = point
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells(netlist))
-    text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
-    with Session(text, "step", folder) as session:
-        bench = Bench(session)
+    with session(netlist, corner, folder, "step") as running:
+        bench = Bench(running)
         return point, threshold(lambda split: bench.trial(vdd, temp, code, tm, split, True), 0.0, 20e-3, RESOLUTION)
 
 
