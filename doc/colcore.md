@@ -64,6 +64,8 @@ All figures come from the extracted layout (parasitics "c") unless marked as sch
 | Wiring capacitance (colcore.wiring_fF) | 592 fF |
 | Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
 
+The precharge devices were halved to 0.6 um (bitline) and 0.42 um (equalizer) after these runs, to cut the supply current (periphery document). `signoff run signoff/colcore.toml` on the halved core passed DRC, LVS, extraction, its four rows and the fault again, with an area of 2434 um2. The wiring and bench figures below were not measured again.
+
 The figures below were summed over the coupling capacitors of each net in build/extracted/colcore.spice. The first column is the earlier floorplan, with the decode of bits 3 and 2 between the write driver and the latch and the half unit in a row of its own. The SPICE colcore estimates 3 fF for each data line.
 
 | Net | Earlier floorplan | Current floorplan |
