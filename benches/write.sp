@@ -22,7 +22,8 @@ xd vdd d vdd 0 ctrl_inv wn=0.84 wp=1.68
 * write window, as in ctrl
 xwt0 go vdd vdd wtrigb vdd 0 ctrl_nand3
 xwt1 wtrigb wtrig vdd 0 ctrl_inv
-xwd0 wtrig wd1 vdd 0 delayline
+xwd0 wtrig wd0 vdd 0 delayline
+xwd6 wd0 wd1 vdd 0 delayline
 xwd1 wd1 wd1b vdd 0 ctrl_inv
 xwd2 wd1b wd2 vdd 0 ctrl_inv
 xwd4 wd2 wd2b vdd 0 ctrl_inv

@@ -77,7 +77,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - W1
      - Only march and rw write cells, both with nominal devices, so a mismatched cell that cannot be written when cold passes every row.
      - serious
-     - A write bench writes a mismatched cell through the row driver, the mux and the write driver, in the window of its own delay-line stage and five inverters, at sf, 1.62 V, -40 C, with its controls driven through inverters. The spare is printed only when the cell ends written. A second cell gives the static margin through a mux. The pull-up sweep includes the static margin with a pessimistic sample.
+     - A write bench writes a mismatched cell through the row driver, the mux and the write driver, in the window of its own two delay-line stages and five inverters, at sf, 1.62 V, -40 C, with its controls driven through inverters. The spare is printed only when the cell ends written. A second cell gives the static margin through a mux. The pull-up sweep includes the static margin with a pessimistic sample.
      - write bench, project rows write_spare (30% min) and write_margin (100 mV min), 32 samples at sf.
    * - W2
      - A row decoder that ignores an address bit aliases rows r and r+8, and the checkerboard reads back correctly from 128 cells.

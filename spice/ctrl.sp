@@ -58,12 +58,13 @@ xsd2 sd1b saed vdd vss ctrl_inv
 xsb0 saed saeb vdd vss ctrl_inv wn=0.84 wp=1.68
 xsb1 saeb sae vdd vss ctrl_inv wn=2 wp=4
 
-* Write window: one stage and five small inverters. The stage alone gave a 0.25 ns pulse that
-* left wren at 1.3 V on its 56 fF of row-driver inputs, and with three inverters wen reached only
-* 1.0 V at sf and -40 C once it carried the drawn write drivers' wiring.
+* Write window: two stages and five small inverters. One stage with three inverters left wen a
+* runt at sf and -40 C on the drawn write drivers' wiring, and one stage with five still missed a
+* mismatched cell at fs and 125 C, where the NMOS pass is slow against the strong pull-up.
 xwt0 go webrb tmrb wtrigb vdd vss ctrl_nand3
 xwt1 wtrigb wtrig vdd vss ctrl_inv
-xwd0 wtrig wd1 vdd vss delayline
+xwd0 wtrig wd0 vdd vss delayline
+xwd6 wd0 wd1 vdd vss delayline
 xwd1 wd1 wd1b vdd vss ctrl_inv
 xwd2 wd1b wd2 vdd vss ctrl_inv
 xwd4 wd2 wd2b vdd vss ctrl_inv

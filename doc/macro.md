@@ -9,7 +9,7 @@ Everything is timed from the rising clock edge, through delay lines that track t
 1. ctrl buffers clk into two phases (clkb and clki) that go straight to its thirteen flops, which capture addr[5:0], din[3:0], web, csb and tm. The flops have no clock inverters of their own. The column decoder and the two row predecoders work from the flop outputs statically.
 2. preb = clki and not csb, in registered form. preb high releases the precharge of every column, on a read, a write or a test-mode cycle.
 3. A replica of the decode path, four delay-line stages from clki, gives cdly. go = cdly and not csb.
-4. On a registered read or in test mode, go starts the sense chain: one delay-line stage and four inverters to sae. On a write, go starts the write window: one delay-line stage and five inverters to wdoneb.
+4. On a registered read or in test mode, go starts the sense chain: one delay-line stage and four inverters to sae. On a write, go starts the write window: two delay-line stages and five inverters to wdoneb.
 5. wren = go and write and not tm and not wdone. rden = wren, or go and read and not tm until the read close, five inverters after the sense trigger. The row driver takes about 0.3 ns to close RD after rden falls, so RD falls close to the time sae rises.
 6. At the falling edge preb falls. The precharge and equalizer restore the bitlines, sae falls once cdly falls, and the StrongARM resets while outlatch holds dout.
 

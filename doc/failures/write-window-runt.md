@@ -17,3 +17,9 @@ The window is one stage followed by three small inverters, and wrenb comes from 
 With colcore drawn and extracted, the write bench at sf, 1.62 V and -40 C wrote nothing: wen peaked at 1.04 V and fell back, so the write driver's went never rose, and the selected cell was read instead of written (blb0 discharged through it, bl0 stayed at 1.50 V). The bench by then wrote through all four column groups, as the macro does, and each drawn write driver adds about 5.5 fF of wiring to wen. The same bench on the schematic still flipped the cell 0.1 ns into a 0.62 ns window. The window had no room for a slower enable edge at the cold corner.
 
 The window now has five inverters after the stage instead of three, and wen's driver is 2/4 um instead of 0.84/1.68 um. On the extracted colcore the write bench then keeps 59.9 and 64.5% of the window to spare on two samples at sf (`signoff sim signoff/parvis.toml write --corner sf --samples 2`).
+
+## At fs and 125 C
+
+In the CI run of the macro with the drawn core, rw at fs and 125 C read 12 of 28 bits wrong, because writes did not land. The write bench at fs (1.62 V, 125 C) showed why: with one stage and five inverters a mismatched cell flipped 0.54 ns into a 0.70 ns window on one sample and not at all on another. The fast PMOS pull-up against the slow NMOS pass at 125 C, and the drawn data line's 45 fF behind the write driver, make this the slowest write, not sf at -40 C as the write budget assumed.
+
+The window now has two delay-line stages and five inverters. The write bench then keeps 39.4 to 77.4% of the window to spare over 4 samples at each of fs and sf (`signoff sim signoff/parvis.toml write --corner fs,sf --samples 4`, extracted colcore). The write rows stay at sf only, and fs is covered by rw at every corner.
