@@ -29,28 +29,21 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Figures from the CI run of commit 821425f (`signoff run signoff/parvis.toml`, ended SIGNOFF OPEN). Every figure is from the schematic: nothing is drawn or extracted yet, and wire loads are estimates. The worst value over every corner, temperature end and mismatch sample that the row asks for is given.
+Figures below come from the runs named in each row. A `.ci/run` of commit fea9b1a on a clean clone was stopped after 30 minutes, once rw had shown write failures at fs and 125 C, so its rows are partial. Commit 57afc0e, which lengthens the write window to two delay-line stages, was checked only with the write bench (4 samples at fs and sf) before the end of this work, and its full CI run had not finished. "Extracted" means colcore drawn and extracted with capacitance only, everything else from the schematic.
 
-| Row | Limit | Worst | Where | Source | Status |
+| Row | Limit | Worst | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| march_errors | 0 bits | 0 | tt | schematic | met |
-| march_bits | at least 336 | 408 | tt | schematic | met |
-| rw_errors | 0 bits | 0 | 5 corners, -40 and 125 C | schematic | met |
-| rw_bits | at least 16 | 28 | 5 corners, -40 and 125 C | schematic | met |
-| read_snm | at least 150 mV | 455.7 mV | sf, -40 C, sample 18 | schematic, 32 samples | met (stretch 220 mV met) |
-| halfselect_snm | at least 80 mV | 268.4 mV | sf, 125 C, sample 4 | schematic, 32 samples | met |
-| hold_snm | printed | 553.4 mV | | schematic, 32 samples | |
-| qcrit_ratio | at least 1.5 | 2.517 (26.64 over 10.59 fC) | ss | schematic | met (stretch 2.5 met) |
-| offset_trimmed | at most 5 mV | 12.48 mV | sf, sample 15 | schematic, 16 samples | missed, pending |
-| offset_raw | printed | -40.4 to 32.0 mV | | schematic, 16 samples | |
-| access_time | at most 6 ns | 3.61 ns | ss | schematic | met |
-| supply_current | at most 150 uA | 148.8 uA | tt | schematic | met |
-| standby_leakage | at most 25 uA | 8.22 uA | ff | schematic | met |
-| write_spare (project) | at least 30% | 90.0% | sf, sample 12 | schematic, 32 samples | met |
-| write_margin (project) | at least 100 mV | 560.6 mV | sf, sample 12 | schematic, 32 samples | met |
-| model_access, logic_*, flow_* | | | | | not built, pending |
+| rw_errors | 0 bits | 12 of 28 | fs, 125 C | extracted, CI run of fea9b1a (one-stage write window) | missed there; the write window is mended in 57afc0e, rw not run again |
+| access_time | at most 6 ns | 5.35 ns | ss, 125 C | extracted, CI run of fea9b1a | met (4.40 ns on the schematic) |
+| read_split (project) | at least 60 mV | 127 mV | sf, -40 C, 16 samples | schematic, `signoff sim ... split` before the drawn core; 820 mV extracted on 2 samples | met |
+| testmode_rows (project) | at most 10% | 0.07% | ff, 125 C | extracted, CI run of fea9b1a | met |
+| offset_trimmed | at most 5 mV | 8.7 mV | ss, sample 8 | extracted, CI run of fea9b1a, 16 samples a corner | missed, pending after three attempts |
+| offset_raw | printed | -3.1 to 22.1 mV, sigma 5.2 to 6.6 mV | | extracted, same run | |
+| supply_current | at most 150 uA | 170.7 uA extracted, 128.5 uA schematic | tt | `signoff sim ... power`, one-stage window | missed extracted, pending |
+| write_spare (project) | at least 30% | 39.4% | fs, 4 samples | extracted, `signoff sim ... write --corner fs,sf --samples 4` on 57afc0e | met (row judged at sf) |
+| colcore configuration | DRC, LVS, rows, fault | all pass | tt, ss, ff, sf | extracted, CI run of fea9b1a | SIGNOFF PASS |
 
-The planted fault (tests/faults/pullup_reference_width.patch, the 8T pull-ups at the reference's 0.42 um) is caught by qcrit_ratio in the same run. signoff/pending lists what is missed or not built, with its reason.
+The other rows (march, snm, qcrit, standby, write_margin) were not run to completion on the final circuit. Their last figures are in the block documents with their runs. The crossings are recorded in doc/crossings.md. signoff/pending lists what is missed or not built, with its reason.
 
 ## Running it
 

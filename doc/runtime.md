@@ -66,3 +66,7 @@ The third row is what the decks use. Its delays against the reference, from the 
 The same tolerances on a chain of eight delay lines at ss (the check of the failure note on loose tolerances) give 3.279 and 3.191 ns against 3.279 and 3.185 ns with the defaults, and 3.016 and 2.918 ns with a 5 ps step and reltol 1e-4.
 
 Trapezoidal integration and a larger trtol take far fewer steps but move the delays, so they are not used. The cut of 40% that the second round of the design review asked for is not reached. Per cycle the march went from 948 to 838 iterations (12%), and the shorter pattern gives the rest. The steps are set by the fast edges during each access, and the options that lengthen them are the ones that move the timing. Both march runs read every bit correctly (0 errors in 408 and in 360 bits).
+
+## Later run, with the drawn core
+
+A `.ci/run` of commit fea9b1a (colcore drawn and extracted, the configurations side by side, 6 jobs for the macro and 2 for colcore) was stopped after 30 minutes of its sign-off, once rw had shown errors at fs and 125 C. By then colcore's configuration had ended SIGNOFF PASS in about 2 minutes, and snm (320 runs), qcrit, rw (11 runs) and trim (80 runs on the extracted core) had finished. The march had run 30 minutes and was not finished. No full run time of the final circuit was measured, so whether CI lands within 60 minutes is not known.
