@@ -29,12 +29,12 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Figures below come from the runs named in each row. A `.ci/run` of commit fea9b1a on a clean clone was stopped after 30 minutes, once rw had shown write failures at fs and 125 C, so its rows are partial. Commit 57afc0e, which lengthens the write window to two delay-line stages, was checked only with the write bench (4 samples at fs and sf) before the end of this work, and its full CI run had not finished. "Extracted" means colcore drawn and extracted with capacitance only, everything else from the schematic.
+Figures below come from the runs named in each row. A `.ci/run` of commit fea9b1a on a clean clone was stopped after 30 minutes, once rw had shown write failures at fs and 125 C, so its rows are partial. Commit 57afc0e, which lengthens the write window to two delay-line stages, was checked only with the write bench (4 samples at fs and sf) before the end of this work, and its CI run had finished rw (0 errors at every corner) and colcore's configuration (SIGNOFF PASS) but not the rest. "Extracted" means colcore drawn and extracted with capacitance only, everything else from the schematic.
 
 | Row | Limit | Worst | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| rw_errors | 0 bits | 12 of 28 | fs, 125 C | extracted, CI run of fea9b1a (one-stage write window) | missed there; the write window is mended in 57afc0e, rw not run again |
-| access_time | at most 6 ns | 5.35 ns | ss, 125 C | extracted, CI run of fea9b1a | met (4.40 ns on the schematic) |
+| rw_errors | 0 bits | 0 of 28 | every corner, -40 and 125 C | extracted, the CI run of 57afc0e (partial: rw finished, the rest still running at the end of this work) | met (the run of fea9b1a, with a one-stage write window, had 12 errors at fs, 125 C) |
+| access_time | at most 6 ns | 5.37 ns | ss, 125 C | extracted, the CI run of 57afc0e (partial) | met (4.40 ns on the schematic) |
 | read_split (project) | at least 60 mV | 127 mV | sf, -40 C, 16 samples | schematic, `signoff sim ... split` before the drawn core; 820 mV extracted on 2 samples | met |
 | testmode_rows (project) | at most 10% | 0.07% | ff, 125 C | extracted, CI run of fea9b1a | met |
 | offset_trimmed | at most 5 mV | 8.7 mV | ss, sample 8 | extracted, CI run of fea9b1a, 16 samples a corner | missed, pending after three attempts |
