@@ -39,7 +39,7 @@ Figures below come from the runs named in each row. A `.ci/run` of commit fea9b1
 | testmode_rows (project) | at most 10% | 0.07% | ff, 125 C | extracted, CI run of fea9b1a | met |
 | offset_trimmed | at most 5 mV | 8.7 mV | ss, sample 8 | extracted, CI run of fea9b1a, 16 samples a corner | missed, pending after three attempts |
 | offset_raw | printed | -3.1 to 22.1 mV, sigma 5.2 to 6.6 mV | | extracted, same run | |
-| supply_current | at most 150 uA | 170.7 uA extracted, 128.5 uA schematic | tt | `signoff sim ... power`, one-stage window | missed extracted, pending |
+| supply_current | at most 150 uA | 172.3 uA extracted, 129.5 uA schematic | tt | `signoff sim ... power`, with and without `--schematic`, commit 333a78f | missed extracted, pending |
 | write_spare (project) | at least 30% | 39.4% | fs, 4 samples | extracted, `signoff sim ... write --corner fs,sf --samples 4` on 57afc0e | met (row judged at sf) |
 | colcore configuration | DRC, LVS, rows, fault | all pass | tt, ss, ff, sf | extracted, CI run of fea9b1a | SIGNOFF PASS |
 

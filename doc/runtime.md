@@ -67,6 +67,25 @@ The same tolerances on a chain of eight delay lines at ss (the check of the fail
 
 Trapezoidal integration and a larger trtol take far fewer steps but move the delays, so they are not used. The cut of 40% that the second round of the design review asked for is not reached. Per cycle the march went from 948 to 838 iterations (12%), and the shorter pattern gives the rest. The steps are set by the fast edges during each access, and the options that lengthen them are the ones that move the timing. Both march runs read every bit correctly (0 errors in 408 and in 360 bits).
 
+### Tolerance trials on the present circuit
+
+With the march still short of the 40% cut, we tried the remaining transient options on the same 16-cycle run, on the circuit of commit 333a78f with colcore's schematic, at tt, outside signoff. The reference is gear with bypass and default tolerances. Each row adds its option to the decks' present line (vntol 1e-4, abstol 1e-10). The worst change is that of any timed edge against the reference, over all cycles.
+
+| Options | Transient iterations | Worst delay change |
+|---|---|---|
+| gear, bypass (reference) | 15,079 | |
+| the decks' line | 13,935 (-7.6%) | 2.24% (one dout edge) |
+| and maxord 3 | 14,340 (-4.9%) | 1.66% (dout) |
+| and itl4 30 | 13,935 (-7.6%) | 2.24% (dout) |
+| and a 4 ns largest step | 13,996 (-7.2%) | 2.24% (dout) |
+| and trtol 8 | 13,614 (-9.7%) | 2.91% (dout) |
+| and reltol 2e-3 | 10,325 (-31.5%) | RD did not open in one of 14 cycles, five dout edges missed |
+| and chgtol 2e-14 | 10,905 (-27.7%) | RD did not open in 4 of 14 cycles |
+| and chgtol 3e-14 | 9,521 (-36.9%) | RD did not open in 7 of 14 cycles, sae 16% early |
+| and chgtol 1e-13 | 5,114 (-66.1%) | RD did not open in any cycle |
+
+An itl4 of 30 leaves the count unchanged, so no timepoint was rejected for reaching the Newton limit, and the rejected ones (about 23%) were rejected on truncation error. The options that take larger steps all lose the short read pulse on RD before they save 40%, so the cut has to come from the circuit's own activity rather than from the solver. Most timepoints fall in two windows of each cycle, 2.5 ns after the falling clock edge (about 53 a cycle, the delay lines resetting one after another) and 3.5 ns after the rising edge (about 78 a cycle). Delay lines that reset at once on the falling edge would fold the first window into the flops' own activity. That is a change to the control block, and it was not made.
+
 ## Later run, with the drawn core
 
 A `.ci/run` of commit fea9b1a (colcore drawn and extracted, the configurations side by side, 6 jobs for the macro and 2 for colcore) was stopped after 30 minutes of its sign-off, once rw had shown errors at fs and 125 C. By then colcore's configuration had ended SIGNOFF PASS in about 2 minutes, and snm (320 runs), qcrit, rw (11 runs) and trim (80 runs on the extracted core) had finished. The march had run 30 minutes and was not finished. No full run time of the final circuit was measured, so whether CI lands within 60 minutes is not known.
