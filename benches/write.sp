@@ -1,38 +1,27 @@
 * write: one cell written through its row driver, mux and write driver in the window of its own delay line, and the static write margin of a second cell through a mux
 
-.include ../spice/gates.sp
+.include ../spice/ctrl.sp
 .include ../spice/colcore.sp
 .include ../spice/row16.sp
 .options klu method=gear
 vdd vdd 0 {vdd}
 
 * stimulus: column 0 selected, precharge released at 1 ns, go at 1.5 ns, data 0 into cells holding 1
-* Each control comes through an inverter sized as its driver in ctrl or coldec.
+* Every control comes through the driver that makes it in the macro.
 vprebb prebb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vgob gob 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
 vlow low 0 0
-xpreb prebb preb vdd 0 ctrl_inv wn=1 wp=2
-xgo gob go vdd 0 ctrl_inv wn=0.84 wp=1.68
-xsel low sel0 vdd 0 ctrl_inv wn=1.5 wp=3
-xselb vdd selb0 vdd 0 ctrl_inv wn=1 wp=2
-xoff vdd sel1 vdd 0 ctrl_inv wn=1.5 wp=3
-xoffb low selb1 vdd 0 ctrl_inv wn=1 wp=2
-xd vdd d vdd 0 ctrl_inv wn=0.84 wp=1.68
+xpreb prebb preb vdd 0 preb_driver
+xgo gob go vdd 0 go_driver
+xsel low low sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 
-* write window, as in ctrl
-xwt0 go vdd vdd wtrigb vdd 0 ctrl_nand3
-xwt1 wtrigb wtrig vdd 0 ctrl_inv
-xwd0 wtrig wd0 vdd 0 delayline
-xwd6 wd0 wd1 vdd 0 delayline
-xwd1 wd1 wd1b vdd 0 ctrl_inv
-xwd2 wd1b wd2 vdd 0 ctrl_inv
-xwd4 wd2 wd2b vdd 0 ctrl_inv
-xwd5 wd2b wdone vdd 0 ctrl_inv
-xwd3 wdone wdoneb vdd 0 ctrl_inv
-xwe0 wtrig wdoneb wrenb vdd 0 ctrl_nand2 wn=1.26 wp=1.68
-xwe1 wrenb wren vdd 0 ctrl_inv wn=1.5 wp=3
-xwe2 wrenb wen vdd 0 ctrl_inv wn=2 wp=4
-xrd1 vdd wrenb rden vdd 0 ctrl_nand2 wn=2 wp=4
+* data from a flop, clocked once at 0.3 ns
+vclk clk 0 pwl(0 0 0.3n 0 0.4n {vdd})
+xclk clk clki clkb vdd 0 clock_buffer
+xdata low clki clkb d db vdd 0 dff
+
+* the write window of ctrl, with no read pending
+xwindow go vdd vdd vdd wren rden wen vdd 0 write_window
 
 * the selected row driver and the fifteen others that load rden and wren
 xrow low low rden wren rd wr vdd 0 rowdrv
@@ -60,13 +49,13 @@ cwen wen 0 7.7f
 * the written row on the four column groups, each writing its column 0 as the macro does
 xcells bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rd wr vdd 0 row16
-xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
+xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
 + preb wen d low low low low low low low outp outn vdd 0 colcore
-xcore1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
+xcore1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
 + preb wen d low low low low low low low outp1 outn1 vdd 0 colcore
-xcore2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
+xcore2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
 + preb wen d low low low low low low low outp2 outn2 vdd 0 colcore
-xcore3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel1 sel1 selb0 selb1 selb1 selb1
+xcore3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
 + preb wen d low low low low low low low outp3 outn3 vdd 0 colcore
 
 * the fifteen other cells of column 0, and the bitline wire of every column (estimate, as in the array)

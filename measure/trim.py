@@ -25,22 +25,23 @@ STEP_SAMPLES = 4
 # the lines then float for 0.5 ns before sae. The outputs are read 3.3 ns after sae.
 DECK = """* PARVIS sense amplifier trim bench on colcore
 {header}
-.include "{root}/spice/gates.sp"
+.include "{root}/spice/ctrl.sp"
 
 * colcore supply, and the drivers on their own so that colcore's charge can be read
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vsaedrv vsaedrv 0 {vdd}
 
-* control edges through the control block's last inverters, 100 ps at their inputs
+* control edges through ctrl's own drivers, 100 ps at their inputs
 vpreb preb_in 0 pwl({preb})
-xpreb preb_in preb vdrv 0 ctrl_inv wn=1 wp=2
+xpreb preb_in preb vdrv 0 preb_driver
 vsae sae_in 0 pwl({sae})
-xsae sae_in sae vsaedrv 0 ctrl_inv wn=2 wp=4
+xsae sae_in sae vsaedrv 0 sae_driver
 * sae wire across the four groups (estimate)
 csae sae 0 7.7f
 
 * column 0 selected, write driver off
+* Selects, data and test mode hold still through a trial, so small inverters stand in for coldec and the flops.
 vsel sel_in 0 0
 vdesel desel_in 0 {vdd}
 xsel0 sel_in sel0 vdrv 0 ctrl_inv wn=1.5 wp=3
@@ -51,7 +52,7 @@ xsel2 desel_in sel2 vdrv 0 ctrl_inv wn=1.5 wp=3
 xselb2 sel_in selb2 vdrv 0 ctrl_inv wn=1.5 wp=3
 xsel3 desel_in sel3 vdrv 0 ctrl_inv wn=1.5 wp=3
 xselb3 sel_in selb3 vdrv 0 ctrl_inv wn=1.5 wp=3
-xwen desel_in wen vdrv 0 ctrl_inv wn=0.84 wp=1.68
+xwen desel_in wen vdrv 0 wen_driver
 xd desel_in d vdrv 0 ctrl_inv
 
 * test mode and code, as the trim controller or the fuses hold them

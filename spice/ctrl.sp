@@ -1,13 +1,56 @@
 * ctrl: input flops, precharge, row enables, sense enable and the write window
 .include gates.sp
 
+* Output stages of the lines that leave ctrl. The write and trim benches instantiate these
+* rather than copying their sizes.
+.subckt clock_buffer clk clki clkb vdd vss
+xclk0 clk clkb vdd vss ctrl_inv wn=2 wp=4
+xclk1 clkb clki vdd vss ctrl_inv wn=2 wp=4
+.ends clock_buffer
+
+.subckt preb_driver in out vdd vss
+xinv in out vdd vss ctrl_inv wn=1 wp=2
+.ends preb_driver
+
+.subckt go_driver in out vdd vss
+xinv in out vdd vss ctrl_inv wn=0.84 wp=1.68
+.ends go_driver
+
+.subckt sae_driver in out vdd vss
+xinv in out vdd vss ctrl_inv wn=2 wp=4
+.ends sae_driver
+
+.subckt wen_driver in out vdd vss
+xinv in out vdd vss ctrl_inv wn=2 wp=4
+.ends wen_driver
+
+* Write window: two stages and five small inverters. One stage with three inverters left wen a
+* runt at sf and -40 C on the drawn write drivers' wiring, and one stage with five still missed a
+* mismatched cell at fs and 125 C, where the NMOS pass is slow against the strong pull-up.
+.subckt write_window go webrb tmrb rdenb wren rden wen vdd vss
+xwt0 go webrb tmrb wtrigb vdd vss ctrl_nand3
+xwt1 wtrigb wtrig vdd vss ctrl_inv
+xwd0 wtrig wd0 vdd vss delayline
+xwd6 wd0 wd1 vdd vss delayline
+xwd1 wd1 wd1b vdd vss ctrl_inv
+xwd2 wd1b wd2 vdd vss ctrl_inv
+xwd4 wd2 wd2b vdd vss ctrl_inv
+xwd5 wd2b wdone vdd vss ctrl_inv
+xwd3 wdone wdoneb vdd vss ctrl_inv
+
+* row enables: WR and the write drivers for the window, RD for a write or while rdenb is low
+xwe0 wtrig wdoneb wrenb vdd vss ctrl_nand2 wn=1.26 wp=1.68
+xwe1 wrenb wren vdd vss ctrl_inv wn=1.5 wp=3
+xwe2 wrenb wen vdd vss wen_driver
+xrd1 rdenb wrenb rden vdd vss ctrl_nand2 wn=3 wp=4
+.ends write_window
+
 .subckt ctrl clk csb web tm addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + ra2 ra3 ra4 ra5 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
 + d0 d1 d2 d3 preb rden wren wen sae tmr vdd vss
 
 * Clock buffer: both phases go to the 13 flops, which have no clock inverters of their own.
-xclk0 clk clkb vdd vss ctrl_inv wn=2 wp=4
-xclk1 clkb clki vdd vss ctrl_inv wn=2 wp=4
+xclk clk clki clkb vdd vss clock_buffer
 
 * clock wires to the flops, 40 um each, estimate
 cclki clki vss 6f
@@ -32,7 +75,7 @@ xcol ra0 ra1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss coldec
 
 * precharge released while clk is high on a selected cycle, test mode included
 xpre0 clki csrb prebb vdd vss ctrl_nand2
-xpre1 prebb preb vdd vss ctrl_inv wn=1 wp=2
+xpre1 prebb preb vdd vss preb_driver
 
 * Decode replica: four stages cover clk to q, predecode and the row NOR. In the macro at tt the
 * chain takes 1.09 ns from clki to cdly rising and 1.04 ns falling.
@@ -41,7 +84,7 @@ xrep1 rep1 rep2 vdd vss delayline
 xrep2 rep2 rep3 vdd vss delayline
 xrep3 rep3 cdly vdd vss delayline
 xgo0 cdly csrb gob vdd vss ctrl_nand2
-xgo1 gob go vdd vss ctrl_inv wn=0.84 wp=1.68
+xgo1 gob go vdd vss go_driver
 
 * cycle type: test mode senses like a read but opens no row
 xsense webrb tmrb sense vdd vss ctrl_nand2
@@ -56,20 +99,10 @@ xsd0 trig sd1 vdd vss delayline
 xsd1 sd1 sd1b vdd vss ctrl_inv
 xsd2 sd1b saed vdd vss ctrl_inv
 xsb0 saed saeb vdd vss ctrl_inv wn=0.84 wp=1.68
-xsb1 saeb sae vdd vss ctrl_inv wn=2 wp=4
+xsb1 saeb sae vdd vss sae_driver
 
-* Write window: two stages and five small inverters. One stage with three inverters left wen a
-* runt at sf and -40 C on the drawn write drivers' wiring, and one stage with five still missed a
-* mismatched cell at fs and 125 C, where the NMOS pass is slow against the strong pull-up.
-xwt0 go webrb tmrb wtrigb vdd vss ctrl_nand3
-xwt1 wtrigb wtrig vdd vss ctrl_inv
-xwd0 wtrig wd0 vdd vss delayline
-xwd6 wd0 wd1 vdd vss delayline
-xwd1 wd1 wd1b vdd vss ctrl_inv
-xwd2 wd1b wd2 vdd vss ctrl_inv
-xwd4 wd2 wd2b vdd vss ctrl_inv
-xwd5 wd2b wdone vdd vss ctrl_inv
-xwd3 wdone wdoneb vdd vss ctrl_inv
+* write window, and the row enables with RD held until the read close
+xwin go webrb tmrb rdenb wren rden wen vdd vss write_window
 
 * Read close: five inverters after the trigger, so that RD falls about when sae rises. The row
 * driver closes RD 0.3 ns after rden falls, and closing on saeb left RD open 0.4 ns past sae at
@@ -80,10 +113,6 @@ xcl2 cl2 cl3 vdd vss ctrl_inv
 xcl3 cl3 cl4 vdd vss ctrl_inv
 xcl4 cl4 closeb vdd vss ctrl_inv
 
-* row enables: WR and the write drivers for the window, RD for a write or until the read close
-xwe0 wtrig wdoneb wrenb vdd vss ctrl_nand2 wn=1.26 wp=1.68
-xwe1 wrenb wren vdd vss ctrl_inv wn=1.5 wp=3
-xwe2 wrenb wen vdd vss ctrl_inv wn=2 wp=4
+* read enable from go until the close
 xrd0 go rdrow closeb rdenb vdd vss ctrl_nand3 wn=1.26 wp=1.68
-xrd1 rdenb wrenb rden vdd vss ctrl_nand2 wn=3 wp=4
 .ends ctrl

@@ -170,7 +170,7 @@ We chose 2.25/0.2 um. It is the widest point of the sweep, it meets the 2.5 stre
 
 ## Writability with mismatch
 
-The write bench (benches/write.sp) writes a 0 into a cell holding 1 through the parts that do it in the macro: the row driver with the fifteen other row drivers on rden and wren, the write driver, the column mux of colcore and the precharge, with all four column groups on colcore so that wen and preb carry their real load. The written cell sits in a real row of 16 cells, with the 15 other cells of its column on the bitline and the array's bitline wire estimate. The write window comes from a copy of the control's window logic, two delay-line stages and five inverters from go, so it shrinks and grows with the corner. preb, go, the column selects and the data come through inverters sized as their drivers in ctrl and coldec. The bench measures from WR crossing half supply to q and qb crossing (the flip) and to WR falling back through half supply (the close), and prints the spare part of the window, 100 (close - flip) / (close - open). The spare is printed only when the cell ends written, with q and qb apart by 0.8 vdd at the end of the cycle, so a cell that flips back or never flips leaves the row without a figure and failed.
+The write bench (benches/write.sp) writes a 0 into a cell holding 1 through the parts that do it in the macro: the row driver with the fifteen other row drivers on rden and wren, the write driver, the column mux of colcore and the precharge, with all four column groups on colcore so that wen and preb carry their real load. The written cell sits in a real row of 16 cells, with the 15 other cells of its column on the bitline and the array's bitline wire estimate. The write window is ctrl's own write_window subcircuit (two delay-line stages and five inverters from go, then the row-enable gates), so it shrinks and grows with the corner and follows every change made to it in ctrl. preb and go come through ctrl's own drivers, the column selects from coldec with column 0 addressed, and the data from a dff clocked once at 0.3 ns. The bench measures from WR crossing half supply to q and qb crossing (the flip) and to WR falling back through half supply (the close), and prints the spare part of the window, 100 (close - flip) / (close - open). The spare is printed only when the cell ends written, with q and qb apart by 0.8 vdd at the end of the cycle, so a cell that flips back or never flips leaves the row without a figure and failed.
 
 A second cell of the same deck gives the static margin. It has RD and WR held high and its bitlines behind a copy of column 0's transmission gates (the sizes of colmux4, whose own instance is drawn inside colcore), with the data line swept down from vdd in DC, with the other data line at vdd. The margin is the data-line level at which q and qb cross. It counts the mux's own mismatch, and a cell that does not flip even at -300 mV prints that floor.
 

@@ -228,7 +228,7 @@ With the present amplifier a 12 mV correction moves by at most 0.80 mV over supp
 
 ## Trim bench
 
-The trim bench (`python3 -m measure.trim`, cells precharge, colmux4, wrdrv, sense_amp, outlatch and bitcell8t) drives colcore (instance xcore) from spice/colcore.sp with its real precharges, mux and write driver. Column 0 is selected and carries 16 bitcell8t cells holding a checkerboard with RD and WR low, and every bitline has 9.6 fF of wire (64 um at 0.15 fF/um). outp and outn carry 1.5 fF each into outlatch, and q carries 22 fF. preb, sae, sel, selb, wen, d, tm and t0..t4 come through the control block's own inverters (ctrl_inv in spice/gates.sp, at the sizes that ctrl uses for preb and sae) from 100 ps edges. The drivers have their own supply, so colcore's supply charge can be read.
+The trim bench (`python3 -m measure.trim`, cells colcore, outlatch and bitcell8t) drives colcore (instance xcore) from the netlist that signoff hands it, extracted where the layout is listed, with its real precharges, mux and write driver. Column 0 is selected and carries 16 bitcell8t cells holding a checkerboard with RD and WR low, and every bitline has 9.6 fF of wire (64 um at 0.15 fF/um). outp and outn carry 1.5 fF each into outlatch, and q carries 22 fF. preb, sae and wen come through ctrl's own drivers (preb_driver, sae_driver and wen_driver in spice/ctrl.sp) from 100 ps edges. The column selects, d, tm and t0..t4 hold still through a trial, so small inverters (ctrl_inv) stand in for coldec, the flops and the code pins. The drivers have their own supply, so colcore's supply charge can be read.
 
 A trial releases preb at 1 ns and raises sae about 1.2 ns later. In a read, a 0.84/0.15 PMOS on each bitline of column 0 pulls it to vdd - dv from a source at that level from the release until 1.7 ns, and the lines then float for 0.5 ns before sae. We chose this over a mismatched cell because it gives an exact, static split that does not depend on the cell current or on the time to sae, so the bisected value is the amplifier's offset alone, while the lines, mux and precharge stay real. The two PMOS are identical and switch together, so their charge injection falls on both lines. In test mode both stay off, the lines float at their precharged level, and tm is high, as the control block runs a read with no wordline.
 
