@@ -27,6 +27,7 @@ layout: netlists build/layout/colcore.gds build/layout/colcore.spice
 
 build/layout/colcore.gds: layout/colcore.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	COLCORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/colcore.log 2>&1
 	test -s $@
 

@@ -18,7 +18,13 @@ array set size {
     sa_lat_p    {pfet 1.5  0.15 1}
     sa_rst      {pfet 0.84 0.15 1}
     sa_finger   {nfet 0.42 0.3  1}
+    sa_finger2  {nfet 0.84 0.3  2}
+    sa_finger4  {nfet 1.68 0.3  4}
+    sa_finger8  {nfet 3.36 0.3  8}
     sa_switch   {nfet 0.42 0.15 1}
+    sa_switch2  {nfet 0.84 0.15 2}
+    sa_switch4  {nfet 1.68 0.15 4}
+    sa_switch8  {nfet 3.36 0.15 8}
     sa_finger_h {nfet 0.42 0.39 1}
     sa_switch_h {nfet 0.42 0.15 1}
     sa_inv_p    {pfet 0.42 0.15 1}
@@ -92,19 +98,25 @@ foreach name {DLAT0 DLAT1 DLAT2 DLAT3} {
     device $name sa_lat_n vss vss vss
 }
 
-# Trim units: a finger from the tail to its bit's node, switched onto dp or dn
-set fingers {0_0 1_0 1_1 2_0 2_1 2_2 2_3 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7}
-foreach f $fingers {
-    set bit [lindex [split $f _] 0]
-    device MFP$f sa_finger xp$bit dl      tail
-    device MSP$f sa_switch dp     enp$bit xp$bit
-    device MFN$f sa_finger xn$bit dlb     tail
-    device MSN$f sa_switch dn     enn$bit xn$bit
+# Trim units: the fingers of one bit on one side are one device, and so are their switches
+# The first terminal is the left end of a device, which sets the nets that meet where devices abut.
+foreach {bit kind} {3 8 2 4 1 2 0 {}} {
+    set first [expr {$bit eq "0" || $bit eq "3"}]
+    foreach side {p n} data {dl dlb} {
+        set letter [string toupper $side]
+        if {$first} {
+            device MF$letter$bit sa_finger$kind x$side$bit $data tail
+            device MS$letter$bit sa_switch$kind x$side$bit en$side$bit d$side
+        } else {
+            device MF$letter$bit sa_finger$kind tail $data x$side$bit
+            device MS$letter$bit sa_switch$kind d$side en$side$bit x$side$bit
+        }
+    }
 }
-device MFPH sa_finger_h xph dl   tail
-device MSPH sa_switch_h dp  enph xph
-device MFNH sa_finger_h xnh dlb  tail
-device MSNH sa_switch_h dn  ennh xnh
+device MFPH sa_finger_h tail dl  xph
+device MSPH sa_switch_h dp   enph xph
+device MFNH sa_finger_h tail dlb xnh
+device MSNH sa_switch_h dn   ennh xnh
 
 # Trim decode: an inverter per bit and a NOR of each inverted bit with t4 or t4b
 foreach bit {0 1 2 3 4 M} {
@@ -185,25 +197,27 @@ row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1
 row input_a nfet {vss dl dlb sae} {vss dp tail dn} {tap DIN0 MINP0 MINN0 MTAIL MINN1 MINP1 DIN1 tap}
 row input_b nfet {vss dlb dl} {vss dn tail dp} {tap DIN2 MINN2 MINP2 DIN4 MINP3 MINN3 DIN3 tap}
 
-# Trim units, each side the mirror of the other
-# Bit 0 and the half unit share the lowest row, where all ten enable spines pass.
-proc pairs {name enables list} {
+# Trim block in four rows, each side the mirror of the other
+# The bit 3 switches and the other fingers are flipped, gates down, so that neighbouring rows share their
+# channels and the bit nodes never leave them. Within a row the devices of a side abut on shared tail
+# or dp contacts (=). The half unit keeps its gap, because its longer gate brings the nitride cuts of
+# the poly contacts too close, and its switch keeps one too so that the bit nodes of the two rows line up.
+proc trim {name gate sd devices} {
     set left {}; set right {}
-    foreach f $list {
-        set left [linsert $left 0 MSP$f MFP$f]
-        lappend right MFN$f MSN$f
+    foreach device $devices {
+        set left [linsert $left 0 [string map {N P} $device]]
+        lappend right $device
     }
-    row $name nfet [concat {{dl dlb}} $enables] {{dp dn} {xp* xn*} tail vss} [concat $left tap $right]
+    row $name nfet $gate $sd [concat $left tap $right]
 }
+trim trim_f1 {{dl dlb}} {tail {x*} vss} {MFN3}
+trim trim_s1 {{enp3 enn3}} {{dp dn} vss {x*}} {MSN3}
+trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} vss {x*}} {MSNH MSN1 = MSN2 = MSN0}
+trim trim_f2 {{dl dlb}} {tail vss {x*}} {MFNH MFN1 = MFN2 = MFN0}
 
-pairs trim3a {{enp3 enn3}} {3_0 3_1}
-pairs trim3b {{enp3 enn3}} {3_2 3_3}
-pairs trim3c {{enp3 enn3}} {3_4 3_5}
-pairs trim3d {{enp3 enn3}} {3_6 3_7}
-pairs trim2a {{enp2 enn2}} {2_0 2_1}
-pairs trim2b {{enp2 enn2}} {2_2 2_3}
-pairs trim1 {{enp1 enn1}} {1_0 1_1}
-pairs trim0 {{enp0 enn0} {enph ennh}} {0_0 H}
+# Flipped rows have their gates below, and each pair here shares the channel between its rows
+set flipped {trim_s1 trim_f2}
+set shared {{trim_f1 trim_s1} {trim_s1 trim_s2} {trim_s2 trim_f2}}
 
 # Static decode below the fingers, away from the switching nets
 row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
@@ -218,13 +232,12 @@ decode h M enh enph ennh
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
 # dp and dn keep one place away from the data lines to limit kickback onto them, and sae has a spine
 # on each side so that it couples equally into outp and outn. All sixteen places are taken across the
-# lowest trim row, so vdd runs on metal4 over the tail.
+# trim rows, so vdd runs on metal4 over the vss spine and lands at 6.8 um, clear of the tail below.
 array set spine {
-    dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.8   vss 6.0
+    dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.0
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
     dp 2.0    outp 3.6  sae {5.2 7.6}  tail 6.8  outn 9.2  dn 10.8
-    xp3 3.6   xp2 3.6   xn3 9.2    xn2 9.2
     enp0 1.2  enp2 2.8  enp1 3.6   enp3 4.4   enph 5.2
     ennh 7.6  enn3 8.4  enn1 9.2   enn2 10.0  enn0 11.6
     t4 0.4    t4b 12.4
@@ -233,6 +246,7 @@ foreach name {t0 t1 t2 t3 tm} {
     array set spine [list $name 2.0 ${name}b 10.8]
 }
 array set spine_layer {vdd metal4}
+array set landing {vdd 6.8}
 
 # The bit 3 enables run on up to the latch as static shields between sae and outp, outn. Without them
 # sae couples twice as hard into the outputs and the wiring offset reaches -4.8 mV at ff.
@@ -254,6 +268,7 @@ proc mirrored {name} {
 # Drawing rules (um)
 set gap 0.34
 set track 0.44
+set shared_track 0.48
 
 proc ongrid {x} {return [expr {round($x / 0.005) * 0.005}]}
 proc rect {layer x1 y1 x2 y2} {
@@ -266,31 +281,39 @@ foreach entry $devices {
     set device($name) [list $kind $d $g $s]
 }
 
-# Finger geometry: type, W, L, diffusion width, drain gate source nets
-# The generator draws a finger's diffusion L + 0.58 um long with its contacts 0.145 um from each end.
-proc finger {instance} {
+
+# Device geometry: type, W per finger, L, fingers, half gate pitch, width, drain gate source
+# The generator draws the diffusion 0.29 um past each gate with its contacts 0.145 um from the ends.
+# Short gates drawn in several fingers or abutted are spaced as 0.28 um gates, because their poly
+# contact heads would otherwise sit closer than the poly spacing.
+array set stretched {sa_switch 1 sa_switch_h 1}
+proc geometry {instance} {
     set name [lindex [split $instance .] 0]
     if {![info exists ::device($name)]} {error "no device $name"}
     lassign $::device($name) kind d g s
     lassign $::size($kind) type w l n
-    return [list $type [ongrid [expr {double($w) / $n}]] $l [expr {$l + 0.58}] $d $g $s]
+    set nf [expr {$instance eq $name ? $n : 1}]
+    set half [expr {$l / 2.0}]
+    if {$l < 0.26 && ($nf > 1 || [info exists ::stretched($kind)])} {set half 0.14}
+    set span [expr {$nf * (2 * $half + 0.29) + 0.29}]
+    return [list $type [ongrid [expr {double($w) / $n}]] $l $nf $half $span $d $g $s]
 }
 
-# Every finger drawn exactly once
+# Every finger drawn exactly once, either alone (NAME.K) or in its device (NAME)
 set drawn {}
 foreach entry $rows {
     foreach instance [lindex $entry 4] {
-        if {$instance eq "tap"} continue
-        if {[lsearch -exact $drawn $instance] >= 0} {error "$instance is placed twice"}
+        if {$instance in {tap =}} continue
+        if {$instance in $drawn} {error "$instance is placed twice"}
         lappend drawn $instance
     }
 }
 foreach entry $devices {
     set name [lindex $entry 0]
-    lassign $size([lindex $entry 1]) type w l n
-    if {$n == 1 || [string match D* $name]} {set expected [list $name]} else {set expected [fingers $name [lindex $entry 1]]}
-    foreach instance $expected {
-        if {[lsearch -exact $drawn $instance] < 0} {error "$instance is not placed"}
+    set kind [lindex $entry 1]
+    if {$name in $drawn} continue
+    foreach instance [fingers $name $kind] {
+        if {$instance ni $drawn} {error "$instance is not placed"}
     }
 }
 
@@ -302,27 +325,40 @@ set layout {}
 foreach entry $rows {
     lassign $entry name type gate_groups sd_groups instances xs
     set supply [expr {$type eq "pfet" ? "vdd" : "vss"}]
+    set flip [expr {$name in $flipped}]
+    if {$flip && $type ne "nfet"} {error "row $name: only NMOS rows can be flipped"}
+
+    # Items: tap or device, and the overlap with the item before
     set items {}
     set total 0.0
+    set overlap 0.0
     foreach instance $instances {
-        if {$instance eq "tap"} {
-            lappend items [list tap 0.26]
-            set total [expr {$total + 0.26}]
-        } else {
-            set geometry [finger $instance]
-            if {[lindex $geometry 0] ne $type} {error "$instance is not a $type"}
-            lappend items [list $instance [lindex $geometry 3] {*}$geometry]
-            set total [expr {$total + [lindex $geometry 3]}]
+        if {$instance eq "="} {
+            set overlap 0.29
+            continue
         }
+        if {$instance eq "tap"} {
+            set item [list tap 0.26]
+        } else {
+            set geometry [geometry $instance]
+            if {[lindex $geometry 0] ne $type} {error "$instance is not a $type"}
+            set item [list $instance [lindex $geometry 5] {*}$geometry]
+        }
+        if {$items ne {}} {set total [expr {$total + $gap}]}
+        if {$overlap > 0} {set total [expr {$total - $gap - $overlap}]}
+        lappend items [list {*}$item $overlap]
+        set total [expr {$total + [lindex $item 1]}]
+        set overlap 0.0
     }
-    set total [expr {$total + $gap * ([llength $items] - 1)}]
     set x [ongrid [expr {$width / 2.0 - $total / 2.0}]]
     set placed {}
     set k 0
     foreach item $items {
         set span [lindex $item 1]
+        set overlap [lindex $item end]
+        if {$overlap > 0} {set x [expr {$x - $gap - $overlap}]}
         if {$xs ne {}} {set x [ongrid [expr {[lindex $xs $k] - $span / 2.0}]]}
-        lappend placed [list $x {*}$item]
+        lappend placed [list $x {*}[lrange $item 0 end-1] $overlap]
         set x [expr {$x + $span + $gap}]
         incr k
     }
@@ -330,20 +366,31 @@ foreach entry $rows {
         error "row $name is wider than the cell"
     }
 
-    # Terminals: channel net x
+    # Terminals: channel net x W, one gate per finger and one per contact
     set terminals {}
     set wmax 0.0
+    set last {}
     foreach item $placed {
-        lassign $item x instance span kind w l dw d g s
+        lassign $item x instance span kind w l nf half dw d g s overlap
         if {$instance eq "tap"} {
             lappend terminals [list sd $supply [expr {$x + 0.13}] tap]
             continue
         }
         set wmax [expr {max($wmax, $w)}]
-        if {[mirrored $name] && $x + $dw / 2.0 > $width / 2.0} {lassign [list $s $d] d s}
-        lappend terminals [list gate $g [expr {$x + $dw / 2.0}] $w]
-        lappend terminals [list sd $d [expr {$x + 0.145}] $w]
-        lappend terminals [list sd $s [expr {$x + $dw - 0.145}] $w]
+        set pitch [expr {2 * $half + 0.29}]
+        set contacts {}
+        for {set j 0} {$j <= $nf} {incr j} {lappend contacts [expr {$j % 2 ? $s : $d}]}
+        if {[mirrored $name] && $x + $dw / 2.0 > $width / 2.0} {set contacts [lreverse $contacts]}
+        if {$overlap > 0 && [lindex $contacts 0] ne $last} {
+            error "$instance abuts $last with [lindex $contacts 0] in row $name"
+        }
+        set last [lindex $contacts end]
+        for {set j 0} {$j < $nf} {incr j} {
+            lappend terminals [list gate $g [expr {$x + 0.29 + $half + $j * $pitch}] $w]
+        }
+        for {set j 0} {$j <= $nf} {incr j} {
+            lappend terminals [list sd [lindex $contacts $j] [expr {$x + 0.145 + $j * $pitch}] $w]
+        }
     }
 
     # Tracks: declared groups first, then a track for each remaining net
@@ -370,86 +417,161 @@ foreach entry $rows {
         foreach net $nets {lappend tracks [list $net]}
         set channel_tracks($channel) $tracks
     }
-    lappend layout [list $name $type $supply $placed $terminals $wmax $channel_tracks(gate) $channel_tracks(sd) $xs]
+    lappend layout [list $name $type $supply $placed $terminals $wmax $channel_tracks(gate) $channel_tracks(sd) $xs $flip]
 }
 
 # Vertical placement, from the bottom row up
+# A row's channels lie below and above it, sources and drains on the side away from the gates, tracks
+# listed from the row outwards. A shared channel holds the tracks of both its rows.
+# Stubs come into a shared channel from both sides and end 0.16 um past their track, so its tracks are
+# spaced 0.48 um to keep two stub ends on neighbouring tracks 0.14 um apart.
+proc offset {channel} {return [expr {$channel eq "sd" ? 1.17 : 0.65}]}
+proc place_channel {id tracks y0 step} {
+    set y $y0
+    foreach group $tracks {
+        foreach entry $group {
+            lassign $entry row channel net
+            set ::ys($row,$channel,$net) $y
+            set ::channel_id($row,$channel) $id
+        }
+        set y [expr {$y + $step}]
+    }
+    return [expr {$y - $step}]
+}
+
 set ybase 0.0
+set open {}
 set placedrows {}
 foreach entry [lreverse $layout] {
-    lassign $entry name type supply placed terminals wmax gate_tracks sd_tracks xs
-    set y0 [ongrid [expr {$ybase + 1.17 + $track * [llength $sd_tracks]}]]
-    set gate_y [ongrid [expr {$y0 + $wmax + 0.65}]]
-    set top [expr {$gate_y + $track * ([llength $gate_tracks] - 1) + 0.44}]
-    lappend placedrows [list {*}$entry $y0 $gate_y]
-    puts [format "row %-10s %7.2f to %7.2f um" $name $ybase $top]
-    set row_top($name) [expr {$top - 0.44}]
-    set ybase $top
+    lassign $entry name type supply placed terminals wmax gate_tracks sd_tracks xs flip
+    if {$flip} {
+        set lower gate; set lower_tracks $gate_tracks; set upper sd; set upper_tracks $sd_tracks
+    } else {
+        set lower sd; set lower_tracks $sd_tracks; set upper gate; set upper_tracks $gate_tracks
+    }
+    set mine {}
+    foreach group $lower_tracks {
+        set tagged {}
+        foreach net $group {lappend tagged [list $name $lower $net]}
+        lappend mine $tagged
+    }
+
+    if {$open ne {} && [list $name [lindex $open 3]] in $shared} {
+        if {[lindex $open 0] ne $lower} {error "rows $name and [lindex $open 3] face different channels"}
+        # Shared channel: the lower row's tracks outwards from it, then ours ending next to us
+        lassign $open channel tracks y_first owner
+        set merged $tracks
+        set extra {}
+        foreach group $mine {
+            set nets {}
+            foreach tagged $group {lappend nets [lindex $tagged 2]}
+            set found -1
+            set k 0
+            foreach other $merged {
+                foreach tagged $other {
+                    if {[lindex $tagged 2] in $nets} {set found $k}
+                }
+                incr k
+            }
+            if {$found >= 0} {
+                lset merged $found [concat [lindex $merged $found] $group]
+            } else {
+                set extra [linsert $extra 0 $group]
+            }
+        }
+        set top [place_channel $owner,$channel [concat $merged $extra] $y_first $shared_track]
+        set y0 [ongrid [expr {$top + [offset $lower]}]]
+    } else {
+        if {$open ne {}} {
+            lassign $open channel tracks y_first owner
+            set ybase [expr {[place_channel $owner,$channel $tracks $y_first $track] + $track}]
+        }
+        set top [expr {$ybase + $track * [llength $mine]}]
+        if {$mine ne {}} {place_channel $name,$lower [lreverse $mine] [expr {$ybase + $track}] $track}
+        set y0 [ongrid [expr {$top + [offset $lower]}]]
+    }
+
+    set tagged_upper {}
+    foreach group $upper_tracks {
+        set tagged {}
+        foreach net $group {lappend tagged [list $name $upper $net]}
+        lappend tagged_upper $tagged
+    }
+    set open [list $upper $tagged_upper [ongrid [expr {$y0 + $wmax + [offset $upper]}]] $name]
+    lappend placedrows [list {*}$entry $y0]
+    set row_top($name) [expr {$y0 + $wmax + [offset $upper] + $track * ([llength $upper_tracks] - 1)}]
+    puts [format "row %-10s %7.2f to %7.2f um" $name $ybase $row_top($name)]
+    set ybase [expr {$row_top($name) + $track}]
 }
+lassign $open channel tracks y_first owner
+set ybase [expr {[place_channel $owner,$channel $tracks $y_first $track] + $track}]
 set height [ongrid $ybase]
 set placedrows [lreverse $placedrows]
 
 # Devices, stubs, taps and wells
 set segments {}
+set stubs {}
 set previous {}
 foreach entry $placedrows {
-    lassign $entry name type supply placed terminals wmax gate_tracks sd_tracks xs y0 gate_y
+    lassign $entry name type supply placed terminals wmax gate_tracks sd_tracks xs flip y0
     set explicit [expr {$xs ne {}}]
 
     foreach item $placed {
-        lassign $item x instance span kind w l dw
+        lassign $item x instance span kind w l nf half
         if {$instance eq "tap"} continue
-        # The generator places a cell by its lower left corner, which lies below the poly end cap and,
-        # for a PMOS, outside its own well.
-        if {$kind eq "nfet"} {set dx 0.0; set dy 0.13} else {set dx 0.18; set dy 0.31}
+        # The generator places a cell by its lower left corner, which lies below the poly end cap (or the
+        # gate contacts of a flipped row) and, for a PMOS, outside its own well.
+        if {$kind eq "pfet"} {
+            set dx 0.18; set dy 0.31
+        } elseif {$flip} {
+            set dx 0.0; set dy 0.44
+        } else {
+            set dx 0.0; set dy 0.13
+        }
         set corner [list [format %.3fum [ongrid [expr {$x - $dx}]]] [format %.3fum [ongrid [expr {$y0 - $dy}]]]]
         box {*}$corner {*}$corner
-        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 [string map {. _} $instance] \
-            w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
-            viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100
+        set options [list w $w l $l nf $nf m 1 guard 0 topc [expr {!$flip}] botc $flip full_metal 1 \
+            viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100]
+        if {$half > $l / 2.0} {
+            set stretch [expr {$half - $l / 2.0}]
+            lappend options gate_to_diffcont [expr {0.145 + $stretch}] diff_extension [expr {0.29 + $stretch}] \
+                min_effl 0 min_allc 0
+        }
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 [string map {. _} $instance] {*}$options
     }
 
-    # Tap stripe under the row, contacted wherever a supply stub crosses it
+    # Tap stripe between the row and its source-drain channel, contacted wherever a supply stub crosses it
     set xmin [expr {[lindex $placed 0 0] - 0.3}]
     set xmax [expr {[lindex $placed end 0] + [lindex $placed end 2] + 0.3}]
     if {$explicit} {set xmin 0.0; set xmax $width}
     set xmin [expr {max($xmin, 0.2)}]; set xmax [expr {min($xmax, $width - 0.2)}]
-    set ty [expr {$y0 - 0.61}]
+    set ty [expr {$flip ? $y0 + $wmax + 0.61 : $y0 - 0.61}]
     if {$type eq "nfet"} {set tap psd; set tapc psc} else {set tap nsd; set tapc nsc}
     rect $tap $xmin [expr {$ty - 0.21}] $xmax [expr {$ty + 0.21}]
 
-    foreach channel {gate sd} tracks [list $gate_tracks $sd_tracks] {
-        set k 0
-        foreach group $tracks {
-            if {$channel eq "gate"} {
-                set y [expr {$gate_y + $track * $k}]
-            } else {
-                set y [expr {$y0 - 1.17 - $track * $k}]
-            }
-            foreach net $group {
-                set ys($name,$channel,$net) $y
-            }
-            incr k
-        }
-    }
-
+    # Stubs on m1 from each terminal to its track; a flipped row mirrors them vertically
+    set sign [expr {$flip ? -1 : 1}]
     foreach terminal $terminals {
         lassign $terminal channel net x w
         set y $ys($name,$channel,$net)
+        set edge [expr {$y > $y0 ? 0.16 : -0.16}]
         if {$channel eq "gate"} {
-            rect metal1 [expr {$x - 0.13}] [expr {$y0 + $w + 0.3}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            set from [expr {$flip ? $y0 - 0.3 : $y0 + $w + 0.3}]
         } elseif {$w eq "tap"} {
-            rect metal1 [expr {$x - 0.13}] [expr {$ty + 0.2}] [expr {$x + 0.13}] [expr {$y - 0.16}]
+            set from [expr {$ty + 0.2 * $sign}]
         } else {
-            rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y - 0.16}]
+            set from [expr {$flip ? $y0 + $w - 0.1 : $y0 + 0.1}]
         }
+        rect metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$y + $edge}]
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         if {$channel eq "sd" && $net eq $supply} {
             rect locali [expr {$x - 0.085}] [expr {$ty - 0.165}] [expr {$x + 0.085}] [expr {$ty + 0.165}]
             rect $tapc [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
             rect viali [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
         }
-        lappend segments [list $net $y $x $name $channel]
+        set id $channel_id($name,$channel)
+        lappend segments [list $net $y $x $id]
+        lappend stubs [list $id $net $x [expr {min($from, $y + $edge)}] [expr {max($from, $y + $edge)}]]
     }
 
     if {$type eq "pfet"} {
@@ -465,10 +587,22 @@ foreach entry $placedrows {
     }
 }
 
+# Stubs of the two rows of a shared channel must not cross
+foreach a $stubs {
+    lassign $a id net x y1 y2
+    foreach b $stubs {
+        lassign $b other_id other_net other_x other_y1 other_y2
+        if {$other_id ne $id || $other_net eq $net || abs($other_x - $x) >= 0.4} continue
+        if {$y1 < $other_y2 + 0.14 && $other_y1 < $y2 + 0.14} {
+            error "stubs of $net and $other_net cross at x = $x in channel $id"
+        }
+    }
+}
+
 # Channel tracks on m2, each reaching its net's spine
 foreach segment $segments {
-    lassign $segment net y x row channel
-    set key $row,$channel,$net
+    lassign $segment net y x id
+    set key $id,$net
     lappend track_x($key) $x
     set track_y($key) $y
     set track_net($key) $net
@@ -476,7 +610,11 @@ foreach segment $segments {
 foreach key [array names track_x] {
     set net $track_net($key)
     set xs $track_x($key)
-    if {[info exists spine($net)]} {lappend xs {*}$spine($net)}
+    if {[info exists landing($net)]} {
+        lappend xs $landing($net)
+    } elseif {[info exists spine($net)]} {
+        lappend xs {*}$spine($net)
+    }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     if {[lsearch -exact $across $net] >= 0} {set x1 0.0; set x2 $width}
@@ -488,16 +626,16 @@ foreach key [array names track_x] {
 
 # Nets that share a track must keep apart
 foreach key [array names extent] {
-    lassign [split $key ,] row channel net
-    foreach other [array names extent "$row,$channel,*"] {
-        if {$other eq $key || $track_y($other) != $track_y($key)} continue
+    set id [join [lrange [split $key ,] 0 end-1] ,]
+    foreach other [array names extent] {
+        if {$other eq $key || ![string match "$id,*" $other] || $track_y($other) != $track_y($key)} continue
         lassign $extent($key) a1 a2
         lassign $extent($other) b1 b2
         if {$a1 < $b2 + 0.14 && $b1 < $a2 + 0.14} {error "$key and $other collide"}
     }
 }
 
-# Spines on m3
+# Spines on m3, or on m4 with a via stack at the landing place
 foreach net [array names net_tracks] {
     set keys $net_tracks($net)
     if {![info exists spine($net)]} {
@@ -512,10 +650,13 @@ foreach net [array names net_tracks] {
         foreach key $keys {
             set y $track_y($key)
             lappend ylist $y
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            set via $x
+            if {[info exists landing($net)]} {set via $landing($net)}
+            rect via2 [expr {$via - 0.14}] [expr {$y - 0.14}] [expr {$via + 0.14}] [expr {$y + 0.14}]
             if {$layer eq "metal4"} {
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                rect metal3 [expr {$via - 0.2}] [expr {$y - 0.31}] [expr {$via + 0.2}] [expr {$y + 0.31}]
+                rect via3 [expr {$via - 0.16}] [expr {$y - 0.16}] [expr {$via + 0.16}] [expr {$y + 0.16}]
+                rect metal4 [expr {min($x, $via) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $via) + 0.2}] [expr {$y + 0.2}]
             }
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
@@ -533,6 +674,7 @@ foreach net $ports {
     incr index
     if {[info exists spine_top($net)]} {
         set x [lindex $spine($net) 0]
+        if {[info exists landing($net)]} {set x $landing($net)}
         lassign $spine_top($net) y layer
         box [format %.3fum [expr {$x - 0.19}]] [format %.3fum [expr {$y - 0.3}]] [format %.3fum [expr {$x + 0.19}]] [format %.3fum $y]
         label $net c $layer
