@@ -12,7 +12,8 @@ array set size {
     wr_buf_n    {nfet 0.84 0.15 1}
     wr_pull_p   {pfet 2    0.18 1}
     wr_pull_n   {nfet 4    0.15 1}
-    sa_in       {nfet 4    0.4  1}
+    sa_in       {nfet 4    0.4  2}
+    sa_in_dummy {nfet 2    0.4  1}
     sa_tail     {nfet 1    0.5  1}
     sa_lat_n    {nfet 2    0.3  1}
     sa_lat_p    {pfet 1.5  0.15 1}
@@ -75,8 +76,8 @@ device MNDLBE  wr_pull_n dlb  went ndlb
 device MNDLBD  wr_pull_n ndlb dt   vss
 
 for {set i 0} {$i < 4} {incr i} {
-    device MINP$i sa_in dp dl  tail
-    device MINN$i sa_in dn dlb tail
+    device MINP$i sa_in tail dl  dp
+    device MINN$i sa_in tail dlb dn
 }
 device MTAIL   sa_tail  tail sae  vss
 device MLATP0  sa_lat_n outn outp dp
@@ -92,7 +93,7 @@ device MRSTDN  sa_rst   dn   sae  vdd
 
 # Dummies are one finger of their kind with every terminal on vss
 foreach name {DIN0 DIN1 DIN2 DIN3 DIN4} {
-    device $name sa_in vss vss vss
+    device $name sa_in_dummy vss vss vss
 }
 foreach name {DLAT0 DLAT1 DLAT2 DLAT3} {
     device $name sa_lat_n vss vss vss
@@ -194,8 +195,8 @@ row latch_p1 pfet {sae {outp outn}} {{dp dn} vdd outn outp} {MRSTDP MPLATP MPLAT
 row latch_p2 pfet {sae} {vdd outp outn} {MRSTOUTP MRSTOUTN}
 row latch_n1 nfet {vss outp outn} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
 row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
-row input_a nfet {vss dl dlb sae} {vss dp tail dn} {tap DIN0 MINP0 MINN0 MTAIL MINN1 MINP1 DIN1 tap}
-row input_b nfet {vss dlb dl} {vss dn tail dp} {tap DIN2 MINN2 MINP2 DIN4 MINP3 MINN3 DIN3 tap}
+row input_a nfet {vss dl dlb sae} {vss dp tail dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
+row input_b nfet {vss dlb dl} {vss dn tail dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
 
 # Trim block in four rows, each side the mirror of the other
 # The bit 3 switches and the other fingers are flipped, gates down, so that neighbouring rows share their
