@@ -10,8 +10,8 @@ array set size {
     wr_in_n     {nfet 0.42 0.15 1}
     wr_buf_p    {pfet 1.68 0.18 1}
     wr_buf_n    {nfet 0.84 0.15 1}
-    wr_pull_p   {pfet 2    0.18 1}
-    wr_pull_n   {nfet 4    0.15 1}
+    wr_pull_p   {pfet 2    0.18 2}
+    wr_pull_n   {nfet 4    0.15 2}
     sa_in       {nfet 4    0.4  2}
     sa_in_dummy {nfet 2    0.4  1}
     sa_tail     {nfet 1    0.5  1}
@@ -67,12 +67,12 @@ device MNE1    wr_in_n   wenb wen  vss
 device MPE2    wr_buf_p  went wenb vdd
 device MNE2    wr_buf_n  went wenb vss
 device MPDLD   wr_pull_p pdl  db   vdd
-device MPDLE   wr_pull_p dl   wenb pdl
-device MNDLE   wr_pull_n dl   went ndl
+device MPDLE   wr_pull_p pdl  wenb dl
+device MNDLE   wr_pull_n ndl  went dl
 device MNDLD   wr_pull_n ndl  db   vss
 device MPDLBD  wr_pull_p pdlb dt   vdd
-device MPDLBE  wr_pull_p dlb  wenb pdlb
-device MNDLBE  wr_pull_n dlb  went ndlb
+device MPDLBE  wr_pull_p pdlb wenb dlb
+device MNDLBE  wr_pull_n ndlb went dlb
 device MNDLBD  wr_pull_n ndlb dt   vss
 
 for {set i 0} {$i < 4} {incr i} {
@@ -170,8 +170,12 @@ for {set i 0} {$i < 4} {incr i} {
 row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb vss} \
     [lrange $instances 0 end-1] [lrange $xs 0 end-1]
 
-row write_p pfet {{d dt}} {{dl dlb} {pdl pdlb}} {MPI1 MPI2 MPE1 MPE2 MPDLD MPDLE MPDLBE MPDLBD}
-row write_n nfet {{d dt}} {{dl dlb} {ndl ndlb}} {tap MNI1 MNI2 MNE1 MNE2 MNDLD MNDLE MNDLBE MNDLBD tap}
+# Write driver: the NMOS row is flipped onto a source-drain channel shared with the PMOS row, and both
+# rows sit on the same columns, so that stubs from above and below meet only on their own nets.
+set xs {1.64 2.78 4.25 5.6 7.2 8.55 10.02 11.16}
+row write_p pfet {{d dt}} {vdd {pdl pdlb} {dl dlb}} {MPDLE = MPDLD MPI1 MPI2 MPE1 MPE2 MPDLBD = MPDLBE} $xs
+row write_n nfet {{d dt}} {vss {ndl ndlb} {dl dlb}} {tap MNDLE = MNDLD MNI1 MNI2 MNE1 MNE2 MNDLBD = MNDLBE tap} \
+    [concat 0.45 $xs 12.35]
 
 # Trim decode, an inverter and two NORs per bit
 proc fingers {name kind} {
@@ -191,12 +195,12 @@ proc decode {bit inv kind en_p en_n} {
 
 # Amplifier: input pair and latch NMOS are cross quads over two rows, dummies at every row end
 # Each pair of rows lists its tracks in mirrored order, so that the two sides see the same wiring.
-row latch_p1 pfet {sae {outp outn}} {{dp dn} vdd outn outp} {MRSTDP MPLATP MPLATN MRSTDN}
-row latch_p2 pfet {sae} {vdd outp outn} {MRSTOUTP MRSTOUTN}
 row latch_n1 nfet {vss outp outn} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
 row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
-row input_a nfet {vss dl dlb sae} {vss dp tail dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
-row input_b nfet {vss dlb dl} {vss dn tail dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
+row latch_p1 pfet {sae {outp outn}} {{dp dn} vdd outn outp} {MRSTDP MPLATP MPLATN MRSTDN}
+row latch_p2 pfet {sae} {vdd outp outn} {MRSTOUTP MRSTOUTN}
+row input_a nfet {dl dlb vss sae} {vss dp tail dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
+row input_b nfet {dlb dl vss} {vss dn tail dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
 
 # Trim block in four rows, each side the mirror of the other
 # The bit 3 switches and the other fingers are flipped, gates down, so that neighbouring rows share their
@@ -217,8 +221,8 @@ trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} vss {x*}
 trim trim_f2 {{dl dlb}} {tail vss {x*}} {MFNH MFN1 = MFN2 = MFN0}
 
 # Flipped rows have their gates below, and each pair here shares the channel between its rows
-set flipped {trim_s1 trim_f2}
-set shared {{trim_f1 trim_s1} {trim_s1 trim_s2} {trim_s2 trim_f2}}
+set flipped {mux_n write_n trim_s1 trim_f2}
+set shared {{mux_p mux_n} {write_p write_n} {trim_f1 trim_s1} {trim_s1 trim_s2} {trim_s2 trim_f2}}
 
 # Static decode below the fingers, away from the switching nets
 row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
@@ -287,7 +291,7 @@ foreach entry $devices {
 # The generator draws the diffusion 0.29 um past each gate with its contacts 0.145 um from the ends.
 # Short gates drawn in several fingers or abutted are spaced as 0.28 um gates, because their poly
 # contact heads would otherwise sit closer than the poly spacing.
-array set stretched {sa_switch 1 sa_switch_h 1}
+array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1}
 proc geometry {instance} {
     set name [lindex [split $instance .] 0]
     if {![info exists ::device($name)]} {error "no device $name"}
