@@ -86,8 +86,8 @@ device MLATN0  sa_lat_n outp outn dn
 device MLATN1  sa_lat_n outp outn dn
 device MPLATP  sa_lat_p outn outp vdd
 device MPLATN  sa_lat_p outp outn vdd
-device MRSTOUTP sa_rst  outp sae  vdd
-device MRSTOUTN sa_rst  outn sae  vdd
+device MRSTOUTP sa_rst  vdd  sae  outp
+device MRSTOUTN sa_rst  vdd  sae  outn
 device MRSTDP  sa_rst   dp   sae  vdd
 device MRSTDN  sa_rst   dn   sae  vdd
 
@@ -197,10 +197,9 @@ proc decode {bit inv kind en_p en_n} {
 # Each pair of rows lists its tracks in mirrored order, so that the two sides see the same wiring.
 row latch_n1 nfet {vss outp outn} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
 row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
-row latch_p1 pfet {sae {outp outn}} {{dp dn} vdd outn outp} {MRSTDP MPLATP MPLATN MRSTDN}
-row latch_p2 pfet {sae} {vdd outp outn} {MRSTOUTP MRSTOUTN}
-row input_a nfet {dl dlb vss sae} {vss dp tail dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
-row input_b nfet {dlb dl vss} {vss dn tail dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
+row latch_p pfet {outp sae outn} {vdd {outp outn} {dp dn}} {MRSTDP = MRSTOUTP MPLATN = MPLATP MRSTOUTN = MRSTDN}
+row input_a nfet {dl dlb vss sae} {tail vss dp dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
+row input_b nfet {dlb dl vss} {tail vss dn dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
 
 # Trim block in four rows, each side the mirror of the other
 # The bit 3 switches and the other fingers are flipped, gates down, so that neighbouring rows share their
@@ -250,12 +249,12 @@ array set spine {
 foreach name {t0 t1 t2 t3 tm} {
     array set spine [list $name 2.0 ${name}b 10.8]
 }
-array set spine_layer {vdd metal4}
+array set spine_layer {vdd metal4 dl metal4 dlb metal4}
 array set landing {vdd 6.8}
 
 # The bit 3 enables run on up to the latch as static shields between sae and outp, outn. Without them
 # sae couples twice as hard into the outputs and the wiring offset reaches -4.8 mV at ff.
-array set reach {enp3 latch_p1 enn3 latch_p1}
+array set reach {enp3 latch_p enn3 latch_p}
 
 # Ports in the order of the schematic; these run across the cell to the next group
 set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
@@ -291,7 +290,7 @@ foreach entry $devices {
 # The generator draws the diffusion 0.29 um past each gate with its contacts 0.145 um from the ends.
 # Short gates drawn in several fingers or abutted are spaced as 0.28 um gates, because their poly
 # contact heads would otherwise sit closer than the poly spacing.
-array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1}
+array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1 sa_rst 1 sa_lat_p 1}
 proc geometry {instance} {
     set name [lindex [split $instance .] 0]
     if {![info exists ::device($name)]} {error "no device $name"}
