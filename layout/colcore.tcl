@@ -214,14 +214,18 @@ proc trim {name gate sd devices} {
     }
     row $name nfet $gate $sd [concat $left tap $right]
 }
-trim trim_f1 {{dl dlb}} {tail {x*} vss} {MFN3}
 trim trim_s1 {{enp3 enn3}} {{dp dn} vss {x*}} {MSN3}
-trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} vss {x*}} {MSNH MSN1 = MSN2 = MSN0}
+trim trim_f1 {{dl dlb}} {tail {x*} vss} {MFN3}
 trim trim_f2 {{dl dlb}} {tail vss {x*}} {MFNH MFN1 = MFN2 = MFN0}
+trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} {x*} vss} {MSNH MSN1 = MSN2 = MSN0}
 
 # Flipped rows have their gates below, and each pair here shares the channel between its rows
-set flipped {mux_n write_n trim_s1 trim_f2}
-set shared {{mux_p mux_n} {write_p write_n} {trim_f1 trim_s1} {trim_s1 trim_s2} {trim_s2 trim_f2}}
+set flipped {mux_n write_n trim_f1 trim_s2}
+set shared {{mux_p mux_n} {write_p write_n} {trim_s1 trim_f1} {trim_f1 trim_f2} {trim_f2 trim_s2}}
+
+# The two finger rows face each other on the data lines, but their gates do not line up, so each row
+# keeps its own tracks in the channel between them instead of sharing one.
+set stacked {{trim_f1 trim_f2}}
 
 # Static decode below the fingers, away from the switching nets
 row decode3_p pfet {} {{*_m} {en??}} [concat MPIT3 [fingers MPA_enp3 en3_p] [fingers MPB_enp3 en3_p]]
@@ -483,7 +487,12 @@ foreach entry [lreverse $layout] {
                 set extra [linsert $extra 0 $group]
             }
         }
-        set top [place_channel $owner,$channel [concat $merged $extra] $y_first $shared_track]
+        if {[list $name $owner] in $stacked} {
+            set top [place_channel $owner,$channel $tracks $y_first $shared_track]
+            set top [place_channel $name,$lower [lreverse $mine] [expr {$top + $shared_track}] $shared_track]
+        } else {
+            set top [place_channel $owner,$channel [concat $merged $extra] $y_first $shared_track]
+        }
         set y0 [ongrid [expr {$top + [offset $lower]}]]
     } else {
         if {$open ne {}} {
