@@ -433,7 +433,7 @@ foreach entry $rows {
 # listed from the row outwards. A shared channel holds the tracks of both its rows.
 # Stubs come into a shared channel from both sides and end 0.16 um past their track, so its tracks are
 # spaced 0.48 um to keep two stub ends on neighbouring tracks 0.14 um apart.
-proc offset {channel} {return [expr {$channel eq "sd" ? 1.17 : 0.65}]}
+proc offset {channel} {return [expr {$channel eq "sd" ? 0.6 : 0.55}]}
 proc place_channel {id tracks y0 step} {
     set y $y0
     foreach group $tracks {
