@@ -258,7 +258,7 @@ array set landing {vdd 6.8}
 
 # The bit 3 enables run on up to the latch as static shields between sae and outp, outn. Without them
 # sae couples twice as hard into the outputs and the wiring offset reaches -4.8 mV at ff.
-array set reach {enp3 latch_p enn3 latch_p}
+array set reach {}
 
 # Ports in the order of the schematic; these run across the cell to the next group
 set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
