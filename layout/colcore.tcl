@@ -195,6 +195,8 @@ proc decode {bit inv kind en_p en_n} {
 
 # Amplifier: input pair and latch NMOS are cross quads over two rows, dummies at every row end
 # Each pair of rows lists its tracks in mirrored order, so that the two sides see the same wiring.
+# The latch PMOS share one abutted row next to the tail device, which keeps sae short. In both input
+# rows dl and dlb take the tracks nearest the devices, so that sae never runs beside one data line only.
 row latch_n1 nfet {vss outp outn} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
 row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
 row latch_p pfet {outp sae outn} {vdd {outp outn} {dp dn}} {MRSTDP = MRSTOUTP MPLATN = MPLATP MRSTOUTN = MRSTDN}
@@ -202,10 +204,12 @@ row input_a nfet {dl dlb vss sae} {tail vss dp dn} {tap DIN0 MINP0 = MINN0 MTAIL
 row input_b nfet {dlb dl vss} {tail vss dn dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
 
 # Trim block in four rows, each side the mirror of the other
-# The bit 3 switches and the other fingers are flipped, gates down, so that neighbouring rows share their
-# channels and the bit nodes never leave them. Within a row the devices of a side abut on shared tail
-# or dp contacts (=). The half unit keeps its gap, because its longer gate brings the nitride cuts of
-# the poly contacts too close, and its switch keeps one too so that the bit nodes of the two rows line up.
+# The bit 3 fingers and the other switches are flipped, gates down. The two finger rows then face each
+# other on the data lines, which end halfway down the block, and each finger row shares its source-drain
+# channel with its switches, so the bit nodes never leave it. Within a row the devices of a side abut on
+# shared tail or dp contacts (=). The half unit keeps its gap, because its longer gate brings the nitride
+# cuts of the poly contacts too close, and its switch keeps one too so that the bit nodes of the two rows
+# line up.
 proc trim {name gate sd devices} {
     set left {}; set right {}
     foreach device $devices {
@@ -223,8 +227,7 @@ trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} {x*} vss
 set flipped {mux_n write_n trim_f1 trim_s2}
 set shared {{mux_p mux_n} {write_p write_n} {trim_s1 trim_f1} {trim_f1 trim_f2} {trim_f2 trim_s2}}
 
-# The two finger rows face each other on the data lines, but their gates do not line up, so each row
-# keeps its own tracks in the channel between them instead of sharing one.
+# The gates of the two finger rows do not line up, so each keeps its own tracks in the channel between them
 set stacked {{trim_f1 trim_f2}}
 
 # Static decode below the fingers, away from the switching nets
@@ -241,6 +244,7 @@ decode h M enh enph ennh
 # dp and dn keep one place away from the data lines to limit kickback onto them, and sae has a spine
 # on each side so that it couples equally into outp and outn. All sixteen places are taken across the
 # trim rows, so vdd runs on metal4 over the vss spine and lands at 6.8 um, clear of the tail below.
+# The data lines run on metal4 as well, further from the tracks they cross on their way down.
 array set spine {
     dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.0
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
@@ -255,10 +259,6 @@ foreach name {t0 t1 t2 t3 tm} {
 }
 array set spine_layer {vdd metal4 dl metal4 dlb metal4}
 array set landing {vdd 6.8}
-
-# The bit 3 enables run on up to the latch as static shields between sae and outp, outn. Without them
-# sae couples twice as hard into the outputs and the wiring offset reaches -4.8 mV at ff.
-array set reach {}
 
 # Ports in the order of the schematic; these run across the cell to the next group
 set ports {bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3
@@ -432,7 +432,8 @@ foreach entry $rows {
 # A row's channels lie below and above it, sources and drains on the side away from the gates, tracks
 # listed from the row outwards. A shared channel holds the tracks of both its rows.
 # Stubs come into a shared channel from both sides and end 0.16 um past their track, so its tracks are
-# spaced 0.48 um to keep two stub ends on neighbouring tracks 0.14 um apart.
+# spaced 0.48 um to keep two stub ends on neighbouring tracks 0.14 um apart. The first source-drain
+# track lies over the row's tap stripe, which only the supply stubs contact.
 proc offset {channel} {return [expr {$channel eq "sd" ? 0.6 : 0.55}]}
 proc place_channel {id tracks y0 step} {
     set y $y0
@@ -674,7 +675,6 @@ foreach net [array names net_tracks] {
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ylist] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ylist] + 0.2}]
-        if {[info exists reach($net)]} {set y2 [expr {max($y2, $row_top($reach($net)) + 0.2)}]}
         if {[string match bl* $net]} {set y2 $height}
         rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     }

@@ -15,6 +15,7 @@ LAYERS = [
     ((68, 20), 0x3060e0, 0),   # metal1
     ((69, 20), 0xe0a020, 0),   # metal2
     ((70, 20), 0x20b0b0, 0),   # metal3
+    ((71, 20), 0xc040c0, 0),   # metal4
 ]
 PIXELS_PER_UM = 16
 
