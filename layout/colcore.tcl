@@ -52,10 +52,18 @@ for {set i 0} {$i < 4} {incr i} {
     device MPBL$i  pre_bl bl$i  preb vdd
     device MPEQ$i  pre_eq bl$i  preb blb$i
     device MPBLB$i pre_bl blb$i preb vdd
-    device MNT$i mux_n bl$i  sel$i  dl
-    device MNC$i mux_n blb$i sel$i  dlb
-    device MPT$i mux_p bl$i  selb$i dl
-    device MPC$i mux_p blb$i selb$i dlb
+}
+
+# Mux devices of columns 0 and 1, and of 2 and 3, abut on shared data line contacts
+foreach i {0 1 2 3} {
+    set near [expr {$i % 2 ? "dl" : "bl$i"}]
+    set far [expr {$i % 2 ? "bl$i" : "dl"}]
+    device MNT$i mux_n $near sel$i $far
+    device MPT$i mux_p $near selb$i $far
+    set near [expr {$i % 2 ? "dlb" : "blb$i"}]
+    set far [expr {$i % 2 ? "blb$i" : "dlb"}]
+    device MNC$i mux_n $near sel$i $far
+    device MPC$i mux_p $near selb$i $far
 }
 
 device MPI1    wr_in_p   db   d    vdd
@@ -154,21 +162,21 @@ for {set i 0} {$i < 4} {incr i} {
 row precharge pfet {preb} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} vdd} $instances $xs
 
 set instances {}; set xs {}
-for {set i 0} {$i < 4} {incr i} {
-    lappend instances MPT$i MPC$i
+foreach i {0 2} {
+    lappend instances MPT$i = MPT[expr {$i + 1}] MPC$i = MPC[expr {$i + 1}]
     set x0 [expr {$i * $pitch}]
-    lappend xs [expr {$x0 + 0.8}] [expr {$x0 + 2.4}]
+    lappend xs [expr {$x0 + 2.515}] [expr {$x0 + 3.085}] [expr {$x0 + 4.315}] [expr {$x0 + 4.885}]
 }
 row mux_p pfet {selb0 selb1 selb2 selb3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb} $instances $xs
 
-set instances {}; set xs {}
-for {set i 0} {$i < 4} {incr i} {
-    lappend instances MNT$i tap MNC$i tap
+set instances {tap}; set xs {1.4}
+foreach i {0 2} {
+    lappend instances MNT$i = MNT[expr {$i + 1}] MNC$i = MNC[expr {$i + 1}] tap
     set x0 [expr {$i * $pitch}]
-    lappend xs [expr {$x0 + 0.8}] [expr {$x0 + 1.6}] [expr {$x0 + 2.4}] [expr {$x0 + 3.2}]
+    lappend xs [expr {$x0 + 2.515}] [expr {$x0 + 3.085}] [expr {$x0 + 4.315}] [expr {$x0 + 4.885}] \
+        [expr {$x0 + ($i ? 5.8 : 6.4)}]
 }
-row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb vss} \
-    [lrange $instances 0 end-1] [lrange $xs 0 end-1]
+row mux_n nfet {sel0 sel1 sel2 sel3} {{bl0 bl1 bl2 bl3} {blb0 blb1 blb2 blb3} dl dlb vss} $instances $xs
 
 # Write driver: the NMOS row is flipped onto a source-drain channel shared with the PMOS row, and both
 # rows sit on the same columns, so that stubs from above and below meet only on their own nets.
@@ -294,7 +302,7 @@ foreach entry $devices {
 # The generator draws the diffusion 0.29 um past each gate with its contacts 0.145 um from the ends.
 # Short gates drawn in several fingers or abutted are spaced as 0.28 um gates, because their poly
 # contact heads would otherwise sit closer than the poly spacing.
-array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1 sa_rst 1 sa_lat_p 1}
+array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1 sa_rst 1 sa_lat_p 1 mux_n 1 mux_p 1}
 proc geometry {instance} {
     set name [lindex [split $instance .] 0]
     if {![info exists ::device($name)]} {error "no device $name"}
