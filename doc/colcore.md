@@ -15,7 +15,7 @@ The rows, from the array side down:
 | Rows | Contents |
 |---|---|
 | precharge | MPBL, MPEQ and MPBLB of each column at 0.545, 1.6 and 2.655 um in the column |
-| mux_p, mux_n | MPT and MPC, then MNT and MNC, at 0.8 and 2.4 um in the column, on one shared source-drain channel |
+| mux_p, mux_n | MPT and MPC, then MNT and MNC, on one shared source-drain channel, the devices of columns 0 and 1 (and of 2 and 3) abutted in pairs on one dl or dlb contact |
 | write_p, write_n | the write driver on eight fixed columns, each pull device in two fingers and abutted to its series partner, on one shared source-drain channel |
 | latch_n1, latch_n2 | the latch NMOS (two fingers a side) and four dummies |
 | latch_p | the latch PMOS and the four resets, abutted in pairs on vdd |
@@ -42,7 +42,7 @@ Every device size is a line in the table at the top of the script (type, total W
 | Amplifier tracks | Each pair of amplifier rows lists its tracks in mirrored order (outn, dp, dn, outp above outp, dn, dp, outn), so each net sees the same neighbours as its twin. In both input rows dl and dlb take the tracks nearest the devices |
 | Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. sae has a spine on each side. dp and dn keep one place away from the data lines |
 
-Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone. The sides are still not identical, because the centre line has the vss spine on one side and the tail spine and the vdd landings on the other. outn carries 0.3 fF more than outp, and the offset is 0.3 to 1.6 mV (table below).
+Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone. The sides are still not identical, because the centre line has the vss spine on one side and the tail spine and the vdd landings on the other. outn carries 0.3 fF more than outp, and the offset is -0.1 to 1.4 mV (table below).
 
 The amplifier also responds to the edge of sae. While the latch PMOS filled two rows at the top of the latch, sae ran past both outputs, and the enp3 and enn3 spines were carried up as shields between them. With the latch PMOS next to the tail device, sae only meets the outputs in latch_p and the shields were dropped. sae must not run beside one data line only, which once put the offset at -5.7 mV (doc/failures/colcore-sae-data-line.md). Any change to the spines or track orders of the amplifier and the data lines should be checked with the offset row at every corner.
 
@@ -65,24 +65,24 @@ All figures come from the extracted layout (parasitics "c") unless marked as sch
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, Magic extraction and netgen | match |
 | Area (colcore.area_um2) | 1706.6 um2 |
-| Wiring capacitance (colcore.wiring_fF) | 438 fF |
+| Wiring capacitance (colcore.wiring_fF) | 434 fF |
 | Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
 
 The figures below were summed over the coupling capacitors of each net in build/extracted/colcore.spice. The first column is the 190.4 um core with the trim units in eight rows, the second the 161 um core with the trim block in four rows (commit 24ff4ea).
 
 | Net | 190.4 um core | 161 um core | 133.6 um core |
 |---|---|---|---|
-| dl, dlb | 46.0 fF, 45.0 fF | 38.4 fF, 37.1 fF | 26.9 fF, 26.8 fF |
+| dl, dlb | 46.0 fF, 45.0 fF | 38.4 fF, 37.1 fF | 23.3 fF, 23.3 fF |
 | dp, dn | 36.0 fF, 36.2 fF | 23.4 fF, 23.5 fF | 19.4 fF, 19.5 fF |
 | tail | 50.5 fF | 30.9 fF | 23.8 fF |
 | sae | 15.1 fF | 14.6 fF | 5.3 fF |
 | outp, outn | 12.5 fF, 13.5 fF | 12.5 fF, 13.4 fF | 9.3 fF, 9.6 fF |
 
-The shared channels in the mux and write driver took 5.4 fF off dl, the metal4 spine 1.5 fF, the facing finger rows 1.9 fF and the tracks closer to their rows 1.6 fF, and dlb followed within 0.5 fF. Moving the latch PMOS next to the tail device and into one row took sae from 14.6 to 6.2 fF and about 2.5 fF off each output, and dropping the shields took sae to 5.3 fF. tail lost 2.5 fF when its tracks in the input rows moved next to the devices, because it has seven contacts in each of those rows.
+The shared channels in the mux and write driver took 5.4 fF off dl, the metal4 spine 1.5 fF, the facing finger rows 1.9 fF, the tracks closer to their rows 1.6 fF and the shared mux contacts 3.6 fF, and dlb followed within 0.5 fF. The shared mux contacts moved the bitline contacts away from their spines, which added 0.3 fF over all eight bitlines. Moving the latch PMOS next to the tail device and into one row took sae from 14.6 to 6.2 fF and about 2.5 fF off each output, and dropping the shields took sae to 5.3 fF. tail lost 2.5 fF when its tracks in the input rows moved next to the devices, because it has seven contacts in each of those rows.
 
-A third of each data line's capacitance (9.5 fF) now sits inside the generator devices, at the gate contacts of its 24 fingers and the drains of the mux and write driver, and about 8 fF is the substrate capacitance of its metal4 spine and tracks. tail has 9 fF inside the trim and input devices. The SPICE colcore estimates 3 fF for each data line, and in the macro this load sits on the selected bitline pair during a read, so the split at sae must be checked on the extracted colcore.
+A third of each data line's capacitance (7.9 fF) now sits inside the generator devices, at the gate contacts of its 24 fingers and the drains of the mux and write driver, and about 7 fF is the substrate capacitance of its metal4 spine and tracks. tail has 9 fF inside the trim and input devices. The SPICE colcore estimates 3 fF for each data line, and in the macro this load sits on the selected bitline pair during a read, so the split at sae must be checked on the extracted colcore.
 
-With this core the macro draws 156.9 uA at tt (`signoff sim signoff/parvis.toml power --corner tt`), against the limit of 150 uA. Between two versions of this layout the supply current moved by 0.15 uA per fF on the nets in the table. Reaching the limit with wiring alone would take these nets from 141 fF to about 95 fF.
+With this core the macro draws 156.4 uA at tt (`signoff sim signoff/parvis.toml power --corner tt`), against the limit of 150 uA. Taking the nets in the table from 160.5 to 140.6 fF lowered it from 159.8 to 156.9 uA (0.15 uA per fF), while the 7.1 fF that the shared mux contacts took off the data lines gave only 0.5 uA. A fF on the data lines is therefore worth about half the average, and at 0.15 uA per fF the remaining 6.4 uA would need about 40 fF more off dp, dn, tail, sae and the outputs.
 
 ## Benches
 
@@ -90,10 +90,10 @@ benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the
 
 | Corner | Decision, extracted | Decision, schematic |
 |---|---|---|
-| tt, 1.8 V, 27 C | 973 ps | 785 ps |
+| tt, 1.8 V, 27 C | 971 ps | 785 ps |
 | ss, 1.62 V, 125 C | 1806 ps | 1485 ps |
-| ff, 1.98 V, 125 C | 925 ps | 720 ps |
-| sf, 1.62 V, -40 C | 863 ps | 663 ps |
+| ff, 1.98 V, 125 C | 924 ps | 720 ps |
+| sf, 1.62 V, -40 C | 861 ps | 663 ps |
 
 The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle, and ss meets it by 1.19 ns. The wiring on dp, dn, outp, outn and tail adds about 0.3 ns at ss to the decision of the current-limited amplifier, which the macro's access time must absorb, so the amplifier's sizing should be judged on the extracted netlist.
 
@@ -101,9 +101,9 @@ benches/colcore_offset.sp runs the same read ten times and bisects the split at 
 
 | Corner | Offset, extracted |
 |---|---|
-| tt | 0.67 mV |
-| ss | 1.55 mV |
-| ff | 0.56 mV |
-| sf | 0.32 mV |
+| tt | 0.32 mV |
+| ss | 1.38 mV |
+| ff | 0.09 mV |
+| sf | -0.09 mV |
 
 These come from the same `signoff run signoff/colcore.toml -j 2`. The same bisection on the schematic gave 0.02 mV at tt.
