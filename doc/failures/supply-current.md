@@ -22,4 +22,6 @@ Attempt 4, against the 130 uA kept on the schematic for the drawn core's wiring:
 
 With colcore drawn and extracted, the power bench at tt gives 170.7 uA against 150, while the same commit with colcore's schematic gives 128.5 uA (`signoff sim signoff/parvis.toml power --corner tt`, with and without `--schematic`). An earlier extracted run gave 145.8 uA, but in it the one-stage write window left wen as a runt with the drawn write drivers' wiring, so the write drivers barely switched. Once the window was mended (failure note on the write window runt) the writes land and the figure rose to 170.7 uA.
 
-The difference is colcore's wiring. The drawn core is 12.8 um wide and 191 um tall, three times the array's height, and its extraction holds 592 fF. dl and dlb carry 45 fF each (3 fF was estimated), dp and dn 36 fF, the tail 50 fF and each output 13 fF, and every one of them swings on each read or write in all four groups. A compaction that moved the decode below the trim rows cut the switching nets by a sixth only (colcore document). The next step is a placement in which the trim units share their gate and source-drain channels in mirrored pairs, so that the input pair, the trim units and the latch fit in a few rows next to the mux, and the static decode sits away from them. The row stands in signoff/pending until then.
+The difference is colcore's wiring. The first drawn core was 12.8 um wide and 191 um tall, three times the array's height, and its extraction held 592 fF. dl and dlb carried 45 fF each (3 fF was estimated), dp and dn 36 fF, the tail 50 fF and each output 13 fF, and every one of them swings on each read or write in all four groups. A compaction that moved the decode below the trim rows cut the switching nets by a sixth only (colcore document).
+
+Attempt 5 redrew colcore at 133.6 um: the trim units as multi-finger devices in four rows whose channels are shared in facing pairs, shared source-drain channels in the mux and write driver, the latch PMOS in one row beside the tail device, and dl and dlb on metal4. The eight switching nets fell from 254 to 134 fF, and the macro draws 156.4 uA at tt with colcore extracted (`signoff sim signoff/parvis.toml power --corner tt`). Over the last steps the figure moved by about 0.15 uA per fF of these nets, and by half that on the data lines, whose swing is small in a read. The remaining 6.4 uA would need about 40 fF more off dp, dn, tail, sae and the outputs, which are already within a few um of their devices, or a cut of the same size in the periphery, which was not tried. The row stands in signoff/pending with this figure.
