@@ -29,21 +29,29 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Figures below come from the runs named in each row. A `.ci/run` of commit fea9b1a on a clean clone was stopped after 30 minutes, once rw had shown write failures at fs and 125 C, so its rows are partial. Commit 57afc0e, which lengthens the write window to two delay-line stages, was checked only with the write bench (4 samples at fs and sf) before the end of this work, and its CI run had finished rw (0 errors at every corner) and colcore's configuration (SIGNOFF PASS) but not the rest. "Extracted" means colcore drawn and extracted with capacitance only, everything else from the schematic.
+Every figure below comes from one `.ci/run` of commit 0a9572d on a clean clone with an empty HOME (49 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
 
-| Row | Limit | Worst | Where | Source and run | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| rw_errors | 0 bits | 0 of 28 | every corner, -40 and 125 C | extracted, the CI run of 57afc0e (partial: rw finished, the rest still running at the end of this work) | met (the run of fea9b1a, with a one-stage write window, had 12 errors at fs, 125 C) |
-| access_time | at most 6 ns | 5.37 ns | ss, 125 C | extracted, the CI run of 57afc0e (partial) | met (4.40 ns on the schematic) |
-| read_split (project) | at least 60 mV | 127 mV | sf, -40 C, 16 samples | schematic, `signoff sim ... split` before the drawn core; 820 mV extracted on 2 samples | met |
-| testmode_rows (project) | at most 10% | 0.07% | ff, 125 C | extracted, CI run of fea9b1a | met |
-| offset_trimmed | at most 5 mV | 8.7 mV | ss, sample 8 | extracted, CI run of fea9b1a, 16 samples a corner | missed, pending after three attempts |
-| offset_raw | printed | -3.1 to 22.1 mV, sigma 5.2 to 6.6 mV | | extracted, same run | |
-| supply_current | at most 150 uA | 172.3 uA extracted, 129.5 uA schematic | tt | `signoff sim ... power`, with and without `--schematic`, commit 333a78f | missed extracted, pending |
-| write_spare (project) | at least 30% | 39.4% | fs, 4 samples | extracted, `signoff sim ... write --corner fs,sf --samples 4` on 57afc0e | met (row judged at sf) |
-| colcore configuration | DRC, LVS, rows, fault | all pass | tt, ss, ff, sf | extracted, CI run of fea9b1a | SIGNOFF PASS |
+| march_errors, march_bits | 0 bits wrong, at least 336 compared | 0 of 360 | tt | extracted | met |
+| rw_errors, rw_bits | 0 bits wrong, at least 16 compared | 0 of 28 | every corner, -40 and 125 C | extracted | met |
+| read_snm | at least 150 mV | 455.7 mV | sf, -40 C, sample 18 of 32 | schematic | met, and the 220 mV stretch row too |
+| halfselect_snm | at least 80 mV | 268.4 mV | sf, 125 C, sample 4 of 32 | schematic | met |
+| hold_snm | printed | 553.4 to 743.7 mV | | schematic | |
+| qcrit_ratio | at least 1.5 | 2.517 | ss | schematic | met, and the 2.5 stretch row too |
+| offset_trimmed | at most 5 mV | 8.2 mV | sf, sample 1, at 1.62 V and -40 C | extracted, 16 samples a corner | missed in 9 of 80 samples (0, 0, 1, 6 and 2 at tt, ss, ff, sf and fs), pending after three attempts |
+| offset_raw | printed | -5.7 to 24.2 mV, sigma 5.5 to 6.8 mV a corner | | extracted | |
+| access_time | at most 6 ns | 4.75 ns | ss | extracted | met |
+| supply_current | at most 150 uA | 156.4 uA | tt | extracted (129.5 uA on the schematic, `signoff sim ... power --schematic` on commit 333a78f) | missed extracted, pending |
+| standby_leakage | at most 25 uA | 8.61 uA | ff | extracted | met |
+| read_split (project) | at least 60 mV | 469.2 mV | ss, -40 C, sample 14 of 16 | extracted | met |
+| testmode_rows (project) | at most 10% | 0.075% | ff, 125 C | extracted | met |
+| write_spare (project) | at least 30% | 74.1% | sf, sample 1 of 32 | extracted | met |
+| write_margin (project) | at least 100 mV | 559.3 mV | sf, sample 16 of 32 | extracted | met |
+| colcore configuration | DRC, LVS, row, fault | all pass | tt, ss, ff, sf | extracted | SIGNOFF PASS |
+| model_access, logic_*, flow_* | | | | | not built yet, pending |
 
-The other rows (march, snm, qcrit, standby, write_margin) were not run to completion on the final circuit. Their last figures are in the block documents with their runs. The crossings are recorded in doc/crossings.md. signoff/pending lists what is missed or not built, with its reason.
+Sign-off's own table (build/signoff/parvis/spec/table.md) says "on the schematic" for every row, because kind models labels its rows that way. The run folders show the extracted colcore in every bench that holds it. The crossings are recorded in doc/crossings.md and the run times in doc/runtime.md. signoff/pending lists what is missed or not built, with its reason.
 
 ## Running it
 

@@ -1,30 +1,32 @@
 # Run times
 
-The CI run of commit 821425f (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 65 minutes from start to end, 383 CPU minutes in all. The tests took under a second. `signoff run signoff/parvis.toml -j 6` took 3896 s in its spec check and 9 s in its faults check, and ended SIGNOFF OPEN.
+The CI run of commit 0a9572d (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 49 minutes (2,949 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 2,926 s in its spec check and 9 s in its faults check and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS after 129 s in its spec check. The tests took under a second.
 
-The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one ngspice process on one core, and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time. The planted fault's qcrit rerun is not in the table.
+The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one ngspice process on one core, and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time. The planted fault's qcrit rerun and colcore's configuration are not in the table.
 
 | Bench | Runs | Total (min) | Longest run (min) | Plan's budget a run (min) |
 |---|---|---|---|---|
-| march | 1 | 58.6 | 58.60 | 22.00 |
-| power | 1 | 7.3 | 7.29 | 2.00 |
-| qcrit | 1 | 0.2 | 0.20 | 2.00 |
-| rw | 11 | 63.7 | 7.17 | 2.00 |
-| snm | 320 | 6.3 | 0.03 | 0.08 |
-| standby | 1 | 8.7 | 8.71 | 1.00 |
-| trim | 80 | 176.6 | 2.78 | 0.67 |
-| write | 32 | 64.3 | 2.60 | none |
-| all | 447 | 385.7 | | |
+| march | 1 | 31.1 | 31.06 | 22.00 |
+| power | 1 | 4.4 | 4.38 | 2.00 |
+| qcrit | 1 | 0.1 | 0.12 | 2.00 |
+| rw | 11 | 37.8 | 4.01 | 2.00 |
+| snm | 320 | 4.3 | 0.02 | 0.08 |
+| split | 32 | 20.1 | 0.82 | none |
+| standby | 1 | 2.1 | 2.09 | 1.00 |
+| trim | 80 | 96.6 | 2.74 | 0.67 |
+| write | 32 | 93.9 | 3.27 | none |
+| all | 479 | 290.4 | | |
 
 ## Against the plan
 
-The plan budgeted about 175 CPU minutes and 25 minutes on 8 cores. The run took twice the CPU and 65 minutes, over the 30 minutes that CI aims at.
+The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. This run took 290 CPU minutes, 16% over, and the march alone took 31 minutes.
 
-- The march is the longest single run at 59 minutes, 19 s a cycle for 187 cycles. A 10-cycle run of the whole macro was timed first, at 12.5 s a cycle with the loosened tolerances that were later dropped. Five cycles with the final settings took 18 s a cycle of analysis beside one other run, so the bench has `minutes = 90`. The plan assumed 8 s a cycle. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. Loosened tolerances that halved the time gave wrong timing (failure note on loose tolerances), so the decks keep the defaults with device bypass, which saves a fifth.
-- Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here. With 8 jobs, runs were killed by the kernel for lack of memory.
-- rw and power take 3.6 times their budget and standby 8.7 times, for the same reason.
-- trim takes 2.8 minutes a run against 40 s. Half of its trials go to the step figures at -8 and +8.
-- The write bench is the project's own and has no budget in the plan. Its 112 ns transient at a 10 ps step takes 2 minutes a sample.
+- The march is the longest single run, and the wall time of the whole run follows it: the other benches fill the remaining five cores while it runs. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. The march's iterations were cut by 17%, short of the 40% that the second round of the design review asked for (below).
+- Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here, and 2 more to colcore's configuration. With 8 whole-macro jobs, runs were killed by the kernel for lack of memory.
+- trim takes 2.7 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without. Half of the trials of a step sample go to the steps at -8 and +8.
+- The write and split benches are the project's own and have no budget in the plan. write takes 3.3 minutes a sample for 32 samples, which makes it the second largest total.
+
+An earlier CI run, of commit 821425f before colcore was drawn, took 65 minutes and 386 CPU minutes, with the march at 59 minutes. Its march ran 187 cycles with tolerances that were later changed.
 
 ## The march's iterations
 
@@ -85,7 +87,3 @@ With the march still short of the 40% cut, we tried the remaining transient opti
 | and chgtol 1e-13 | 5,114 (-66.1%) | RD did not open in any cycle |
 
 An itl4 of 30 leaves the count unchanged, so no timepoint was rejected for reaching the Newton limit, and the rejected ones (about 23%) were rejected on truncation error. The options that take larger steps all lose the short read pulse on RD before they save 40%, so the cut has to come from the circuit's own activity rather than from the solver. Most timepoints fall in two windows of each cycle, 2.5 ns after the falling clock edge (about 53 a cycle, the delay lines resetting one after another) and 3.5 ns after the rising edge (about 78 a cycle). Delay lines that reset at once on the falling edge would fold the first window into the flops' own activity. That is a change to the control block, and it was not made.
-
-## Later run, with the drawn core
-
-A `.ci/run` of commit fea9b1a (colcore drawn and extracted, the configurations side by side, 6 jobs for the macro and 2 for colcore) was stopped after 30 minutes of its sign-off, once rw had shown errors at fs and 125 C. By then colcore's configuration had ended SIGNOFF PASS in about 2 minutes, and snm (320 runs), qcrit, rw (11 runs) and trim (80 runs on the extracted core) had finished. The march had run 30 minutes and was not finished. No full run time of the final circuit was measured, so whether CI lands within 60 minutes is not known.
