@@ -68,6 +68,7 @@ let cosim_t4 = v(t4)[last]
 let cosim_fail = v(fail_a)[last]
 print end_ns cosim_t0 cosim_t1 cosim_t2 cosim_t3 cosim_t4 cosim_fail
 meas tran done_s when v(done_a)={half} rise=1
+eprint clk sa_pol0 tm_d code4 code3 code2 code1 code0 done
 {draws}
 rusage traniter tranpoints
 quit
@@ -184,6 +185,52 @@ def rtl_result(text, vdd):
     return code_from_pins(levels, vdd), cycles_to_done(done_s), measured(text, "cosim_fail") > vdd / 2
 
 
+EVENT = re.compile(r"(?m)^\s*([0-9][0-9.eE+-]*)((?:\s+[01UXZuxz][a-z]?){9})\s*$")
+
+
+def decisions(text):
+    """The code and sa_pol0 of each read that the RTL judged, as it held and took them at the edges after start.
+
+    A judged read is one whose edge changed tm, the code or done. The rows are eprint's table of clk, sa_pol0, tm,
+    code4..code0 and done, one row an event. The RTL answers an edge after its output delay, so the row of the edge
+    still holds what the RTL held before it.
+    """
+    edges = []
+    clock = None
+    for time, states in EVENT.findall(text):
+        clk, sa_pol, *outputs = (state[0] for state in states.split())
+        if clk == "1" and clock == "0":
+            edges.append([float(time), sa_pol, outputs, outputs])
+        elif edges:
+            edges[-1][3] = outputs
+        clock = clk
+    if len(edges) < 2:
+        raise CosimError("the transient printed no clock edges after the start edge")
+
+    taken = []
+    for time, sa_pol, before, after in edges[1:]:
+        if before != after:
+            if sa_pol not in ("0", "1") or any(bit not in ("0", "1") for bit in before[1:6]):
+                raise CosimError(f"sa_pol0 or the code is unknown at the edge at {time * 1e9:.3f} ns")
+            sign, *magnitude = (int(bit) for bit in before[1:6])
+            taken.append((trim.signed(sign, int("".join(map(str, magnitude)), 2)), int(sa_pol)))
+    return taken
+
+
+def first_apart(search_trials, rtl_trials):
+    """The first trial (from 1) in which the code tried or the polarity read differs, or 0 when none does."""
+    for index, (search_trial, rtl_trial) in enumerate(zip(search_trials, rtl_trials), start=1):
+        if search_trial != rtl_trial:
+            return index
+    if len(search_trials) != len(rtl_trials):
+        return min(len(search_trials), len(rtl_trials)) + 1
+    return 0
+
+
+def listing(trials):
+    return " ".join(f"{code:+d}:{polarity}" for code, polarity in trials)
+
+
 def compare(rtl_code, search_code):
     for code in (rtl_code, search_code):
         if not isinstance(code, int) or not -15 <= code <= 15:
@@ -216,7 +263,14 @@ def main():
     start = cpu_seconds()
     with Session(trim.deck(header()), "search") as session:
         bench = trim.Bench(session)
-        search_code = trim.signed(*trim.search(bench.polarity))
+        search_trials = []
+
+        def polarity(sign, magnitude):
+            won = bench.polarity(sign, magnitude)
+            search_trials.append((trim.signed(sign, magnitude), int(won)))
+            return won
+
+        search_code = trim.signed(*trim.search(polarity))
         text = session.send(*[f"print {name}" for name in names], "rusage traniter tranpoints")
         search_draws = draws(text, names)
         search_iterations = iterations(text)
@@ -227,6 +281,7 @@ def main():
     vvp = compile_rtl(folder)
     text = run(transient_deck(header(), vvp, names), "cosim", folder)
     rtl_code, cycles, fail = rtl_result(text, vdd)
+    rtl_trials = decisions(text)
     cosim_draws = draws(text, names)
     cosim_iterations = iterations(text)
     cosim_cpu = cpu_seconds() - start
@@ -235,15 +290,20 @@ def main():
     if differ:
         raise CosimError(f"the decks drew differently, first at {differ[0]}")
 
+    (folder / "trials.txt").write_text(f"search {listing(search_trials)}\nrtl    {listing(rtl_trials)}\n")
+
     probe = names[0]
     print(f"codes_differ = {compare(rtl_code, search_code)}")
     print(f"rtl_code = {rtl_code}")
     print(f"search_code = {search_code}")
+    print(f"code_difference = {rtl_code - search_code}")
     print(f"rtl_fail = {int(fail)}")
+    print(f"first_trial_apart = {first_apart(search_trials, rtl_trials)}")
     print(f"cycles_to_done = {cycles}")
-    print(f"search_trials = {bench.trials}")
+    print(f"search_runs = {bench.trials}")
     print(f"draws_compared = {len(names)}")
-    print(f"probe_delvto_mv = {search_draws[probe] * 1e3:.6f}")
+    print(f"probe_delvto_search_mv = {search_draws[probe] * 1e3:.6f}")
+    print(f"probe_delvto_cosim_mv = {cosim_draws[probe] * 1e3:.6f}")
     print(f"search_iterations = {search_iterations}")
     print(f"cosim_iterations = {cosim_iterations}")
     print(f"search_cpu_s = {search_cpu:.1f}")
