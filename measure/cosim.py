@@ -259,6 +259,10 @@ def main():
     folder = workdir()
     names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
+    start = cpu_seconds()
+    vvp = compile_rtl(folder)
+    compile_cpu = cpu_seconds() - start
+
     # trim bench's search on its own deck
     start = cpu_seconds()
     with Session(trim.deck(header()), "search") as session:
@@ -278,13 +282,12 @@ def main():
 
     # RTL against colcore
     start = cpu_seconds()
-    vvp = compile_rtl(folder)
     text = run(transient_deck(header(), vvp, names), "cosim", folder)
     rtl_code, cycles, fail = rtl_result(text, vdd)
     rtl_trials = decisions(text)
     cosim_draws = draws(text, names)
     cosim_iterations = iterations(text)
-    cosim_cpu = cpu_seconds() - start
+    cosim_cpu = cpu_seconds() - start + compile_cpu
 
     differ = mismatched(search_draws, cosim_draws)
     if differ:
