@@ -105,8 +105,8 @@ def transient_deck(header_text, vvp, draws):
         "start_end": f"{1.5 * period:g}", "start_fall": f"{1.5 * period + EDGE:g}",
         "preb_at": f"{period + 1e-9:g}", "preb_width": f"{period / 2 - 1e-9 - EDGE:g}",
         "sae_at": f"{period + 2.1e-9:g}", "sae_width": f"{period / 2 - 1.1e-9 - EDGE:g}",
-        "delay": f"{OUTPUT_DELAY:g}", "vvp": vvp, "step": trim.STEP,
-        "stop": f"{(MOST_CYCLES + 1.5) * period:g}", "temp": f"{temp:g}", "draws": "\n".join(f"print {name}" for name in draws),
+        "delay": f"{OUTPUT_DELAY:g}", "vvp": vvp, "step": trim.STEP, "temp": f"{temp:g}",
+        "stop": f"{(MOST_CYCLES + 1.5) * period:g}", "draws": "\n".join(f"print {name}" for name in draws),
     }
     return "\n".join(kept) + COSIM.format(**timing) + ".end\n"
 

@@ -30,7 +30,7 @@ Every rising clock edge starts a test-mode read with the trim bench's timing fro
 | 10 ns | the precharge comes back |
 | 11 ns | sae falls, outlatch holds q until the next read |
 
-The controller spends two cycles a trial. The read of the first cycle sees the new code arrive during its precharge and is not used, and the read of the second is sampled at the edge that follows. In sample 1 the data lines differed by -7.9 mV at sae in such a first read, against -1.6 to -2.1 mV in every read that was judged, so the settling cycle is needed.
+The controller spends two cycles a trial. The read of the first cycle sees the new code arrive during its precharge and is not used, and the read of the second is sampled at the edge that follows. In a rerun of sample 1 with its waveforms saved (the run's deck in ngspice outside signoff, with signoff's start-up file), the data lines differed by -7.9 to +1.3 mV at sae in the first reads of the four magnitude trials, against -1.86 to -1.93 mV in the five reads that were judged, so the settling cycle is needed.
 
 The transient (tran 20p, at most 31.5 periods) stops through `stop when` once a slow copy of done (2 ns edges) reaches 0.95 vdd, about 2 ns after done. The RTL's code is then read from colcore's t0..t4, each of which must sit within 10% of a rail, and the cycles to done come from done's 0.9 V crossing. A run whose done never rises reaches the end of the transient, its done measure fails, and the bench exits 1. eprint lists the clock, sa_pol[0], tm, the code and done at every event, from which the bench takes the code and the polarity of each read that the RTL judged (one at each edge that changed its outputs). The trim bench's search records the same for its trials, and both lists go to trials.txt in the run folder.
 
@@ -53,14 +53,14 @@ The trim bench's search (`search` and `Bench.polarity`, imported from measure.tr
 
 ## Results
 
-From `signoff sim signoff/parvis.toml cosim --corner tt --samples 4 -j 2` in a clone of commit 252139b with rtl/trim_ctrl.sv of logic commit 9c997e5 in place, after `make netlists layout`. colcore is the drawn core extracted with capacitance only, and outlatch and the bit cells are schematics.
+From `signoff sim signoff/parvis.toml cosim --corner tt --samples 4 -j 2` in a clone of commit a6259e0 with rtl/trim_ctrl.sv of logic commit 9c997e5 in place, after `make netlists layout`. An earlier run on commit 252139b gave the same codes and iteration counts. colcore is the drawn core extracted with capacitance only, and outlatch and the bit cells are schematics.
 
 | Sample | Search code | RTL code | First trial apart | Cycles to done | Search iterations | Co-simulation iterations | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| 1 | +3 | +4 | 3 | 10 | 4,507 | 33,903 | 48.8 |
-| 2 | -1 | -1 | 0 | 10 | 4,527 | 33,896 | 47.4 |
-| 3 | +2 | +2 | 0 | 10 | 4,519 | 34,038 | 43.9 |
-| 4 | +1 | +1 | 0 | 10 | 4,514 | 33,777 | 44.7 |
+| 1 | +3 | +4 | 3 | 10 | 4,507 | 33,903 | 44.7 |
+| 2 | -1 | -1 | 0 | 10 | 4,527 | 33,896 | 47.6 |
+| 3 | +2 | +2 | 0 | 10 | 4,519 | 34,038 | 46.4 |
+| 4 | +1 | +1 | 0 | 10 | 4,514 | 33,777 | 48.6 |
 
 Three of the four samples agree, trial for trial. Sample 1 misses the row:
 
@@ -72,8 +72,8 @@ Three of the four samples agree, trial for trial. Sample 1 misses the row:
 | 4 | +2: 0 | +6: 1 |
 | 5 | +3: 0 | +5: 1 |
 
-Both take sign 0 and drop +8, and they part at +4, where the sample's offset lies at 3.51 codes against the boundary at 3.5. Both simulations resolve that trial more slowly than any other, so the difference is one of rounding at a boundary and not of sign or bit order (failure note "Co-simulation: one code apart on a sample at a rounding boundary"). The row is listed in signoff/pending with this sample.
+Both take sign 0 and drop +8, and they part at +4, where the sample's offset lies at 3.51 codes against the boundary at 3.5. Both simulations resolve that trial more slowly than any other. The trim bench's own deck for sample 1, run with three reads at +4 in a row, reads 1 on the first and 0 on the second and third, so a read that follows a read (as the controller reads) turns the other way from the trim bench's single read out of an operating point. The difference is one of rounding at a boundary and not of sign or bit order (failure note "Co-simulation: one code apart on a sample at a rounding boundary"). The row is listed in signoff/pending with this sample.
 
-A copy of the RTL with the sign bit of trim inverted, which puts the fingers on the other side from the one its search assumes, was run the same way on samples 1 and 2 (`--samples 2 -j 1`, in a clone of commit 252139b). It ends at -15 against +3 and at +15 against -1, with fail raised, and parts from the search at the first magnitude trial. An RTL with a syntax error and one whose done never rises both end the bench with exit 1 (`--samples 0`, same clone).
+A copy of the RTL with the sign bit of trim inverted, which puts the fingers on the other side from the one its search assumes, was run the same way on samples 1 and 2 (`--samples 2 -j 1`, in a clone of commit 252139b with that copy of logic commit 9c997e5's file). It ends at -15 against +3 and at +15 against -1, with fail raised, and parts from the search at the first magnitude trial. An RTL with a syntax error and one whose done never rises both end the bench with exit 1 (`--samples 0`, in copies of the same clone with those edits).
 
-A run takes 44 to 49 CPU seconds on this machine, 6 to 8 of them for the search (5 trials) and about 40 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
+A run takes 45 to 49 CPU seconds on this machine, 6 to 7 of them for the search (5 trials) and 39 to 42 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
