@@ -6,7 +6,7 @@ On mismatch sample 1 at tt the controller's RTL, reading colcore through d_cosim
 
 ## Cause
 
-Sample 1 sits on the boundary between codes +3 and +4. The trim bench on the same sample (`signoff sim signoff/parvis.toml trim --corner tt`, commit 2f08047, sample 1, whose deck and seed are those of the co-simulation's search) gives a raw offset of 9.50 mV and a residual of 1.38 mV at code +3 with a step of about 2.7 mV a code, which puts the offset at 3.51 codes against the 3.5 at which the search rounds up. The trial at +4 therefore compares the amplifier against almost nothing, and both simulations resolve it slowly. In a rerun of the sample 1 co-simulation deck with its waveforms saved (ngspice outside signoff, with signoff's start-up file), outp and outn of the read judged at +4 took 1.64 ns after sae to come 0.9 V apart, against 1.10 to 1.30 ns for every other read of the search. The trim bench's trial at +4, rerun the same way, took 1.50 ns. The data lines differed by -1.88 mV at sae in the co-simulation and by -2.08 mV in the trim trial.
+Sample 1 sits on the boundary between codes +3 and +4. The trim bench on the same sample (`signoff sim signoff/parvis.toml trim --corner tt`, commit 2f08047, sample 1, whose deck and seed are those of the co-simulation's search) gives a raw offset of 9.50 mV and a residual of 1.38 mV at code +3 with a step of about 2.7 mV a code, which puts the offset at 3.51 codes against the 3.5 at which the search rounds up. The trial at +4 therefore compares the amplifier against almost nothing, and both simulations resolve it slowly. In a rerun of the sample 1 co-simulation deck with its waveforms saved (ngspice outside signoff, with signoff's start-up file), outp and outn of the read judged at +4 took 1.64 ns after sae to come 0.9 V apart, against 1.10 to 1.30 ns for every other read of the co-simulation. The trim bench's trial at +4, rerun the same way, took 1.50 ns. The data lines differed by -1.88 mV at sae in the co-simulation and by -2.08 mV in the trim trial.
 
 The two trials are not the same simulation. The trim bench starts each trial from an operating point with the code in place, while the co-simulation's judged read follows 100 ns of earlier reads and a read at the same code in the cycle before. We reran the trial at +4 in a session on the trim bench's own sample 1 deck, once as the trim bench runs it and once with the preb and sae sources altered to give three reads 20 ns apart at the same code. The single trial reads 1, as in the search. In the run of three the first read gives 1 and the second and third give 0, as in the co-simulation, with outp and outn still only 4.6 and 1.7 mV apart 1.2 ns after sae. At this boundary a read that follows a read decides the other way from a read out of rest, so the co-simulation shows what the controller sees in a run of reads, and the trim bench's single trial from an operating point is the one that differs. ngspice also lowers trtol to 1 in any deck that holds XSPICE devices, but the single trial with `option trtol=1` still reads 1.
 
