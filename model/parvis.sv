@@ -77,10 +77,10 @@ module parvis #(
         residual_mv = offset_raw_mv[group] - TRIM_POLARITY * code(group) * step_mv;
     endfunction
 
-    // In test mode the half-unit finger adds half an LSB to the correction, on the side of the sign.
+    // In test mode the half-unit finger sits on the side opposite the sign and takes half an LSB off the correction.
     function automatic real residual_test_mv(input integer group);
         real half;
-        half = trim[5 * group + 4] ? -0.5 : 0.5;
+        half = trim[5 * group + 4] ? 0.5 : -0.5;
         residual_test_mv = residual_mv(group) - TRIM_POLARITY * half * step_mv;
     endfunction
 
