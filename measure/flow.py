@@ -44,7 +44,7 @@ foreach corner {{{corners}}} {{
 puts "corners done"
 """
 
-SLACK = re.compile(r"(-?\d+\.\d+)\s+\((MET|VIOLATED)\)\s*$")
+SLACK = re.compile(r"(?:^|\s)(-?\d+\.\d+)\s+\((MET|VIOLATED)\)\s*$")
 SECTION = re.compile(r"^corner (\w+) (max|min)$")
 
 
