@@ -1,11 +1,11 @@
-// Trim search for the four PARVIS sense amplifiers. After start, tm is held high and each group runs one trial at
-// magnitude 0 with sign 0, whose latch polarity (sa_pol) becomes its sign, then sets and keeps each magnitude bit
-// from MSB to LSB while the polarity stays that of the sign trial. A trial takes two clock cycles: its code goes out
-// at the edge that begins it and settles for a whole cycle, because trim reaches the sense amplifiers unregistered,
-// then the test-mode read registered at the next edge uses it, and that read's dout (valid within the 6 ns access
-// time) is sampled at the edge after, which begins the next trial. Five trials take ten cycles from the start edge,
-// after which tm falls, done rises, the codes stay on trim, a group whose trial at magnitude 15 kept its polarity
-// raises fail, and outside a search (normal mode) trim follows fuse.
+// With tm held high, each of the four sense-amplifier groups takes its trim sign from the latch polarity (sa_pol)
+// of one trial at magnitude 0 and sign 0, then sets and keeps each magnitude bit from MSB to LSB while the
+// polarity stays that of the sign trial. A trial takes two clock cycles because trim reaches the sense amplifiers
+// unregistered, so its code goes out at the edge that begins the trial and has a whole cycle to settle, the
+// test-mode read registered at the next edge uses it, and that read's dout (valid within the 6 ns access time) is
+// sampled at the edge after. After five trials, ten cycles from the start edge, tm falls and done rises with the
+// codes held on trim, and fail is set for each group whose trial at magnitude 15 kept its polarity. Outside a
+// search, trim follows fuse.
 `timescale 1ns / 1ps
 
 module trim_ctrl (
