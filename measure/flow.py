@@ -9,7 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.ngspice import workdir
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "trim_ctrl" / "config.mk"
@@ -131,6 +130,18 @@ def read(path):
     return path.read_text()
 
 
+def run_folder():
+    """This run's own folder from signoff, which must lie outside the repository."""
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise FlowError("SIGNOFF_DIR is not set; run this through signoff")
+    folder = Path(name).resolve()
+    if folder == ROOT or ROOT in folder.parents:
+        raise FlowError(f"the run folder {folder} lies inside the repository")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -139,8 +150,8 @@ def main():
         raise FlowError("PDK_ROOT is not set")
 
     # every file of the flow goes under this run's own folder
-    folder = workdir()
-    work = folder / "flow"
+    folder = run_folder()
+    work = folder / "orfs"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir()

@@ -1,11 +1,10 @@
 """Trim controller logic bench and reset test in Icarus, with their figures."""
 
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-from measure.ngspice import workdir
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "trim_ctrl.sv"
@@ -65,8 +64,20 @@ def total(results):
             "unknown_outputs": results["trim_ctrl_reset_tb"]["unknown_outputs"]}
 
 
+def run_folder():
+    """This run's own folder from signoff, which must lie outside the repository."""
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise LogicError("SIGNOFF_DIR is not set; run this through signoff")
+    folder = Path(name).resolve()
+    if folder == ROOT or ROOT in folder.parents:
+        raise LogicError(f"the run folder {folder} lies inside the repository")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def main():
-    folder = workdir()
+    folder = run_folder()
     results = {name: counts(simulate(name, sources, folder), names) for name, sources, names in RUNS}
     for name, value in total(results).items():
         print(f"{name} = {value}")

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.flow import (FlowError, HOLD_KEY, ROUTE_KEY, SETUP_KEY, check_agreement, corner_slacks, liberty, metrics,
-                          worst)
+from measure.flow import (FlowError, HOLD_KEY, ROOT, ROUTE_KEY, SETUP_KEY, check_agreement, corner_slacks, liberty,
+                          metrics, run_folder, worst)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -78,3 +78,16 @@ def test_liberty_files_of_the_final_report():
 def test_liberty_missing_for_a_corner_raises():
     with pytest.raises(FlowError):
         liberty(text("6_report_slow_only.log"))
+
+
+def test_flow_folder_must_come_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(FlowError, match="SIGNOFF_DIR"):
+        run_folder()
+
+
+def test_flow_folder_inside_the_repository_raises(monkeypatch):
+    # the repository's own flow folder holds the configuration, which a run would otherwise clear
+    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT))
+    with pytest.raises(FlowError, match="inside the repository"):
+        run_folder()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.logic import LogicError, counts, simulate, total
+from measure.logic import ROOT, LogicError, counts, run_folder, simulate, total
 
 CASES = Path(__file__).parent / "cases" / "logic"
 BENCH = ("failures", "checks")
@@ -63,3 +63,20 @@ def test_bench_that_stops_with_fatal_raises(tmp_path):
 def test_missing_source_raises(tmp_path):
     with pytest.raises(LogicError, match="missing source"):
         simulate("absent", [CASES / "absent.sv"], tmp_path)
+
+
+def test_run_folder_must_come_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(LogicError, match="SIGNOFF_DIR"):
+        run_folder()
+
+
+def test_run_folder_inside_the_repository_raises(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT / "build" / "logic"))
+    with pytest.raises(LogicError, match="inside the repository"):
+        run_folder()
+
+
+def test_run_folder_outside_the_repository(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert run_folder() == (tmp_path / "run").resolve()
