@@ -74,18 +74,18 @@ A planted fault (tests/faults/trim_ctrl_lsb_first.patch) tries the magnitude bit
 
 ## Results
 
-`signoff sim signoff/parvis.toml logic --corner tt` on commit 9c997e5, RTL around the model:
+`signoff sim signoff/parvis.toml logic --corner tt` on commit 61501dc, RTL around the model:
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | checks | 1476 (1463 in the model testbench, 13 in the reset test) |
 | unknown_outputs | 0 |
-| CPU time | 1.6 s (user and system, the whole command) |
+| CPU time | 1.4 s (user and system, the whole command) |
 
 The flow script (`python3 -m measure.flow`) runs the stock OpenROAD flow from FLOW_HOME with flow/trim_ctrl/config.mk and flow/trim_ctrl/constraint.sdc. The work goes under the run's own folder (WORK_HOME), and the flow gets two cores. Synthesis uses SYNTH_ARGS = -noabc, and the flow repairs and times two corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a 5% derate early and late. The script reads the routing violations from the detailed router's metrics (5_2_route.json) and the worst setup and hold slack from the final report's metrics (6_report.json). It then opens the final database with the same two Liberty files in an OpenROAD session of its own, reports the worst slack of each kind at each corner, and fails unless their worst agrees with the flow's within 2 ps.
 
-`signoff sim signoff/parvis.toml flow --corner tt` on commit 9c997e5, routed layout with parasitics from the flow's OpenRCX extraction (one RC model for both corners):
+`signoff sim signoff/parvis.toml flow --corner tt` on commit 61501dc, routed layout with parasitics from the flow's OpenRCX extraction (one RC model for both corners):
 
 | Figure | Value |
 |---|---|
@@ -94,6 +94,6 @@ The flow script (`python3 -m measure.flow`) runs the stock OpenROAD flow from FL
 | Hold slack, slow / fast | 0.363 / 0.105 ns |
 | Standard cells | 304, of which 30 flops, 122 gates, 12 inverters, 60 timing-repair buffers, 8 clock-tree cells and 72 tap cells (537 fill cells besides) |
 | Cell area | 2536 um2 in a core of 5540 um2 (46% utilisation) |
-| CPU time | 94 s (cpu_s, the flow and the corner session), in 77 s of wall time. Two earlier runs of the same logic (commits 35e614c and 2e2811c) gave the same figures in 132 and 112 s |
+| CPU time | 96 s (cpu_s, the flow and the corner session), in 80 s of wall time. Three earlier runs of the same logic (commits 35e614c, 2e2811c and 9c997e5) gave the same figures in 132, 112 and 94 s |
 
 The worst setup path is fuse to trim at the slow corner (4 ns in, 4 ns out, through the normal-mode multiplexer). The worst hold path is start into a fail flop at the fast corner, which the flow repairs to its hold margin of 0.1 ns. The timing-repair buffers are the flow's buffers on 26 inputs and 26 outputs, 6 added in placement for fanout and 2 for hold.
