@@ -105,9 +105,8 @@ module trim_ctrl_tb;
     endtask
 
     logic [19:0] held;
-    logic sign;
-    logic [3:0] magnitude;
-    logic out_of_range;
+    real lsb;
+    real fraction;
     integer seed = 20261223;
 
     initial begin
@@ -161,15 +160,16 @@ module trim_ctrl_tb;
         fuse = ~fuse;
         #1 check(trim === held, "done code held while fuse changes");
 
-        // random offsets over the range and a little beyond, away from the boundaries
+        // Random offsets over the range and a little beyond, at random steps. An offset within 0.02 LSB of a
+        // boundary is moved 0.25 LSB, since the search may go either way there.
+        seed = $urandom(seed);
         for (int i = 0; i < 20; i++) begin
-            step = 0.5 + 4.5 * ($urandom(seed) % 1000) / 1000.0;
-            seed = seed + 1;
+            step = 0.5 + 4.5 * ($urandom % 1000) / 1000.0;
             for (int g = 0; g < 4; g++) begin
-                offsets[g] = ($itor($urandom % 3600) / 100.0 - 18.0);
-                if ($floor(offsets[g] + 0.5) - (offsets[g] + 0.5) > -0.02 || $floor(offsets[g] + 0.5) - (offsets[g] + 0.5) < -0.98)
-                    offsets[g] = offsets[g] + 0.25;
-                offsets[g] = offsets[g] * step;
+                lsb = $itor($urandom % 3600) / 100.0 - 18.0;
+                fraction = lsb + 0.5 - $floor(lsb + 0.5);
+                if (fraction < 0.02 || fraction > 0.98) lsb = lsb + 0.25;
+                offsets[g] = lsb * step;
             end
             search(step, $sformatf("random %0d", i));
         end
