@@ -70,18 +70,18 @@ It also checks that trim follows fuse under and after reset, that trim keeps the
 
 benches/logic/trim_ctrl_reset_tb.sv drives the controller alone. It holds start, sa_pol and fuse unknown from time 0 and asserts reset, then gives fuse known levels, releases reset with start low and sa_pol still unknown (the macro's dout is unknown until its first read), and finally cuts a search with a reset between clock edges while start and sa_pol go unknown again. At each of 13 points it counts the output bits that are x or z and checks their reset values. trim is counted only once fuse is known, because in normal mode it follows fuse. rst_n itself starts unknown and then falls, since a level held low from time 0 gives the flops no event in simulation.
 
-A planted fault (tests/faults/trim_ctrl_lsb_first.patch) tries the magnitude bits from the LSB up. On a clone of commit 9c997e5 with the patch applied (`patch -p1`), `python3 -m measure.logic` gave failures = 239 in 1476 checks, and 0 without the patch.
+A planted fault (tests/faults/trim_ctrl_lsb_first.patch) tries the magnitude bits from the LSB up. On a clone of commit 578200d with the patch applied (`patch -p1`), `python3 -m measure.logic` gave failures = 245 in 1476 checks, and 0 without the patch.
 
 ## Results
 
-`signoff sim signoff/parvis.toml logic --corner tt` on commit 61501dc, RTL around the model:
+`signoff sim signoff/parvis.toml logic --corner tt` on commit 578200d, RTL around the model:
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | checks | 1476 (1463 in the model testbench, 13 in the reset test) |
 | unknown_outputs | 0 |
-| CPU time | 1.4 s (user and system, the whole command) |
+| CPU time | 1.7 s (user and system, the whole command) |
 
 The flow script (`python3 -m measure.flow`) runs the stock OpenROAD flow from FLOW_HOME with flow/trim_ctrl/config.mk and flow/trim_ctrl/constraint.sdc. The work goes under the run's own folder (WORK_HOME), and the flow gets two cores. Synthesis uses SYNTH_ARGS = -noabc, and the flow repairs and times two corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a 5% derate early and late. The script reads the routing violations from the detailed router's metrics (5_2_route.json) and the worst setup and hold slack from the final report's metrics (6_report.json). It then opens the final database with the same two Liberty files in an OpenROAD session of its own, reports the worst slack of each kind at each corner, and fails unless their worst agrees with the flow's within 2 ps.
 
