@@ -6,7 +6,7 @@ The first run of the trim controller's logic bench around the macro's real-numbe
 
 ## Cause
 
-In test mode the model added half an LSB to the correction on the side of the sign. The sense amplifier puts its half unit on the side opposite the sign (the sense amplifier document, section on the code), so each trial compares the offset against the magnitude less half an LSB and the search rounds. With the model's direction each trial compared against the magnitude plus half an LSB, so the search rounded down by one LSB and the sign trial flipped between -0.5 and +0.5 LSB.
+In test mode the model added half an LSB to the correction on the side of the sign. The sense amplifier puts its half unit on the side opposite the sign (Sense amplifier and output latch, Code convention), so each trial compares the offset against the magnitude less half an LSB and the search rounds. With the model's direction each trial compared against the magnitude plus half an LSB, so the search rounded down by one LSB and the sign trial flipped between -0.5 and +0.5 LSB.
 
 ## Fix
 
