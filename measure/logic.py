@@ -65,13 +65,14 @@ def total(results):
 
 
 def run_folder():
-    """This run's own folder from signoff, which must lie outside the repository."""
+    """This run's own folder from signoff, under build/ or outside the repository, never among its sources."""
     name = os.environ.get("SIGNOFF_DIR")
     if not name:
         raise LogicError("SIGNOFF_DIR is not set; run this through signoff")
     folder = Path(name).resolve()
-    if folder == ROOT or ROOT in folder.parents:
-        raise LogicError(f"the run folder {folder} lies inside the repository")
+    build = ROOT / "build"
+    if (folder == ROOT or ROOT in folder.parents) and build not in folder.parents:
+        raise LogicError(f"the run folder {folder} lies among the repository's sources")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

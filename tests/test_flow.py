@@ -89,5 +89,5 @@ def test_flow_folder_must_come_from_signoff(monkeypatch):
 def test_flow_folder_inside_the_repository_raises(monkeypatch):
     # the repository's own flow folder holds the configuration, which a run would otherwise clear
     monkeypatch.setenv("SIGNOFF_DIR", str(ROOT))
-    with pytest.raises(FlowError, match="inside the repository"):
+    with pytest.raises(FlowError, match="among the repository's sources"):
         run_folder()

@@ -71,10 +71,20 @@ def test_run_folder_must_come_from_signoff(monkeypatch):
         run_folder()
 
 
-def test_run_folder_inside_the_repository_raises(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT / "build" / "logic"))
-    with pytest.raises(LogicError, match="inside the repository"):
+def test_run_folder_among_the_sources_raises(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ROOT / "rtl"))
+    with pytest.raises(LogicError, match="among the repository's sources"):
         run_folder()
+
+
+def test_run_folder_under_build(monkeypatch):
+    folder = ROOT / "build" / "test_logic_run_folder"
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    try:
+        assert run_folder() == folder.resolve()
+    finally:
+        if folder.is_dir():
+            folder.rmdir()
 
 
 def test_run_folder_outside_the_repository(monkeypatch, tmp_path):
