@@ -55,7 +55,7 @@ Sign-off's own table (build/signoff/parvis/spec/table.md) says "on the schematic
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and the tools on its PATH: ngspice 45, xschem, Magic, netgen, KLayout, make and Python 3 with NumPy and pytest, with the SKY130 kit under `PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. The macro ends in SIGNOFF OPEN for now, because the parts listed in signoff/pending are not built or not met.
+The project needs `signoff`, the sign-off command installed on this machine, and the tools on its PATH: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make and Python 3 with NumPy and pytest, with the SKY130 kit under `PDK_ROOT` and the stock OpenROAD flow under `FLOW_HOME`. The datasheet's plots need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. The macro ends in SIGNOFF OPEN for now, because the parts listed in signoff/pending are not built or not met.
 
 The main job, the march over the whole macro at the typical corner, after the leaf netlists and the drawn core are built:
 
