@@ -111,7 +111,8 @@ xscell sbl0 sblb0 vdd vdd vdd 0 bitcell8t
 .save v(wr) v(xcells.xc0.q) v(xcells.xc0.qb) v(vdd) v(xscell.q) v(xscell.qb) v(line)
 .control
 set num_threads=1
-tran 10p 112n
+* ngspice caps the step at tstep unless tmax is given, and a 10 ps cap cost 11,232 timepoints for the static ramp.
+tran 10p 112n 0 0.2n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran opened when v(wr)=half rise=1

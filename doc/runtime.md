@@ -87,3 +87,14 @@ With the march still short of the 40% cut, we tried the remaining transient opti
 | and chgtol 1e-13 | 5,114 (-66.1%) | RD did not open in any cycle |
 
 An itl4 of 30 leaves the count unchanged, so no timepoint was rejected for reaching the Newton limit, and the rejected ones (about 23%) were rejected on truncation error. The options that take larger steps all lose the short read pulse on RD before they save 40%, so the cut has to come from the circuit's own activity rather than from the solver. Most timepoints fall in two windows of each cycle, 2.5 ns after the falling clock edge (about 53 a cycle, the delay lines resetting one after another) and 3.5 ns after the rising edge (about 78 a cycle). Delay lines that reset at once on the falling edge would fold the first window into the flops' own activity. That is a change to the control block, and it was not made.
+
+## The write bench's step
+
+ngspice limits the transient step to tstep when no tmax is given and tstep is under a fiftieth of the run, so the write deck's `tran 10p 112n` took every step at 10 ps or less through the whole 112 ns, most of it spent on the slow ramp of the static margin. With a tmax of 0.2 ns the steps are set by the truncation error instead. We ran both on samples 1 and 2 at sf with `rusage all` after the transient (`signoff sim signoff/parvis.toml write --corner sf --samples 2`, on commit 13362c5 with the deck edited, colcore extracted).
+
+| Deck | Transient iterations | Timepoints | Analysis (s) | spare_pct, samples 1 and 2 | static_margin_mv, samples 1 and 2 |
+|---|---|---|---|---|---|
+| `tran 10p 112n` | 23,801 and 24,185 | 11,232 | 174.6 and 174.1 | 74.14 and 75.60 | 599.2 and 585.8 |
+| `tran 10p 112n 0 0.2n` | 2,194 and 2,062 | 680 | 23.6 and 21.4 | 74.08 and 74.94 | 600.2 and 588.7 |
+
+The iterations fall by 91%. The spare moves by at most 0.7 points and the margin by at most 2.9 mV, against rows of 30% and 100 mV. A tmax of 0.5 ns gave the same spare and margins up to 6.4 mV higher, so 0.2 ns is kept.
