@@ -97,4 +97,4 @@ ngspice limits the transient step to tstep when no tmax is given and tstep is un
 | `tran 10p 112n` | 23,801 and 24,185 | 11,232 | 174.6 and 174.1 | 74.14 and 75.60 | 599.2 and 585.8 |
 | `tran 10p 112n 0 0.2n` | 2,194 and 2,062 | 680 | 23.6 and 21.4 | 74.08 and 74.94 | 600.2 and 588.7 |
 
-The iterations fall by 91%. The spare moves by at most 0.7 points and the margin by at most 2.9 mV, against rows of 30% and 100 mV. A tmax of 0.5 ns gave the same spare and margins up to 6.4 mV higher, so 0.2 ns is kept.
+The iterations fall by 91%. Over samples 1 to 4 (from a second run of four samples) the spare moves by at most 0.9 points and the margin by 1.0 to 3.2 mV, against rows of 30% and 100 mV. A tmax of 0.5 ns gave the same spare, but margins 4.6 to 7.2 mV above the 10 ps deck's, so 0.2 ns is kept.
