@@ -10,7 +10,7 @@ Sample 1 sits on the boundary between codes +3 and +4. The trim bench on the sam
 
 The two trials are not the same simulation. The trim bench starts each trial from an operating point with the code in place, while the co-simulation's judged read follows 100 ns of earlier reads and a read at the same code in the cycle before. We reran the trial at +4 in a session on the trim bench's own sample 1 deck, once as the trim bench runs it and once with the preb and sae sources altered to give three reads 20 ns apart at the same code. The single trial reads 1, as in the search. In the run of three the first read gives 1 and the second and third give 0, as in the co-simulation, with outp and outn still only 4.6 and 1.7 mV apart 1.2 ns after sae. At this boundary a read that follows a read decides the other way from a read out of rest, so the co-simulation shows what the controller sees in a run of reads, and the trim bench's single trial from an operating point is the one that differs. ngspice also lowers trtol to 1 in any deck that holds XSPICE devices, but the single trial with `option trtol=1` still reads 1.
 
-The read out of rest differs because of the amplifier's tail. At the operating point the tail node and the inner nodes of the fingers sit at 1.37 V (1.36 to 1.40 V), charged up through the input pair. A read pulls them to ground, and in the 11 ns of reset before the next read they only come back to 1.18 V (1.18 to 1.22 V), because the input pair that recharges them from dp and dn runs in subthreshold as they rise. The data lines (1.8156 and 1.8155 V before release) and dp (1.8000 and 1.7998 V) start both reads alike. These levels come from the same kind of session on the sample 1 deck, at 2.0 ns (just before sae) in the first read and 20 ns later in the second. With the split device holding the lines (the force of a trim bench read) the threshold at +4 in test mode moves from -1.45 mV in a single read to -0.49 mV in the second of two reads, so the history is worth about 1 mV of offset, about a third of a code. That is a measure under force and not of the floating lines of a polarity trial, but it shows that any offset taken from a single read out of an operating point can be about 1 mV away from what the amplifier shows in a run of reads at 50 MHz. This applies to the trim bench's residuals too.
+The read out of rest differs because of the amplifier's tail. At the operating point the tail node and the inner nodes of the fingers sit at 1.37 V (1.36 to 1.40 V), charged up through the input pair. A read pulls them to ground, and in the 11 ns of reset before the next read they only come back to 1.18 V (1.18 to 1.22 V), because the input pair that recharges them from dp and dn runs in subthreshold as they rise. The data lines (1.8156 and 1.8155 V before release) and dp (1.8000 and 1.7998 V) start both reads alike. These levels come from the same kind of session on the sample 1 deck, at 2.0 ns (just before sae) in the first read and 20 ns later in the second. With the split device holding the lines (the force of a trim bench read) the threshold at +4 in test mode moves from -1.45 mV in a single read to -0.49 mV in the second of two reads, so the history is worth about 1 mV of offset, about a third of a code. That is a measure under force and not of the floating lines of a polarity trial, but it shows that any offset taken from a single read out of an operating point can be about 1 mV away from what the amplifier shows in a run of reads at 50 MHz. This applies to the trim bench's read offsets too. Bisected as the trim bench does (to 0.25 mV, read mode, 1.8 V and 27 C, sample 1), the offset at code 0 is 9.625 mV in a single read and 11.000 mV in the second of two, and at code +3 it is 1.525 and 1.150 mV. The history thus moves the raw offset by +1.4 mV and the residual at +3 by -0.4 mV, and the step per code grows from 2.70 to 3.28 mV. These were not run on other samples or corners.
 
 ## Fix
 
