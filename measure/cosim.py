@@ -128,20 +128,30 @@ def compile_rtl(folder, rtl=RTL):
 KIT_DEVICE = re.compile(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\b")
 
 
+def kit_devices(netlist_text, cell):
+    """The body of a subcircuit and its kit transistors (name, drain, gate, source, bulk, model)."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", netlist_text)
+    if not body:
+        raise CosimError(f"the netlist has no subcircuit {cell}")
+    return body[0], KIT_DEVICE.findall(body[0])
+
+
 def probes(netlist_text):
-    """delvto of colcore's input and finger devices (gate on dl or dlb) and of every outlatch device.
+    """delvto of the amplifier's input and finger devices (gate on the data lines) and of every outlatch device.
 
     outlatch is the deck's last instance, so its draws also show that nothing before it took a random number
     in one deck and not in the other.
     """
-    found = []
-    for cell, instance, gates in (("colcore", "xcore", {"dl", "dlb"}), ("outlatch", "xlatch", None)):
-        body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", netlist_text)
-        if not body:
-            raise CosimError(f"the netlist has no subcircuit {cell}")
-        for name, _drain, gate, _source, _bulk, model in KIT_DEVICE.findall(body[0]):
-            if gates is None or gate.lower() in gates:
-                found.append(f"@m.{instance}.{name.lower()}.m{model.lower()}[delvto]")
+    body, devices = kit_devices(netlist_text, "colcore")
+    chosen = [("xcore", device) for device in devices if device[2].lower() in ("dl", "dlb")]
+
+    # colcore's schematic holds the amplifier as a subcircuit
+    if not chosen and (instance := re.search(r"(?im)^(x\S+)\s.*\ssense_amp\s*$", body)):
+        chosen = [(f"xcore.{instance[1].lower()}", device) for device in kit_devices(netlist_text, "sense_amp")[1]
+                  if device[2].lower() in ("inp", "inn")]
+
+    chosen += [("xlatch", device) for device in kit_devices(netlist_text, "outlatch")[1]]
+    found = [f"@m.{path}.{device[0].lower()}.m{device[5].lower()}[delvto]" for path, device in chosen]
     if len(found) < 8:
         raise CosimError(f"only {len(found)} devices to compare the draws on")
     return found

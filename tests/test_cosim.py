@@ -185,3 +185,15 @@ def test_first_trial_apart():
     assert first_apart([(0, 0), (8, 1), (4, 0), (6, 1), (5, 1)], search) == 3
     assert first_apart(search, search[:4]) == 5
     assert first_apart(search, [(0, 1)] + search[1:]) == 1
+
+
+def test_probes_of_the_schematic_reach_into_the_amplifier():
+    found = probes(read("cells_schematic.spice"))
+    assert found[:5] == [
+        "@m.xcore.xsense.xminp0.msky130_fd_pr__nfet_01v8[delvto]",
+        "@m.xcore.xsense.xminn0.msky130_fd_pr__nfet_01v8[delvto]",
+        "@m.xcore.xsense.xmfp0_0.msky130_fd_pr__nfet_01v8[delvto]",
+        "@m.xcore.xsense.xmfn0_0.msky130_fd_pr__nfet_01v8[delvto]",
+        "@m.xlatch.xmpip1.msky130_fd_pr__pfet_01v8[delvto]",
+    ]
+    assert len(found) == 8
