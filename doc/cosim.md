@@ -74,6 +74,8 @@ Three of the four samples agree, trial for trial. Sample 1 misses the row:
 
 Both take sign 0 and drop +8, and they part at +4, where the sample's offset lies at 3.51 codes against the boundary at 3.5. The co-simulation resolves that read more slowly than any other (outp and outn 0.9 V apart 1.64 ns after sae, against 1.10 to 1.30 ns), and the trim bench's trial at +4 takes 1.50 ns. The trim bench's own deck for sample 1, run with three reads at +4 in a row, reads 1 on the first and 0 on the second and third, so a read that follows a read (as the controller reads) turns the other way from the trim bench's single read out of an operating point. The amplifier's tail starts a read at 1.37 V out of the operating point but at 1.18 V after a read 20 ns earlier, which is worth about 1 mV of offset in a read with the lines held by the split device. The difference is one of rounding at a boundary and not of sign or bit order (failure note "Co-simulation: one code apart on a sample at a rounding boundary"). The row is listed in signoff/pending with this sample.
 
+On colcore's schematic (`signoff sim signoff/parvis.toml cosim --corner tt --samples 2 -j 2 --schematic` on commit 1b2f0e9) sample 1 parts the same way, at -4, where the search reads 1 and ends at -4 while the RTL reads 0 and ends at -3. Sample 2 agrees at +2. The history moves a read by about 1 mV against a step of about 2.7 mV a code, so we expect roughly one sample in three to part from the trim bench's search by one code in this way.
+
 A copy of the RTL with the sign bit of trim inverted, which puts the fingers on the other side from the one its search assumes, was run the same way on samples 1 and 2 (`--samples 2 -j 1`, in a clone of commit 252139b with that copy of logic commit 9c997e5's file). It ends at -15 against +3 and at +15 against -1, with fail raised, and parts from the search at the first magnitude trial. An RTL with a syntax error and one whose done never rises both end the bench with exit 1 (`--samples 0`, in copies of the same clone with those edits).
 
 A run takes 42 to 44 CPU seconds on this machine, about 6 of them for the search (5 trials) and 36 to 38 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
