@@ -53,14 +53,14 @@ The trim bench's search (`search` and `Bench.polarity`, imported from measure.tr
 
 ## Results
 
-From `make netlists layout` and `signoff sim signoff/parvis.toml cosim --corner tt --samples 4 -j 2` on commit b390be2, whose rtl/trim_ctrl.sv is that of logic commit 9c997e5. Earlier runs of commits 252139b and a6259e0, in clones with that file put in, gave the same codes and iteration counts. colcore is the drawn core extracted with capacitance only, and outlatch and the bit cells are schematics.
+From `make netlists layout` and `signoff sim signoff/parvis.toml cosim --corner tt --samples 4 -j 2` on commit 5b09375, whose rtl/trim_ctrl.sv is that of logic commit 9c997e5. Earlier runs of commits 252139b and a6259e0 (in clones with that file put in) and of b390be2 gave the same codes and iteration counts. colcore is the drawn core extracted with capacitance only, and outlatch and the bit cells are schematics.
 
 | Sample | Search code | RTL code | First trial apart | Cycles to done | Search iterations | Co-simulation iterations | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| 1 | +3 | +4 | 3 | 10 | 4,507 | 33,903 | 43.5 |
-| 2 | -1 | -1 | 0 | 10 | 4,527 | 33,896 | 44.3 |
-| 3 | +2 | +2 | 0 | 10 | 4,519 | 34,038 | 42.8 |
-| 4 | +1 | +1 | 0 | 10 | 4,514 | 33,777 | 41.6 |
+| 1 | +3 | +4 | 3 | 10 | 4,507 | 33,903 | 51.4 |
+| 2 | -1 | -1 | 0 | 10 | 4,527 | 33,896 | 55.2 |
+| 3 | +2 | +2 | 0 | 10 | 4,519 | 34,038 | 47.1 |
+| 4 | +1 | +1 | 0 | 10 | 4,514 | 33,777 | 48.1 |
 
 Three of the four samples agree, trial for trial. Sample 1 misses the row:
 
@@ -78,4 +78,4 @@ On colcore's schematic (`signoff sim signoff/parvis.toml cosim --corner tt --sam
 
 A copy of the RTL with the sign bit of trim inverted, which puts the fingers on the other side from the one its search assumes, was run the same way on samples 1 and 2 (`--samples 2 -j 1`, in a clone of commit 252139b with that copy of logic commit 9c997e5's file). It ends at -15 against +3 and at +15 against -1, with fail raised, and parts from the search at the first magnitude trial. An RTL with a syntax error and one whose done never rises both end the bench with exit 1 (`--samples 0`, in copies of the same clone with those edits).
 
-A run takes 42 to 44 CPU seconds on this machine, about 6 of them for the search (5 trials) and 36 to 38 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
+A run takes 47 to 55 CPU seconds on this machine (42 to 44 in the run of b390be2, with less else running), 7 to 9 of them for the search (5 trials) and 40 to 47 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
