@@ -78,4 +78,4 @@ On colcore's schematic (`signoff sim signoff/parvis.toml cosim --corner tt --sam
 
 A copy of the RTL with the sign bit of trim inverted, which puts the fingers on the other side from the one its search assumes, was run the same way on samples 1 and 2 (`--samples 2 -j 1`, in a clone of commit 252139b with that copy of logic commit 9c997e5's file). It ends at -15 against +3 and at +15 against -1, with fail raised, and parts from the search at the first magnitude trial. An RTL with a syntax error and one whose done never rises both end the bench with exit 1 (`--samples 0`, in copies of the same clone with those edits).
 
-A run takes 47 to 55 CPU seconds on this machine (42 to 44 in the run of b390be2, with less else running), 7 to 9 of them for the search (5 trials) and 40 to 47 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
+A run takes 47 to 55 CPU seconds on this machine (42 to 44 in the run of b390be2), 7 to 9 of them for the search (5 trials) and 40 to 47 for the co-simulation, which covers 11 cycles (220 ns) in about 34,000 iterations and 11,600 timepoints. ngspice lowers trtol to 1 in any deck with XSPICE devices, which the co-simulation cannot avoid, while the trim bench runs at the default.
