@@ -47,8 +47,8 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - R7
      - The trim RTL is checked only against the model, so fingers on the wrong side of sense_amp pass every check.
      - serious
-     - The trim bench prints the step from each side of code 0 separately, so a bank on the wrong side shows as a negative half. The RTL, the model and the co-simulation that closes the loop are not built yet.
-     - trim bench (step_*_minus_mv, step_*_plus_mv). Pending: trim_rtl, model, cosim.
+     - The trim bench prints the step from each side of code 0 separately, so a bank on the wrong side shows as a negative half. The model takes its trim sign and step from colcore runs at codes +8 and -8. The cosim bench runs rtl/trim_ctrl.sv in Icarus through d_cosim against the extracted colcore and compares its code with the trim bench's search on the same draw. An RTL copy with the sign bit inverted ended at -15 against +3 there. On 4 samples at tt one sample, at 3.51 codes against a rounding boundary of 3.5, ends one code apart, because a read that follows a read leaves the amplifier's tail at 1.18 V where a read from rest starts it at 1.37 V (failure note on the co-simulation at a rounding boundary).
+     - trim bench (step_*_minus_mv, step_*_plus_mv); model bench (trim sign and step); cosim bench, row cosim_codes (pending: 1 of 4 samples one code apart).
    * - R8
      - A 256-cycle march takes 35 to 100 minutes, beyond its budget and the default run limit.
      - serious
@@ -72,8 +72,8 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - R12
      - An offset beyond the code's range ends the search at magnitude 15 with nothing on the pins.
      - minor
-     - The controller must raise fail when the last trial at magnitude 15 keeps its polarity. The controller is not built yet, and the rule is in its pending description.
-     - Pending: trim_rtl, with a logic bench case beyond the range.
+     - rtl/trim_ctrl.sv raises fail for a group whose trial at magnitude 15 keeps its polarity, and the production trim procedure rejects a part with any fail bit.
+     - logic bench (benches/logic/trim_ctrl_tb.sv): one group beyond the range with the other three in range, +-14.6 LSB against +-14.4 LSB, and all four groups at +-60 and +-100 mV; row logic_failures.
    * - W1
      - Only march and rw write cells, both with nominal devices, so a mismatched cell that cannot be written when cold passes every row.
      - serious

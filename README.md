@@ -73,9 +73,12 @@ The tests, as .ci/run calls them:
 |---|---|
 | xschem/ | Leaf cells, one schematic each |
 | spice/ | Hand-written levels above the leaves (array16x16, rowdec, colcore, colgroup, ctrl, parvis) with estimated wire loads |
+| model/ | The real-number SystemVerilog model of the macro |
+| rtl/ | The trim controller, synthesisable SystemVerilog |
+| flow/ | The stock OpenROAD flow's configuration and constraints for the trim controller |
 | layout/ | The Magic Tcl script that draws colcore, and the script that renders its picture. `make layout` builds the GDS and the schematic that LVS compares against |
-| benches/ | ngspice decks. march, rw, power and standby are written by `python3 -m measure.stimulus` |
-| measure/ | SNM, critical-charge and trim searches, the sense-amplifier sensitivity command, the stimulus writer and the pull-up sweep |
+| benches/ | ngspice decks (march, rw, power and standby are written by `python3 -m measure.stimulus`), and the SystemVerilog testbenches of the trim controller and the co-simulation |
+| measure/ | SNM, critical-charge and trim searches, the model, logic, flow and co-simulation benches, the sense-amplifier sensitivity command, the stimulus writer and the pull-up sweep |
 | signoff/ | Sign-off configurations (parvis.toml for the macro, colcore.toml for the drawn core), the locked limits and the pending list |
 | tests/ | Tests of the measurement code, their cases and the planted faults |
-| doc/ | Block documents, the design review, the crossings, run times and failure notes |
+| doc/ | The datasheet and its plot script, the production trim procedure, block documents, the design review, the crossings, run times and failure notes |
