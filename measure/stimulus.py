@@ -230,6 +230,38 @@ def write_march(folder):
     return cycles
 
 
+def read_timing(cycles, before=None):
+    """Control lines for the access, the split at sae and the swing at wordline close of every read.
+
+    Access is the clock's 50% crossing to dout's, on every bit that a read moves from the level the read before
+    left. before is dout ahead of the first read, or None where it is unknown (after power-up with no initial
+    conditions), in which case the first read is not timed.
+    """
+    lines = ["let access = 0", "let split = vdd_level", "let swing = 0"]
+    dl, dlb = "v(xdut.xgroup0.xcore.dl)", "v(xdut.xgroup0.xcore.dlb)"
+    first = True
+    for index, cycle in reads(cycles):
+        edge = index * PERIOD + EDGE
+        for bit in range(BITS):
+            level = (cycle.data >> bit) & 1
+            if (first and before is None) or (before >> bit) & 1 == level:
+                continue
+            direction = "rise" if level else "fall"
+            lines.append(f"meas tran a{index}b{bit} trig v(clk) val=$&half td={edge * 1e9 - 1:.4f}n rise=1 "
+                         f"targ v(dout{bit}) val=$&half td={edge * 1e9:.4f}n {direction}=1")
+            lines += larger("access", f"a{index}b{bit}")
+        before, first = cycle.data, False
+        lines.append(f"meas tran t{index}sae when v(xdut.sae)=$&half td={edge * 1e9:.4f}n rise=1")
+        lines.append(f"meas tran p{index}sae find {dl} at=t{index}sae")
+        lines.append(f"meas tran n{index}sae find {dlb} at=t{index}sae")
+        lines += smaller("split", f"abs(p{index}sae - n{index}sae)")
+        lines.append(f"meas tran t{index}close when v(xdut.rd{cycle.row})=$&half td={edge * 1e9:.4f}n fall=1")
+        lines.append(f"meas tran p{index}close find {dl} at=t{index}close")
+        lines.append(f"meas tran n{index}close find {dlb} at=t{index}close")
+        lines += larger("swing", f"abs(p{index}close - n{index}close)")
+    return lines
+
+
 def write_rw(folder):
     cycles = rw()
     stop = len(cycles) * PERIOD
@@ -254,30 +286,8 @@ def write_rw(folder):
                 lines.append(f"let errors = errors + ({name} {'lt' if kind == 'min' else 'gt'} half)")
                 lines.append("let checked = checked + 1")
 
-    # access on every bit that a read moves from the level the read before left (the first read after power-up
-    # follows an unknown dout and is not timed); split at sae and swing at wordline close on every read
-    lines += ["let access = 0", "let split = vdd_level", "let swing = 0"]
-    dl, dlb = "v(xdut.xgroup0.xcore.dl)", "v(xdut.xgroup0.xcore.dlb)"
-    before = None
-    for index, cycle in reads(cycles):
-        edge = index * PERIOD + EDGE
-        for bit in range(BITS):
-            level = (cycle.data >> bit) & 1
-            if before is None or (before >> bit) & 1 == level:
-                continue
-            direction = "rise" if level else "fall"
-            lines.append(f"meas tran a{index}b{bit} trig v(clk) val=$&half td={edge * 1e9 - 1:.4f}n rise=1 "
-                         f"targ v(dout{bit}) val=$&half td={edge * 1e9:.4f}n {direction}=1")
-            lines += larger("access", f"a{index}b{bit}")
-        before = cycle.data
-        lines.append(f"meas tran t{index}sae when v(xdut.sae)=$&half td={edge * 1e9:.4f}n rise=1")
-        lines.append(f"meas tran p{index}sae find {dl} at=t{index}sae")
-        lines.append(f"meas tran n{index}sae find {dlb} at=t{index}sae")
-        lines += smaller("split", f"abs(p{index}sae - n{index}sae)")
-        lines.append(f"meas tran t{index}close when v(xdut.rd{cycle.row})=$&half td={edge * 1e9:.4f}n fall=1")
-        lines.append(f"meas tran p{index}close find {dl} at=t{index}close")
-        lines.append(f"meas tran n{index}close find {dlb} at=t{index}close")
-        lines += larger("swing", f"abs(p{index}close - n{index}close)")
+    # access, split at sae and swing at close; the first read after power-up follows an unknown dout
+    lines += read_timing(cycles)
     # test mode: no RD or WR may open, and sae fires on the read timing
     lines.append("let line = 0")
     for index, cycle in enumerate(cycles):

@@ -1,30 +1,37 @@
-// PARVIS real-number model: the 64 x 4 array, the read timing and the sense decision after trim.
-// A read's access time is built from the block delays, the bitline split that the cell current gives by
-// sae, and the StrongARM's regeneration from that split less the offset left after the trim code.
+// PARVIS real-number model of the 64 x 4 macro, with the read timing and sense decision of the transistors.
+// Each read opens its row a decode time after the clock, the cell current splits the data lines until sae,
+// and each group's StrongARM resolves that split, less its offset after trim, before its latch drives dout.
+// A split under the residual offset reads the wrong bit. Every parameter comes from a block run at the
+// corner (the model bench, measure/model.py), and the defaults are round figures near tt.
 `timescale 1ns / 1ps
 
 module parvis #(
-    // ctrl run: clock at 50% to the flop outputs
+    // ctrl run: clk at 50% to the registered address at 50%
     parameter real T_CLOCK_NS = 0.45,
-    // ctrl and rowdec run: flop outputs to RD at 50% on the selected row
+    // ctrl and rowdec run: registered address at 50% to the selected RD rising through 50%
     parameter real T_DECODE_NS = 1.35,
-    // ctrl run: RD at 50% to sae at 50%, set by the sense delay line
+    // ctrl and rowdec run: RD at 50% to sae at 50%, set by the sense delay line
     parameter real T_WINDOW_NS = 0.35,
-    // bitcell8t run: read current of one cell with RD high and the bitline at vdd
+    // colcore read run, a cell opened by a row driver: lag of the data-line split behind RD at 50%, found by
+    // extrapolating the split back along its slope to zero (the RD edge, the cell's onset and the mux)
+    parameter real T_LAG_NS = 0.0,
+    // bitcell8t run: read current of a cell holding 0 on its side, RD and the bitline at vdd
     parameter real I_CELL_UA = 30.0,
-    // colcore netlist: data line and bitline capacitance seen by the cell through the mux
+    // bitcell8t and colcore read runs: the capacitance that I_CELL_UA sees, the cell current over the slope of
+    // the data-line split when a cell reads on its column (sae low)
     parameter real C_LINE_FF = 45.0,
-    // colcore run: sae at 50% to the StrongARM output at 50%, at the reference split
+    // colcore runs at two held splits: sae at 50% to the falling output at 50%, at SPLIT_REF_MV of input,
+    // and the regeneration time constant that the two give
     parameter real T_SENSE_NS = 0.25,
     parameter real SPLIT_REF_MV = 100.0,
-    // colcore runs at two splits: regeneration time constant of the latch
     parameter real TAU_SENSE_NS = 0.05,
-    // outlatch run: StrongARM output to dout at 50%
-    parameter real T_LATCH_NS = 0.35,
-    // colcore runs at codes +8 and -8: offset change per LSB, and the direction in which sign 0 moves it
+    // colcore runs: StrongARM output falling through 50% to dout at 50%, rising (outn fell) and falling
+    parameter real T_LATCH_RISE_NS = 0.35,
+    parameter real T_LATCH_FALL_NS = 0.35,
+    // colcore trim runs at codes +8 and -8: offset change per LSB, and +1 when a positive code lowers the offset
     parameter real STEP_MV = 1.3,
     parameter integer TRIM_POLARITY = 1,
-    // colcore run at code 0: raw offset of each group on the data lines
+    // colcore trim run at code 0: offset of each group, the split inp - inn at which inp starts to win
     parameter real OFFSET0_MV = 0.0,
     parameter real OFFSET1_MV = 0.0,
     parameter real OFFSET2_MV = 0.0,
@@ -48,9 +55,10 @@ module parvis #(
     real c_line_ff;
     real step_mv;
 
-    // figures of the last read, for benches
+    // figures of the last read
     real split_mv;
     real access_ns;
+    real group_ns [0:3];
 
     initial begin
         offset_raw_mv[0] = OFFSET0_MV;
@@ -65,26 +73,35 @@ module parvis #(
         dout = 4'bx;
     end
 
-    // code of group g as a signed number of LSB: sign bit set gives a negative code
+    // signed code of a group: sign bit set gives a negative code
     function automatic integer code(input integer group);
         logic [4:0] field;
         field = trim[5 * group +: 5];
         code = field[4] ? -integer'(field[3:0]) : integer'(field[3:0]);
     endfunction
 
-    // offset left on the data lines after the code, in mV
+    // offset left after the code: a positive code enables the inp fingers, which correct a positive offset
     function automatic real residual_mv(input integer group);
         residual_mv = offset_raw_mv[group] - TRIM_POLARITY * code(group) * step_mv;
     endfunction
 
-    // In test mode the half-unit finger adds half an LSB to the correction, on the side of the sign.
+    // In test mode the half-unit finger sits on the side opposite the sign, so it takes half an LSB off the
+    // correction and the search rounds.
     function automatic real residual_test_mv(input integer group);
         real half;
         half = trim[5 * group + 4] ? -0.5 : 0.5;
-        residual_test_mv = residual_mv(group) - TRIM_POLARITY * half * step_mv;
+        residual_test_mv = residual_mv(group) + TRIM_POLARITY * half * step_mv;
     endfunction
 
-    // StrongARM decision time from its input, less the offset, referred to the reference split
+    // split on the data lines at sae, from the cell current into one line over the window less the lag
+    function automatic real line_split_mv();
+        real open_ns;
+        open_ns = T_WINDOW_NS - T_LAG_NS;
+        if (open_ns < 0.0) open_ns = 0.0;
+        line_split_mv = i_cell_ua * open_ns / c_line_ff * 1e3;
+    endfunction
+
+    // StrongARM decision time from its input, regenerating from the reference split
     function automatic real sense_ns(input real input_mv);
         real overdrive;
         overdrive = input_mv < 0 ? -input_mv : input_mv;
@@ -92,43 +109,36 @@ module parvis #(
         sense_ns = T_SENSE_NS + TAU_SENSE_NS * $ln(SPLIT_REF_MV / overdrive);
     endfunction
 
-    logic [3:0] word;
-    logic [3:0] decided;
-    real input_mv [0:3];
-    real slowest_ns;
-    real enable_ns;
+    // sae, then each group's decision and latch; inp winning gives dout = 1
+    task automatic sense(input logic [3:0] word, input logic test);
+        real sae_ns;
+        real input_mv;
+        logic decided;
+        sae_ns = T_CLOCK_NS + T_DECODE_NS + T_WINDOW_NS;
+        split_mv = test ? 0.0 : line_split_mv();
+        access_ns = 0.0;
+        for (int g = 0; g < 4; g++) begin
+            if (test)
+                input_mv = -residual_test_mv(g);
+            else
+                input_mv = (word[g] ? split_mv : -split_mv) - residual_mv(g);
+            decided = (!test && $isunknown(word[g])) ? 1'bx : input_mv > 0;
+            group_ns[g] = sae_ns + sense_ns(input_mv) + (decided === 1'b1 ? T_LATCH_RISE_NS : T_LATCH_FALL_NS);
+            if (group_ns[g] > access_ns) access_ns = group_ns[g];
+            dout[g] <= #(group_ns[g]) decided;
+        end
+    endtask
 
     always @(posedge clk) begin
         if (csb === 1'b0) begin
-            enable_ns = T_CLOCK_NS + T_DECODE_NS;
-            if (tm === 1'b1) begin
-                // no row opens: the lines stay equal and each latch shows the sign of its residual
-                slowest_ns = 0.0;
-                for (int g = 0; g < 4; g++) begin
-                    input_mv[g] = -residual_test_mv(g);
-                    decided[g] = input_mv[g] > 0;
-                    if (sense_ns(input_mv[g]) > slowest_ns) slowest_ns = sense_ns(input_mv[g]);
-                end
-                access_ns = enable_ns + T_WINDOW_NS + slowest_ns + T_LATCH_NS;
-                dout <= #(access_ns) decided;
-            end else if (web === 1'b0) begin
+            if (tm === 1'b1)
+                sense(4'b0, 1'b1);
+            else if (web === 1'b0)
                 memory[addr] <= din;
-            end else if (web === 1'b1) begin
-                // the split grows from RD at 50% until sae, from the cell current into the line
-                word = memory[addr];
-                split_mv = i_cell_ua * T_WINDOW_NS / c_line_ff * 1e3;
-                slowest_ns = 0.0;
-                for (int g = 0; g < 4; g++) begin
-                    // a stored 1 puts the higher line on inp
-                    input_mv[g] = (word[g] ? split_mv : -split_mv) - residual_mv(g);
-                    decided[g] = input_mv[g] > 0;
-                    if (sense_ns(input_mv[g]) > slowest_ns) slowest_ns = sense_ns(input_mv[g]);
-                end
-                access_ns = enable_ns + T_WINDOW_NS + slowest_ns + T_LATCH_NS;
-                dout <= #(access_ns) decided;
-            end else begin
+            else if (web === 1'b1)
+                sense(memory[addr], 1'b0);
+            else
                 dout <= 4'bx;
-            end
         end else if (csb !== 1'b1) begin
             dout <= 4'bx;
         end
