@@ -9,12 +9,11 @@ import sys
 from pathlib import Path
 
 from measure import stimulus, trim
-from measure.ngspice import Session, SimulationError, figures, header, measured, run, workdir
+from measure.ngspice import Session, SimulationError, header, measured, run, workdir
 from measure.stimulus import BITS, EDGE, PERIOD, Cycle
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "parvis.sv"
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
 
 # Two words of unequal bits read alternately, so every bit rises and falls at least once. The first is written
 # in the run and the second starts in the cells, to save a cycle. dout starts at 0 from the output latches'
@@ -32,8 +31,8 @@ SPLIT_REF_MV = 100.0
 # the line capacitance is the charge that moves one line from vdd - 0.1 V to vdd - 0.3 V
 LINE_STEP = (0.1, 0.3)
 
-# kit mismatch of nfet_01v8, Vt sigma in mV with W and L in um (the kit's formula with its small-device factor)
-VT_SIGMA_SIGMAS = 3.0
+# the budgeted cell: its read pass this many Vt sigma weak
+BUDGET_SIGMAS = 3.0
 
 
 class ModelError(RuntimeError):
@@ -41,6 +40,7 @@ class ModelError(RuntimeError):
 
 
 def nfet_sigma_mv(width, length):
+    """Vt sigma (mV) of an nfet_01v8 of W and L in um, by the kit's formula with its small-device factor."""
     area = width * length
     return (3.356 / math.sqrt(area) * (0.064 / length + 0.992) * (0.245 / width + 0.965)
             * (0.056 / area + 0.999))
@@ -482,7 +482,7 @@ def preset_ic():
 
 # The model in Icarus
 
-def testbench(parameters, budget_ua):
+def icarus_bench(parameters, budget_ua):
     """A bench that drives the model with the macro deck's cycles and prints each dout change and the splits."""
     overrides = ", ".join(f".{name}({value:.6g})" if isinstance(value, float) else f".{name}({value})"
                           for name, value in parameters.items())
@@ -530,7 +530,7 @@ endmodule
 
 def run_model(parameters, budget_ua, folder):
     bench = folder / "model_bench.sv"
-    bench.write_text(testbench(parameters, budget_ua))
+    bench.write_text(icarus_bench(parameters, budget_ua))
     binary = folder / "model_bench.vvp"
     for command in (["iverilog", "-g2012", "-o", str(binary), str(bench), str(MODEL)], ["vvp", "-n", str(binary)]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
@@ -579,16 +579,13 @@ def model_access(text, cycles=CYCLES, before=DOUT_BEFORE):
     return worst
 
 
-def model_split(text, name):
-    return measured(text, name)
-
-
 # Bench
 
 def parameters_from(blocks):
     raw = blocks["offset_raw_mv"]
     return {"T_CLOCK_NS": blocks["t_clock_ns"], "T_DECODE_NS": blocks["t_decode_ns"],
-            "T_WINDOW_NS": blocks["t_window_ns"], "T_LAG_NS": blocks["t_lag_ns"], "I_CELL_UA": blocks["i_cell_ua"], "C_LINE_FF": blocks["c_line_ff"],
+            "T_WINDOW_NS": blocks["t_window_ns"], "T_LAG_NS": blocks["t_lag_ns"], "I_CELL_UA": blocks["i_cell_ua"],
+            "C_LINE_FF": blocks["c_line_ff"],
             "T_SENSE_NS": blocks["t_sense_ns"], "SPLIT_REF_MV": SPLIT_REF_MV, "TAU_SENSE_NS": blocks["tau_sense_ns"],
             "T_LATCH_RISE_NS": blocks["t_latch_rise_ns"], "T_LATCH_FALL_NS": blocks["t_latch_fall_ns"],
             "STEP_MV": blocks["step_mv"], "TRIM_POLARITY": blocks["trim_polarity"],
@@ -611,7 +608,7 @@ def main():
 
     # bitcell8t, nominal and with the read pass's budgeted Vt shift
     width, length = read_pass(netlist)
-    shift = VT_SIGMA_SIGMAS * nfet_sigma_mv(width, length)
+    shift = BUDGET_SIGMAS * nfet_sigma_mv(width, length)
     text = run(cell_deck(header_text, vdd, shift), "cell")
     blocks["i_cell_ua"], blocks["i_budget_ua"] = measured(text, "i_cell_ua"), measured(text, "i_budget_ua")
     if not (measured(text, "cell_q") < 0.2 * vdd and measured(text, "weak_q") < 0.2 * vdd):
@@ -642,7 +639,7 @@ def main():
     parameters = parameters_from(blocks)
     text = run_model(parameters, blocks["i_budget_ua"], folder)
     access_model = model_access(text)
-    split_model, split_budget = model_split(text, "model_split_mv"), model_split(text, "split_budget_mv")
+    split_model, split_budget = measured(text, "model_split_mv"), measured(text, "split_budget_mv")
 
     # the macro
     text = run(macro_deck(header_text), "macro")
