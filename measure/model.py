@@ -28,7 +28,7 @@ DOUT_BEFORE = 0b0000
 SENSE_SPLITS = (0.2, 0.05)
 SPLIT_REF_MV = 100.0
 
-# the line capacitance is the charge that moves one line from vdd - 0.1 V to vdd - 0.3 V
+# the charged capacitance is taken from vdd - 0.1 V to vdd - 0.3 V on one line
 LINE_STEP = (0.1, 0.3)
 
 # the budgeted cell: its read pass this many Vt sigma weak
@@ -606,7 +606,8 @@ def main():
         blocks[name] = measured(text, name)
     cost["control"] = iterations(text)
 
-    # bitcell8t, nominal and with the read pass's budgeted Vt shift
+    # bitcell8t, nominal and with the read pass's budgeted Vt shift. RD lowered by the shift gives the read pass
+    # the gate drive of a device whose Vt is that much higher, leaving out the change of its body effect.
     width, length = read_pass(netlist)
     shift = BUDGET_SIGMAS * nfet_sigma_mv(width, length)
     text = run(cell_deck(header_text, vdd, shift), "cell")

@@ -2,32 +2,33 @@
 // Each read opens its row a decode time after the clock, the cell current splits the data lines until sae,
 // and each group's StrongARM resolves that split, less its offset after trim, before its latch drives dout.
 // A split under the residual offset reads the wrong bit. Every parameter comes from a block run at the
-// corner (the model bench, measure/model.py), and the defaults are round figures near tt.
+// corner (the model bench, measure/model.py). The timing defaults are the tt run's, and the offset and step
+// defaults the trim budget's.
 `timescale 1ns / 1ps
 
 module parvis #(
     // ctrl run: clk at 50% to the registered address at 50%
-    parameter real T_CLOCK_NS = 0.45,
+    parameter real T_CLOCK_NS = 0.32,
     // ctrl and rowdec run: registered address at 50% to the selected RD rising through 50%
-    parameter real T_DECODE_NS = 1.35,
+    parameter real T_DECODE_NS = 1.41,
     // ctrl and rowdec run: RD at 50% to sae at 50%, set by the sense delay line
-    parameter real T_WINDOW_NS = 0.35,
+    parameter real T_WINDOW_NS = 0.25,
     // colcore read run, a cell opened by a row driver: lag of the data-line split behind RD at 50%, found by
     // extrapolating the split back along its slope to zero (the RD edge, the cell's onset and the mux)
-    parameter real T_LAG_NS = 0.0,
+    parameter real T_LAG_NS = 0.08,
     // bitcell8t run: read current of a cell holding 0 on its side, RD and the bitline at vdd
-    parameter real I_CELL_UA = 30.0,
+    parameter real I_CELL_UA = 139.0,
     // bitcell8t and colcore read runs: the capacitance that I_CELL_UA sees, the cell current over the slope of
     // the data-line split when a cell reads on its column (sae low)
-    parameter real C_LINE_FF = 45.0,
+    parameter real C_LINE_FF = 137.0,
     // colcore runs at two held splits: sae at 50% to the falling output at 50%, at SPLIT_REF_MV of input,
     // and the regeneration time constant that the two give
-    parameter real T_SENSE_NS = 0.25,
+    parameter real T_SENSE_NS = 0.87,
     parameter real SPLIT_REF_MV = 100.0,
-    parameter real TAU_SENSE_NS = 0.05,
+    parameter real TAU_SENSE_NS = 0.062,
     // colcore runs: StrongARM output falling through 50% to dout at 50%, rising (outn fell) and falling
-    parameter real T_LATCH_RISE_NS = 0.35,
-    parameter real T_LATCH_FALL_NS = 0.35,
+    parameter real T_LATCH_RISE_NS = 0.44,
+    parameter real T_LATCH_FALL_NS = 0.44,
     // colcore trim runs at codes +8 and -8: offset change per LSB, and +1 when a positive code lowers the offset
     parameter real STEP_MV = 1.3,
     parameter integer TRIM_POLARITY = 1,

@@ -87,3 +87,7 @@ With the march still short of the 40% cut, we tried the remaining transient opti
 | and chgtol 1e-13 | 5,114 (-66.1%) | RD did not open in any cycle |
 
 An itl4 of 30 leaves the count unchanged, so no timepoint was rejected for reaching the Newton limit, and the rejected ones (about 23%) were rejected on truncation error. The options that take larger steps all lose the short read pulse on RD before they save 40%, so the cut has to come from the circuit's own activity rather than from the solver. Most timepoints fall in two windows of each cycle, 2.5 ns after the falling clock edge (about 53 a cycle, the delay lines resetting one after another) and 3.5 ns after the rising edge (about 78 a cycle). Delay lines that reset at once on the falling edge would fold the first window into the flops' own activity. That is a change to the control block, and it was not made.
+
+## Model bench
+
+The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, the bench adds about 35 CPU minutes to a CI run.
