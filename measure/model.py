@@ -122,7 +122,7 @@ def hierarchy(top, skip=("colcore.sp",)):
     return "\n".join(lines)
 
 
-def colgroup_instances(prefix="", out="dout"):
+def colgroup_instances(out="dout"):
     """The four column groups of parvis (colcore, its output latch and their wires) on the macro's nets."""
     lines = []
     for group in range(4):
@@ -435,7 +435,7 @@ def offsets(session, vdd, temp):
         return trim.threshold(lambda split: bench.trial(vdd, temp, code, False, split), guess, width, resolution)
 
     # The step is 1.8 to 7.5 mV an LSB over the corners, so +8 starts from a wide bracket and -8 from the
-    # mirror of +8. Half a millivolt on 16 LSB is a step to 0.1%.
+    # mirror of +8. Half a millivolt at each end of the 30 to 120 mV between them puts the step within 2%.
     raw = offset(0, 0.0, 2e-3, trim.RESOLUTION)
     plus = offset(8, raw - 8 * 3e-3, 12e-3, 0.5e-3)
     minus = offset(-8, 2 * raw - plus, 2e-3, 0.5e-3)

@@ -86,7 +86,7 @@ The table comes from `signoff sim signoff/parvis.toml model --corner CORNER` at 
 | sf | 1.62, -40 | 4.156 | 4.087 | 1.7% | 190.0 | 207.3 | 168.3 |
 | fs | 1.62, 125 | 4.400 | 4.094 | 7.5% | 127.8 | 114.3 | 111.9 |
 
-The model is slower than the transistors at every corner, by 0.07 to 0.31 ns. Every run read all 12 bits right on the transistors and in the model. The parameters of the same runs:
+A rerun at ss on commit 6a8f3ab, whose model has new defaults but gets every parameter from the bench as before, gave the same figures. The model is slower than the transistors at every corner, by 0.07 to 0.31 ns. Every run read all 12 bits right on the transistors and in the model. The parameters of the same runs:
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
