@@ -98,3 +98,7 @@ ngspice limits the transient step to tstep when no tmax is given and tstep is un
 | `tran 10p 112n 0 0.2n` | 2,194 and 2,062 | 680 | 23.6 and 21.4 | 74.08 and 74.94 | 600.2 and 588.7 |
 
 The iterations fall by 91%. Over samples 1 to 4 (from a second run of four samples) the spare moves by at most 0.9 points and the margin by 1.0 to 3.2 mV, against rows of 30% and 100 mV. A tmax of 0.5 ns gave the same spare, but margins 4.6 to 7.2 mV above the 10 ps deck's, so 0.2 ns is kept.
+
+## Model bench
+
+The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, the bench adds about 35 CPU minutes to a CI run.
