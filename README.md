@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 0a9572d on a clean clone with an empty HOME (49 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
+The figures of the circuit's rows below come from one `.ci/run` of commit 0a9572d on a clean clone with an empty HOME (49 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore). The model, logic, flow and co-simulation rows come from the `signoff sim` runs named in each row. "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -49,7 +49,11 @@ Every figure below comes from one `.ci/run` of commit 0a9572d on a clean clone w
 | write_spare (project) | at least 30% | 74.1% | sf, sample 1 of 32 | extracted | met |
 | write_margin (project) | at least 100 mV | 559.3 mV | sf, sample 16 of 32 | extracted | met |
 | colcore configuration | DRC, LVS, row, fault | all pass | tt, ss, ff, sf | extracted | SIGNOFF PASS |
-| model_access, logic_*, flow_* | | | | | not built yet, pending |
+| model_access | at most 20% | 7.5% | fs | model against extracted, `signoff sim ... model` on 5d5603c | met |
+| model_split (project) | at least 60 mV | 111.9 mV | fs | model, the same runs | met |
+| logic_failures, logic_checks, logic_reset_unknown | 0, at least 100, 0 | 0 in 1476 checks, 0 unknown | | RTL around the model, `signoff sim ... logic` on 578200d | met |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 10.30 ns, 0.105 ns | slow and fast Liberty, 5% derate | stock flow, `signoff sim ... flow` on 61501dc | met |
+| cosim_codes (project) | 0 samples | 1 of 4 | tt, sample 1 | RTL in Icarus on extracted colcore, `signoff sim ... cosim --samples 4` on 5b09375 | missed, pending (a read after a read decides about 1 mV apart from a read out of rest) |
 
 Sign-off's own table (build/signoff/parvis/spec/table.md) says "on the schematic" for every row, because kind models labels its rows that way. The run folders show the extracted colcore in every bench that holds it. The crossings are recorded in doc/crossings.md and the run times in doc/runtime.md. signoff/pending lists what is missed or not built, with its reason.
 
