@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import logic
+
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "trim_ctrl" / "config.mk"
@@ -131,16 +133,11 @@ def read(path):
 
 
 def run_folder():
-    """This run's own folder from signoff, under build/ or outside the repository, never among its sources."""
-    name = os.environ.get("SIGNOFF_DIR")
-    if not name:
-        raise FlowError("SIGNOFF_DIR is not set; run this through signoff")
-    folder = Path(name).resolve()
-    build = ROOT / "build"
-    if (folder == ROOT or ROOT in folder.parents) and build not in folder.parents:
-        raise FlowError(f"the run folder {folder} lies among the repository's sources")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
+    """The logic bench's rule: under build/ or outside the repository, never among its sources."""
+    try:
+        return logic.run_folder()
+    except logic.LogicError as error:
+        raise FlowError(str(error)) from None
 
 
 def main():

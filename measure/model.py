@@ -254,18 +254,7 @@ vsae sae_in 0 pwl({sae})
 vsaeoff saeoff_in 0 {vdd}
 
 * column 0 selected, write driver off, code 0, test mode off
-vsel sel_in 0 0
-vdesel desel_in 0 {vdd}
-xsel0 sel_in sel0 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb0 desel_in selb0 vdrv 0 ctrl_inv wn=1.5 wp=3
-xsel1 desel_in sel1 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb1 sel_in selb1 vdrv 0 ctrl_inv wn=1.5 wp=3
-xsel2 desel_in sel2 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb2 sel_in selb2 vdrv 0 ctrl_inv wn=1.5 wp=3
-xsel3 desel_in sel3 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb3 sel_in selb3 vdrv 0 ctrl_inv wn=1.5 wp=3
-xwen desel_in wen vdrv 0 wen_driver
-xd desel_in d vdrv 0 ctrl_inv
+{selects}
 xlow desel_in low vdrv 0 ctrl_inv
 
 * split devices, as in the trim bench: held from the release until 0.5 ns before sae
@@ -345,7 +334,8 @@ def sense_deck(header_text, vdd):
     ]
     far = range(4, 16)
     high, low = (vdd - step for step in LINE_STEP)
-    return SENSE.format(header=header_text, root=ROOT, vdd=vdd, preb=points["preb"], sae=points["sae"],
+    return SENSE.format(header=header_text, root=ROOT, vdd=vdd, selects=trim.SELECTS.format(vdd=vdd),
+                        preb=points["preb"], sae=points["sae"],
                         force=points["force"], line_high=f"{high:.6g}", line_low=f"{low:.6g}", cores="\n\n".join(cores),
                         far_bitlines=" ".join(f"far{c}" for c in far), far_bitlines_b=" ".join(f"farb{c}" for c in far),
                         far_wires="\n".join(f"c{name}{c} {name}{c} 0 9.6f" for c in far for name in ("far", "farb")))

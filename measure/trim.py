@@ -42,18 +42,7 @@ csae sae 0 7.7f
 
 * column 0 selected, write driver off
 * Selects, data and test mode hold still through a trial, so small inverters stand in for coldec and the flops.
-vsel sel_in 0 0
-vdesel desel_in 0 {vdd}
-xsel0 sel_in sel0 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb0 desel_in selb0 vdrv 0 ctrl_inv wn=1.5 wp=3
-xsel1 desel_in sel1 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb1 sel_in selb1 vdrv 0 ctrl_inv wn=1.5 wp=3
-xsel2 desel_in sel2 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb2 sel_in selb2 vdrv 0 ctrl_inv wn=1.5 wp=3
-xsel3 desel_in sel3 vdrv 0 ctrl_inv wn=1.5 wp=3
-xselb3 sel_in selb3 vdrv 0 ctrl_inv wn=1.5 wp=3
-xwen desel_in wen vdrv 0 wen_driver
-xd desel_in d vdrv 0 ctrl_inv
+{selects}
 
 * test mode and code, as the trim controller or the fuses hold them
 vt0 t0_in 0 {vdd}
@@ -106,6 +95,21 @@ cq q 0 22f
 """
 
 
+# Column 0 selected and the write driver off, through ctrl's drivers from fixed levels
+SELECTS = """vsel sel_in 0 0
+vdesel desel_in 0 {vdd}
+xsel0 sel_in sel0 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb0 desel_in selb0 vdrv 0 ctrl_inv wn=1.5 wp=3
+xsel1 desel_in sel1 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb1 sel_in selb1 vdrv 0 ctrl_inv wn=1.5 wp=3
+xsel2 desel_in sel2 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb2 sel_in selb2 vdrv 0 ctrl_inv wn=1.5 wp=3
+xsel3 desel_in sel3 vdrv 0 ctrl_inv wn=1.5 wp=3
+xselb3 sel_in selb3 vdrv 0 ctrl_inv wn=1.5 wp=3
+xwen desel_in wen vdrv 0 wen_driver
+xd desel_in d vdrv 0 ctrl_inv"""
+
+
 class TrimError(RuntimeError):
     pass
 
@@ -130,7 +134,8 @@ def edges(vdd, force):
 
 
 def deck(header_text, vdd=NOMINAL[0]):
-    return DECK.format(header=header_text, root=ROOT, vdd=vdd, cells=column(), **edges(vdd, False))
+    return DECK.format(header=header_text, root=ROOT, vdd=vdd, cells=column(), selects=SELECTS.format(vdd=vdd),
+                       **edges(vdd, False))
 
 
 def settings(vdd, code, tm, split, force=None):
