@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-The figures of the circuit's rows below come from one `.ci/run` of commit 0a9572d on a clean clone with an empty HOME (49 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore). The model, logic, flow and co-simulation rows come from the `signoff sim` runs named in each row. "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
+Every figure below comes from one `.ci/run` of commit ef2a5b0 on a clean clone with an empty HOME (40 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -44,22 +44,22 @@ The figures of the circuit's rows below come from one `.ci/run` of commit 0a9572
 | access_time | at most 6 ns | 4.75 ns | ss | extracted | met |
 | supply_current | at most 150 uA | 156.4 uA | tt | extracted (129.5 uA on the schematic, `signoff sim ... power --schematic` on commit 333a78f) | missed extracted, pending |
 | standby_leakage | at most 25 uA | 8.61 uA | ff | extracted | met |
+| model_access | at most 20% | 7.5% | fs (1.7 to 7.5% over the five corners) | model against the extracted macro | met |
+| logic_failures, logic_checks, logic_reset_unknown | 0, at least 100, 0 | 0 in 1476 checks, 0 unknown | | RTL around the model in Icarus | met |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 10.30 ns, 0.105 ns | slow and fast Liberty, 5% derate | stock OpenROAD flow on sky130hd | met |
+| model_split (project) | at least 60 mV | 111.9 mV | fs | model | met |
+| cosim_codes (project) | 0 samples | 1 of 4 | tt, sample 1 (RTL +4, search +3) | RTL in Icarus on the extracted colcore | missed, pending (a read that follows a read decides about 1 mV apart from a read out of rest) |
 | read_split (project) | at least 60 mV | 469.2 mV | ss, -40 C, sample 14 of 16 | extracted | met |
 | testmode_rows (project) | at most 10% | 0.075% | ff, 125 C | extracted | met |
 | write_spare (project) | at least 30% | 74.1% | sf, sample 1 of 32 | extracted | met |
-| write_margin (project) | at least 100 mV | 559.3 mV | sf, sample 16 of 32 | extracted | met |
+| write_margin (project) | at least 100 mV | 562.0 mV | sf, sample 16 of 32 | extracted | met |
 | colcore configuration | DRC, LVS, row, fault | all pass | tt, ss, ff, sf | extracted | SIGNOFF PASS |
-| model_access | at most 20% | 7.5% | fs | model against extracted, `signoff sim ... model` on 5d5603c | met |
-| model_split (project) | at least 60 mV | 111.9 mV | fs | model, the same runs | met |
-| logic_failures, logic_checks, logic_reset_unknown | 0, at least 100, 0 | 0 in 1476 checks, 0 unknown | | RTL around the model, `signoff sim ... logic` on 578200d | met |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 10.30 ns, 0.105 ns | slow and fast Liberty, 5% derate | stock flow, `signoff sim ... flow` on 61501dc | met |
-| cosim_codes (project) | 0 samples | 1 of 4 | tt, sample 1 | RTL in Icarus on extracted colcore, `signoff sim ... cosim --samples 4` on 5b09375 | missed, pending (a read after a read decides about 1 mV apart from a read out of rest) |
 
-Sign-off's own table (build/signoff/parvis/spec/table.md) says "on the schematic" for every row, because kind models labels its rows that way. The run folders show the extracted colcore in every bench that holds it. The crossings are recorded in doc/crossings.md and the run times in doc/runtime.md. signoff/pending lists what is missed or not built, with its reason.
+Sign-off's own table (build/signoff/parvis/spec/table.md) says "on the schematic" for every transistor row, because kind models labels its rows that way. The run folders show the extracted colcore in every bench that holds it. The datasheet (doc/datasheet.md) gives the macro's function, pins, timing and electrical tables with their plots, and the production trim procedure (doc/trim_procedure.md) the tester's steps. The crossings are recorded in doc/crossings.md and the run times in doc/runtime.md. signoff/pending lists what is missed, with its reason.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and the tools on its PATH: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make and Python 3 with NumPy and pytest, with the SKY130 kit under `PDK_ROOT` and the stock OpenROAD flow under `FLOW_HOME`. The datasheet's plots need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. The macro ends in SIGNOFF OPEN for now, because the parts listed in signoff/pending are not built or not met.
+The project needs `signoff`, the sign-off command installed on this machine, and the tools on its PATH: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make and Python 3 with NumPy and pytest, with the SKY130 kit under `PDK_ROOT` and the stock OpenROAD flow under `FLOW_HOME`. The datasheet's plots need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. The macro ends in SIGNOFF OPEN for now, because the rows listed in signoff/pending are not met.
 
 The main job, the march over the whole macro at the typical corner, after the leaf netlists and the drawn core are built:
 

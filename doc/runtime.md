@@ -1,30 +1,37 @@
 # Run times
 
-The CI run of commit 0a9572d (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 49 minutes (2,949 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 2,926 s in its spec check and 9 s in its faults check and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS after 129 s in its spec check. The tests took under a second.
+The CI run of commit ef2a5b0 (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 40 minutes (2,388 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 1,862 s in its spec check and 517 s in its faults check (the qcrit, logic and model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took under a second.
 
-The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one ngspice process on one core, and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time. The planted fault's qcrit rerun and colcore's configuration are not in the table.
+The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one process on one core (the flow takes two), and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time. The fault reruns and colcore's configuration are not in the table.
 
 | Bench | Runs | Total (min) | Longest run (min) | Plan's budget a run (min) |
 |---|---|---|---|---|
-| march | 1 | 31.1 | 31.06 | 22.00 |
-| power | 1 | 4.4 | 4.38 | 2.00 |
+| cosim | 4 | 2.7 | 0.69 | 3.00 |
+| flow | 1 | 1.2 | 1.21 | 6.00 |
+| logic | 1 | 0.0 | 0.00 | 6.00 |
+| march | 1 | 24.9 | 24.87 | 22.00 |
+| model | 5 | 14.4 | 3.55 | 5.00 |
+| power | 1 | 3.7 | 3.68 | 2.00 |
 | qcrit | 1 | 0.1 | 0.12 | 2.00 |
-| rw | 11 | 37.8 | 4.01 | 2.00 |
-| snm | 320 | 4.3 | 0.02 | 0.08 |
-| split | 32 | 20.1 | 0.82 | none |
-| standby | 1 | 2.1 | 2.09 | 1.00 |
-| trim | 80 | 96.6 | 2.74 | 0.67 |
-| write | 32 | 93.9 | 3.27 | none |
-| all | 479 | 290.4 | | |
+| rw | 11 | 31.2 | 3.41 | 2.00 |
+| snm | 320 | 3.5 | 0.02 | 0.08 |
+| split | 32 | 14.4 | 0.54 | none |
+| standby | 1 | 1.9 | 1.93 | 1.00 |
+| trim | 80 | 78.8 | 2.03 | 0.67 |
+| write | 32 | 7.9 | 0.32 | none |
+| all | 490 | 184.9 | | |
+
+The plan's budgets for cosim, logic, flow and model are from its verification table. measure/runtime.py prints "none" for them, because its budget list predates those benches.
 
 ## Against the plan
 
-The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. This run took 290 CPU minutes, 16% over, and the march alone took 31 minutes.
+The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. This run took 185 CPU minutes and the march 24.9 minutes, both inside.
 
-- The march is the longest single run, and the wall time of the whole run follows it: the other benches fill the remaining five cores while it runs. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. The march's iterations were cut by 17%, short of the 40% that the second round of the design review asked for (below).
+- The circuit benches (all but cosim, flow, logic and model) took 290 CPU minutes in the CI run of 0a9572d, with the march at 31.1 minutes, and 167 in this one, on the same kind of machine. About 86 of the 124 minutes saved are the write bench's (its largest step, below). The rest is the spread between runs and machines that the plan allows for: march, rw, trim and split each took 15 to 30% less for the same decks.
+- The march is the longest single run, and the wall time of the whole run follows it. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. The march's iterations were cut by 17%, short of the 40% that the second round of the design review asked for (below).
 - Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here, and 2 more to colcore's configuration. With 8 whole-macro jobs, runs were killed by the kernel for lack of memory.
-- trim takes 2.7 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without. Half of the trials of a step sample go to the steps at -8 and +8.
-- The write and split benches are the project's own and have no budget in the plan. write takes 3.3 minutes a sample for 32 samples, which makes it the second largest total.
+- trim takes 2 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without.
+- The model's planted fault reruns its bench at five corners, and the logic fault reruns the logic bench, inside the 517 s of the faults check.
 
 An earlier CI run, of commit 821425f before colcore was drawn, took 65 minutes and 386 CPU minutes, with the march at 59 minutes. Its march ran 187 cycles with tolerances that were later changed.
 
@@ -101,4 +108,4 @@ The iterations fall by 91%. Over samples 1 to 4 (from a second run of four sampl
 
 ## Model bench
 
-The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, the bench adds about 35 CPU minutes to a CI run.
+The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, we expected about 35 CPU minutes in a CI run. In the CI run of ef2a5b0 the five clean runs took 14.4 minutes (131 to 213 CPU s each by the bench's own count), and the faults check with the model's five reruns took 517 s of wall time.
