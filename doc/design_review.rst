@@ -47,8 +47,8 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - R7
      - The trim RTL is checked only against the model, so fingers on the wrong side of sense_amp pass every check.
      - serious
-     - The trim bench prints the step from each side of code 0 separately, so a bank on the wrong side shows as a negative half. The model takes its trim sign and step from colcore runs at codes +8 and -8. The cosim bench runs rtl/trim_ctrl.sv in Icarus through d_cosim against the extracted colcore and compares its code with the trim bench's search on the same draw. An RTL copy with the sign bit inverted ended at -15 against +3 there. On 4 samples at tt one sample, at 3.51 codes against a rounding boundary of 3.5, ends one code apart, because a read that follows a read leaves the amplifier's tail at 1.18 V where a read from rest starts it at 1.37 V (failure note on the co-simulation at a rounding boundary).
-     - trim bench (step_*_minus_mv, step_*_plus_mv); model bench (trim sign and step); cosim bench, row cosim_codes (pending: 1 of 4 samples one code apart).
+     - The trim bench prints the step from each side of code 0 separately, so a bank on the wrong side shows as a negative half. The model takes its trim sign and step from colcore runs at codes +8 and -8. The cosim bench runs rtl/trim_ctrl.sv in Icarus through d_cosim against the extracted colcore and compares its code with the trim bench's search on the same draw. An RTL copy with the sign bit inverted ended at -15 against +3 there. A first run parted by one code on one sample of four, at 3.51 codes against a rounding boundary of 3.5, because a read that follows a read leaves the amplifier's tail at 1.18 V where a read from rest starts it at 1.37 V. The trim bench's polarity trial is now two reads 20 ns apart, judged on the second as the controller reads, and the four samples agree (failure note on the co-simulation at a rounding boundary).
+     - trim bench (step_*_minus_mv, step_*_plus_mv); model bench (trim sign and step); cosim bench, row cosim_codes.
    * - R8
      - A 256-cycle march takes 35 to 100 minutes, beyond its budget and the default run limit.
      - serious

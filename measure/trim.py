@@ -11,8 +11,10 @@ NOMINAL = (1.8, 27.0)
 ENDS = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
 MAGNITUDE_BITS = 4
 STEP = "20p"
-STOP = "5.6n"
-LATE = ("9.5n", "9.6n")
+STOP = 5.6e-9
+LATE = (9.5e-9, 9.6e-9)
+READ_AT = 5.5e-9
+PERIOD = 20e-9
 RESOLUTION = 0.25e-3
 LSB_GUESS = 1.3e-3
 CELLS = 16
@@ -125,11 +127,22 @@ def column(count=CELLS):
     return "\n".join(lines)
 
 
-def edges(vdd, force):
-    """PWL points of preb, sae and the split device's gate at this supply."""
+def edges(vdd, force, reads=1):
+    """PWL points of preb, sae and the split device's gate at this supply.
+
+    With reads above 1 the read repeats every PERIOD, as at 50 MHz: the precharge returns 10 ns after each
+    release and sae falls 1 ns later, as at the falling clock edge, and the last read is the one judged.
+    """
     on = vdd if force else 0.0
-    return {"preb": f"0 {vdd:g} 1n {vdd:g} 1.1n 0",
-            "sae": f"0 {vdd:g} 2.1n {vdd:g} 2.2n 0",
+    preb, sae = [f"0 {vdd:g}"], [f"0 {vdd:g}"]
+    for read in range(reads):
+        start = read * PERIOD * 1e9
+        if read:
+            preb.append(f"{start - 10:g}n 0 {start - 9.9:g}n {vdd:g}")
+            sae.append(f"{start - 9:g}n 0 {start - 8.9:g}n {vdd:g}")
+        preb.append(f"{start + 1:g}n {vdd:g} {start + 1.1:g}n 0")
+        sae.append(f"{start + 2.1:g}n {vdd:g} {start + 2.2:g}n 0")
+    return {"preb": " ".join(preb), "sae": " ".join(sae),
             "force": f"0 0 1.0n 0 1.1n {on:g} 1.6n {on:g} 1.7n 0"}
 
 
@@ -138,7 +151,7 @@ def deck(header_text, vdd=NOMINAL[0]):
                        **edges(vdd, False))
 
 
-def settings(vdd, code, tm, split, force=None):
+def settings(vdd, code, tm, split, force=None, reads=1):
     """ngspice alter commands that set up one trial. A read (tm low) puts the split on the bitlines."""
     force = not tm if force is None else force
     sign, magnitude = bits(code)
@@ -148,7 +161,7 @@ def settings(vdd, code, tm, split, force=None):
     commands = [f"alter {source} dc={vdd * (1 - level):.9g}" for source, level in levels.items()]
     commands += [f"alter {source} dc={vdd:.9g}" for source in ("vsup", "vdrv", "vsaedrv", "vdesel")]
     commands += [f"alter vsplitp dc={vdd - max(0.0, -split):.9g}", f"alter vsplitn dc={vdd - max(0.0, split):.9g}"]
-    commands += [f"alter @v{name}[pwl] = [ {points} ]" for name, points in edges(vdd, force).items()]
+    commands += [f"alter @v{name}[pwl] = [ {points} ]" for name, points in edges(vdd, force, reads).items()]
     return commands
 
 
@@ -220,9 +233,11 @@ class Bench:
         self.session = session
         self.trials = 0
 
-    def trial(self, vdd, temp, code, tm, split, force=None):
+    def trial(self, vdd, temp, code, tm, split, force=None, reads=1):
         # alter rather than alterparam, since a reset rebuilds every device's binned model and costs more than the run
-        text = self.session.send(*settings(vdd, code, tm, split, force), f"option temp={temp:g}", f"tran {STEP} {STOP}")
+        later = (reads - 1) * PERIOD
+        text = self.session.send(*settings(vdd, code, tm, split, force, reads), f"option temp={temp:g}",
+                                 f"tran {STEP} {nanoseconds(STOP + later)}", *(outputs(READ_AT + later) if reads > 1 else []))
         self.trials += 1
         try:
             return decision(text, vdd)
@@ -234,16 +249,27 @@ class Bench:
         # outputs can also fall together for about 1 ns before they part, which leaves q still moving at
         # the first read, so a q that disagrees with outp and outn is read again as well.
         read, stop = LATE
-        text = self.session.send(f"tran {STEP} {stop}", *[f"meas tran {name} find v({node}) at={read}"
-                                                          for name, node in (("vop", "outp"), ("von", "outn"), ("vq", "q"))])
+        text = self.session.send(f"tran {STEP} {nanoseconds(stop + later)}", *outputs(read + later))
         self.trials += 1
         return decision(text, vdd)
 
     def polarity(self, sign, magnitude):
-        return self.trial(*NOMINAL, signed(sign, magnitude), True, 0.0)
+        # The controller's judged read follows a read one cycle earlier, which leaves the amplifier's tail lower
+        # than a read from rest does, and that moves the decision by about 1 mV. Two reads match it.
+        return self.trial(*NOMINAL, signed(sign, magnitude), True, 0.0, reads=2)
 
     def offset(self, vdd, temp, code, guess=0.0, width=2e-3):
         return threshold(lambda split: self.trial(vdd, temp, code, False, split), guess, width)
+
+
+def outputs(time):
+    """Measures of the outputs at one time (s), replacing the deck's own."""
+    return [f"meas tran {name} find v({node}) at={nanoseconds(time)}"
+            for name, node in (("vop", "outp"), ("von", "outn"), ("vq", "q"))]
+
+
+def nanoseconds(time):
+    return f"{time * 1e9:.6g}n"
 
 
 def decision(text, vdd):

@@ -209,3 +209,37 @@ def test_a_garbled_trial_fails_without_a_late_read(name):
     with pytest.raises(SimulationError):
         Bench(session).trial(1.8, 27.0, 0, False, 1e-3)
     assert len(session.batches) == 1
+
+
+def test_a_polarity_trial_judges_the_second_of_two_reads_20_ns_apart():
+    from measure.trim import Bench
+    session = Replies("trial_inp_wins.log")
+    bench = Bench(session)
+    assert bench.polarity(0, 4) is True
+    batch = session.batches[0]
+    assert "tran 20p 25.6n" in batch
+    assert [line for line in batch if line.startswith("meas")] == [
+        "meas tran vop find v(outp) at=25.5n", "meas tran von find v(outn) at=25.5n", "meas tran vq find v(q) at=25.5n"]
+    preb = next(line for line in batch if line.startswith("alter @vpreb"))
+    sae = next(line for line in batch if line.startswith("alter @vsae"))
+    # release, precharge back 10 ns later, release again a period after the first; sae 1.1 ns after each release
+    assert preb == "alter @vpreb[pwl] = [ 0 1.8 1n 1.8 1.1n 0 10n 0 10.1n 1.8 21n 1.8 21.1n 0 ]"
+    assert sae == "alter @vsae[pwl] = [ 0 1.8 2.1n 1.8 2.2n 0 11n 0 11.1n 1.8 22.1n 1.8 22.2n 0 ]"
+
+
+def test_a_read_offset_trial_is_one_read():
+    from measure.trim import Bench
+    session = Replies("trial_inp_wins.log")
+    Bench(session).trial(1.8, 27.0, 0, False, 1e-3)
+    batch = session.batches[0]
+    assert "tran 20p 5.6n" in batch
+    assert not any(line.startswith("meas") for line in batch)
+    assert "alter @vsae[pwl] = [ 0 1.8 2.1n 1.8 2.2n 0 ]" in batch
+
+
+def test_an_undecided_polarity_trial_is_read_again_after_its_second_read():
+    from measure.trim import Bench
+    session = Replies("trial_unresolved.log", "trial_inp_wins.log")
+    assert Bench(session).polarity(0, 0) is True
+    assert "tran 20p 29.6n" in session.batches[1]
+    assert any("at=29.5n" in line for line in session.batches[1])

@@ -53,6 +53,19 @@ The trim bench's search (`search` and `Bench.polarity`, imported from measure.tr
 
 ## Results
 
+With the trim bench's polarity trial made of two reads 20 ns apart, judged on the second as the controller reads (`signoff sim signoff/parvis.toml cosim --corner tt --samples 4 -j 4` on the working tree of this change, colcore extracted), both searches end at the same code on every sample:
+
+| Sample | Search code | RTL code | First trial apart | Cycles to done | Search iterations | Co-simulation iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | +4 | +4 | 0 | 10 | 19,842 | 33,903 | 53.5 |
+| 2 | -1 | -1 | 0 | 10 | 18,677 | 33,896 | 52.2 |
+| 3 | +2 | +2 | 0 | 10 | 18,549 | 34,038 | 52.3 |
+| 4 | +1 | +1 | 0 | 10 | 19,357 | 33,777 | 52.2 |
+
+The search's iterations grew about fourfold with the longer polarity trials, and the run's CPU time by about 5 s.
+
+### Before the change
+
 From `make netlists layout` and `signoff sim signoff/parvis.toml cosim --corner tt --samples 4 -j 2` on commit 5b09375, whose rtl/trim_ctrl.sv is that of logic commit 9c997e5. Earlier runs of commits 252139b and a6259e0 (in clones with that file put in) and of b390be2 gave the same codes and iteration counts. colcore is the drawn core extracted with capacitance only, and outlatch and the bit cells are schematics.
 
 | Sample | Search code | RTL code | First trial apart | Cycles to done | Search iterations | Co-simulation iterations | CPU (s) |
@@ -72,7 +85,7 @@ Three of the four samples agree, trial for trial. Sample 1 misses the row:
 | 4 | +2: 0 | +6: 1 |
 | 5 | +3: 0 | +5: 1 |
 
-Both take sign 0 and drop +8, and they part at +4, where the sample's offset lies at 3.51 codes against the boundary at 3.5. The co-simulation resolves that read more slowly than any other (outp and outn 0.9 V apart 1.64 ns after sae, against 1.10 to 1.30 ns), and the trim bench's trial at +4 takes 1.50 ns. The trim bench's own deck for sample 1, run with three reads at +4 in a row, reads 1 on the first and 0 on the second and third, so a read that follows a read (as the controller reads) turns the other way from the trim bench's single read out of an operating point. The amplifier's tail starts a read at 1.37 V out of the operating point but at 1.18 V after a read 20 ns earlier, which is worth about 1 mV of offset in a read with the lines held by the split device. The difference is one of rounding at a boundary and not of sign or bit order (failure note "Co-simulation: one code apart on a sample at a rounding boundary"). The row is listed in signoff/pending with this sample.
+Both take sign 0 and drop +8, and they part at +4, where the sample's offset lies at 3.51 codes against the boundary at 3.5. The co-simulation resolves that read more slowly than any other (outp and outn 0.9 V apart 1.64 ns after sae, against 1.10 to 1.30 ns), and the trim bench's trial at +4 takes 1.50 ns. The trim bench's own deck for sample 1, run with three reads at +4 in a row, reads 1 on the first and 0 on the second and third, so a read that follows a read (as the controller reads) turns the other way from the trim bench's single read out of an operating point. The amplifier's tail starts a read at 1.37 V out of the operating point but at 1.18 V after a read 20 ns earlier, which is worth about 1 mV of offset in a read with the lines held by the split device. The difference is one of rounding at a boundary and not of sign or bit order (failure note "Co-simulation: one code apart on a sample at a rounding boundary"). The row was listed in signoff/pending with this sample until the trim bench's polarity trial changed.
 
 On colcore's schematic (`signoff sim signoff/parvis.toml cosim --corner tt --samples 2 -j 2 --schematic` on commit 1b2f0e9) sample 1 parts the same way, at -4, where the search reads 1 and ends at -4 while the RTL reads 0 and ends at -3. Sample 2 agrees at +2. The history moves a read by about 1 mV against a step of about 2.7 mV a code, so we expect roughly one sample in three to part from the trim bench's search by one code in this way.
 

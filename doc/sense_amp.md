@@ -232,12 +232,12 @@ The trim bench (`python3 -m measure.trim`, cells colcore, outlatch and bitcell8t
 
 A trial releases preb at 1 ns and raises sae about 1.2 ns later. In a read, a 0.84/0.15 PMOS on each bitline of column 0 pulls it to vdd - dv from a source at that level from the release until 1.7 ns, and the lines then float for 0.5 ns before sae. We chose this over a mismatched cell because it gives an exact, static split that does not depend on the cell current or on the time to sae, so the bisected value is the amplifier's offset alone, while the lines, mux and precharge stay real. The two PMOS are identical and switch together, so their charge injection falls on both lines. In test mode both stay off, the lines float at their precharged level, and tm is high, as the control block runs a read with no wordline.
 
-1. Search at 1.8 V and 27 C in test mode by the controller's algorithm (above).
+1. Search at 1.8 V and 27 C in test mode by the controller's algorithm (above). Each polarity trial is two test-mode reads at the trial code, 20 ns apart as at 50 MHz, judged on the second at 25.5 ns, because the controller's judged read always follows a read one cycle earlier. That read leaves the amplifier's tail at about 1.18 V where a read from rest starts it at 1.37 V, which moves the decision by about 1 mV (failure note on the co-simulation at a rounding boundary).
 2. Hold the code with tm low and bisect the offset in a read to 0.25 mV. The bracket starts from what is already known, so most bisections take six or seven trials: the residual at 1.8 V and 27 C from zero, the raw offset (code 0) from that residual plus the code at 1.3 mV a code, and the other conditions from the nominal residual.
 3. Do this at 1.8 V and 27 C, at the corner's own supply and temperature, and at 1.62 and 1.98 V by -40 and 125 C. The largest magnitude is offset_trimmed_mv and the 1.8 V, 27 C value is residual_nominal_mv. offset_raw_mv is the offset at code 0, 1.8 V and 27 C (signed).
 4. step_cold_mv and step_hot_mv are (offset(-8) - offset(+8)) / 16 at -40 and 125 C at the corner's own supply, with the halves from code 0 as step_*_minus_mv and step_*_plus_mv. They run on one sample in four (seeds 1, 5, 9 and 13) to save time.
 
-Every decision comes from outp, outn and q at 5.5 ns. A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns, and fails the run if it is still undecided. The disagreement case matters on the drawn colcore, where the amplifier decides slowly near zero input: outp and outn fall together for about 1 ns before they part, so q can still be moving at 5.5 ns (one tt sample read q = 1.650 V with outp at 0.300 V and outn at 1.518 V). A missing or garbled figure fails the trial at once. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial). The bench prints `trials`.
+Every decision comes from outp, outn and q at 5.5 ns (25.5 ns in a polarity trial). A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns (29.5 ns), and fails the run if it is still undecided. The disagreement case matters on the drawn colcore, where the amplifier decides slowly near zero input: outp and outn fall together for about 1 ns before they part, so q can still be moving at 5.5 ns (one tt sample read q = 1.650 V with outp at 0.300 V and outn at 1.518 V). A missing or garbled figure fails the trial at once. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial). The bench prints `trials`.
 
 ## Results
 

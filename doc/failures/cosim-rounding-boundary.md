@@ -14,4 +14,4 @@ The read out of rest differs because of the amplifier's tail. At the operating p
 
 ## Fix
 
-None yet. A trim bench trial made of two reads 20 ns apart, judged on the second, would match the controller's reads at about five times the transient of a trial, but the trim bench was not changed here. The row stays at most 0 differing samples, and it is listed in signoff/pending with this sample. The bench prints the first trial in which the two searches part (first_trial_apart) and writes both trial lists to trials.txt in the run folder, so a miss of this kind can be told from a sign or bit-order error, which parts at the sign trial or at +8 and ends many codes away. An RTL that puts the sign on the other side (a run on a copy with the sign bit of trim inverted) ends at -15 against +3 and at +15 against -1.
+The trim bench's polarity trial is now two test-mode reads at the trial code, 20 ns apart, judged on the second, as the controller reads. The read offsets that the bench bisects stay single reads from rest. With this change `signoff sim signoff/parvis.toml cosim --corner tt --samples 4` gave the same code from both searches on all four samples (sample 1 at +4), with 68 devices' draws compared. The trim bench on tt samples 1 to 4 (`signoff sim signoff/parvis.toml trim --corner tt --samples 4`) found the same codes as before on samples 2 to 4, and +4 on sample 1, whose residual from rest is then -5.44 mV at 1.8 V and 27 C and -7.04 mV at 1.98 V and -40 C, against +1.38 and 3.35 mV at code +3. The step from code +3 to +4 on that sample is 6.8 mV against an average of about 4.1 mV a code, so the code that the controller finds in a run of reads can leave more than 5 mV where a search from rest would not. That figure belongs to the trimmed offset row, which is already pending. The bench still prints first_trial_apart and writes both trial lists to trials.txt, so a sign or bit-order error can be told from a miss at a boundary.
