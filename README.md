@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit ef2a5b0 on a clean clone with an empty HOME (40 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
+Every figure below comes from one `.ci/run` of commit 8b5507c on a clean clone with an empty HOME (45 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -39,8 +39,8 @@ Every figure below comes from one `.ci/run` of commit ef2a5b0 on a clean clone w
 | halfselect_snm | at least 80 mV | 268.4 mV | sf, 125 C, sample 4 of 32 | schematic | met |
 | hold_snm | printed | 553.4 to 743.7 mV | | schematic | |
 | qcrit_ratio | at least 1.5 | 2.517 | ss | schematic | met, and the 2.5 stretch row too |
-| offset_trimmed | at most 5 mV | 8.2 mV | sf, sample 1, at 1.62 V and -40 C | extracted, 16 samples a corner | missed in 9 of 80 samples (0, 0, 1, 6 and 2 at tt, ss, ff, sf and fs), pending after three attempts |
-| offset_raw | printed | -5.7 to 24.2 mV, sigma 5.5 to 6.8 mV a corner | | extracted | |
+| offset_trimmed | at most 5 mV | 8.8 mV | ss, sample 15, at 1.62 V and -40 C | extracted, 16 samples a corner, code found in a run of reads as the controller finds it | missed in 15 of 80 samples (4, 2, 1, 6 and 2 at tt, ss, ff, sf and fs), pending after three attempts |
+| offset_raw | printed | -5.7 to 24.1 mV, sigma 5.5 to 6.8 mV a corner | | extracted | |
 | access_time | at most 6 ns | 4.75 ns | ss | extracted | met |
 | supply_current | at most 150 uA | 156.4 uA | tt | extracted (129.5 uA on the schematic, `signoff sim ... power --schematic` on commit 333a78f) | missed extracted, pending |
 | standby_leakage | at most 25 uA | 8.61 uA | ff | extracted | met |
@@ -48,7 +48,7 @@ Every figure below comes from one `.ci/run` of commit ef2a5b0 on a clean clone w
 | logic_failures, logic_checks, logic_reset_unknown | 0, at least 100, 0 | 0 in 1476 checks, 0 unknown | | RTL around the model in Icarus | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 10.30 ns, 0.105 ns | slow and fast Liberty, 5% derate | stock OpenROAD flow on sky130hd | met |
 | model_split (project) | at least 60 mV | 111.9 mV | fs | model | met |
-| cosim_codes (project) | 0 samples | 1 of 4 | tt, sample 1 (RTL +4, search +3) | RTL in Icarus on the extracted colcore | missed, pending (a read that follows a read decides about 1 mV apart from a read out of rest) |
+| cosim_codes (project) | 0 samples | 0 of 4 | tt | RTL in Icarus on the extracted colcore, against the trim bench's search | met |
 | read_split (project) | at least 60 mV | 469.2 mV | ss, -40 C, sample 14 of 16 | extracted | met |
 | testmode_rows (project) | at most 10% | 0.075% | ff, 125 C | extracted | met |
 | write_spare (project) | at least 30% | 74.1% | sf, sample 1 of 32 | extracted | met |

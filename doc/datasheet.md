@@ -2,7 +2,7 @@
 
 PARVIS is a 256-bit static RAM hard macro for SKY130, organised as 64 words of 4 bits, that reads and writes one word a clock at 50 MHz from 1.62 to 1.98 V over -40 to 125 C. Its 8T cell puts a second access transistor beside each access transistor of a 6T core. RD alone opens the weak read pair, and RD with WR opens all four for a write, so the pull-up can be strong and the cell's critical charge is 2.5 times that of a 4:2:1 6T cell. Each 4-bit word is read through four StrongARM sense amplifiers, one per column group, whose offsets are trimmed by a 5-bit sign-and-magnitude code that a small controller beside the macro finds in test mode and the tester fuses.
 
-Every figure below names the run that made it and whether it comes from the schematic, from colcore drawn and extracted (capacitance only), or from the model. Unless a row says otherwise, the run is the `.ci/run` of commit ef2a5b0 on a clean clone, whose values are in build/signoff/parvis/spec/values.csv of that run. Figures that miss the specification's limit are marked **unmet**.
+Every figure below names the run that made it and whether it comes from the schematic, from colcore drawn and extracted (capacitance only), or from the model. Unless a row says otherwise, the run is the `.ci/run` of commit 8b5507c on a clean clone, whose values are in build/signoff/parvis/spec/values.csv of that run. Figures that miss the specification's limit are marked **unmet**.
 
 ## Function
 
@@ -59,8 +59,8 @@ The bitline split at sae on the same runs is 108 mV or more (fs, 125 C), and wit
 | Critical charge, 8T | ss, 1.62 V, 125 C, 50 ps pulse with 10 ps edges, node to ground | | 26.6 fC | schematic |
 | Critical charge, 6T reference (4:2:1) | the same | | 10.6 fC | schematic |
 | Critical charge ratio | the same | at least 1.5 | 2.52 | schematic |
-| Sense offset before trim | 16 samples a corner | printed | -5.7 to 24.2 mV, sigma 5.5 to 6.8 mV | extracted |
-| Sense offset after trim | code found at 1.8 V and 27 C, held at the corner's own supply and temperature and at 1.62 and 1.98 V by -40 and 125 C | at most 5 mV | 8.2 mV (sf, sample 1, 1.62 V, -40 C), **unmet** in 9 of 80 samples | extracted |
+| Sense offset before trim | 16 samples a corner | printed | -5.7 to 24.1 mV, sigma 5.5 to 6.8 mV | extracted |
+| Sense offset after trim | code found at 1.8 V and 27 C as the controller finds it, held at the corner's own supply and temperature and at 1.62 and 1.98 V by -40 and 125 C | at most 5 mV | 8.8 mV (ss, sample 15, 1.62 V, -40 C), **unmet** in 15 of 80 samples | extracted |
 | Write window to spare, worst of 32 samples | sf, 1.62 V, -40 C | at least 30% | 74.1% | extracted |
 | Static write margin, worst of 32 samples | sf, 1.62 V, -40 C, data-line level at which a mismatched cell flips | at least 100 mV | 562.0 mV | extracted |
 
@@ -72,7 +72,7 @@ The critical charge is the charge of the smallest pulse that flips the cell, fou
 
 ![Offset before and after trim](datasheet_offset.png)
 
-The offset after trim is the largest residual over the six supply and temperature points at which the held code is checked. The step per LSB follows the NMOS threshold corner (about 4 mV at tt, 7.5 mV at sf and 1.8 mV at fs, from codes +8 and -8 on one sample in four), so at sf the rounding of one code alone can leave more than 5 mV. The sense amplifier document gives the analysis and the three attempts at it.
+The offset after trim is the largest residual over the six supply and temperature points at which the held code is checked. The step per LSB follows the NMOS threshold corner (about 4 mV at tt, 7.5 mV at sf and 1.8 mV at fs, from codes +8 and -8 on one sample in four), so at sf the rounding of one code alone can leave more than 5 mV. The amplifier also decides differently in a read that follows a read than in a read out of rest, by about 1 mV at code +4 and by several millivolts at large codes, so the code that the controller finds in its run of reads can leave more than the nearest code would (failure note on the co-simulation at a rounding boundary). The sense amplifier document gives the analysis and the three attempts at it.
 
 ## Model
 
@@ -86,7 +86,7 @@ model/parvis.sv is a real-number SystemVerilog model of the macro with its logic
 | sf | 4.156 | 4.087 | 1.7% | 168.3 |
 | fs | 4.400 | 4.094 | 7.5% | 111.9 |
 
-These are from the model bench in the CI run of ef2a5b0 (the same figures as `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c), with colcore extracted in the transistor read, nominal devices and code 0. The transistor access here is from the model bench's own five-cycle read, so it differs a little from the rw bench's figures above.
+These are from the model bench in the CI run of 8b5507c (the same figures as `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c), with colcore extracted in the transistor read, nominal devices and code 0. The transistor access here is from the model bench's own five-cycle read, so it differs a little from the rw bench's figures above.
 
 ## Trim controller
 
@@ -106,18 +106,18 @@ The trim controller (rtl/trim_ctrl.sv) is synthesisable SystemVerilog placed bes
 
 | Figure | Value | Run |
 |---|---|---|
-| Logic bench around the model | 0 failures in 1476 checks | the CI run of ef2a5b0 |
+| Logic bench around the model | 0 failures in 1476 checks | the CI run of 8b5507c |
 | Reset test, outputs unknown | 0 | the same run |
-| Stock flow on sky130hd, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), 5% derate | 0 routing violations, setup slack 10.30 ns, hold slack 0.105 ns | the CI run of ef2a5b0 |
-| Cells and area | 304 cells (30 flops, 72 taps), 2536 um2 of cells in a 5540 um2 core | the CI run of ef2a5b0 (cells, flops and cell area), and `signoff sim signoff/parvis.toml flow --corner tt` on commit 61501dc (taps and core) |
-| Co-simulation of the RTL on the extracted colcore, 4 samples at tt | 3 of 4 codes equal to the trim bench's search. Sample 1, at 3.51 codes against the rounding boundary of 3.5, ends at +4 against +3, because a read that follows a read decides about 1 mV differently from one out of rest. **Unmet** (project row cosim_codes) | the CI run of ef2a5b0 |
+| Stock flow on sky130hd, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), 5% derate | 0 routing violations, setup slack 10.30 ns, hold slack 0.105 ns | the CI run of 8b5507c |
+| Cells and area | 304 cells (30 flops, 72 taps), 2536 um2 of cells in a 5540 um2 core | the CI run of 8b5507c (cells, flops and cell area), and `signoff sim signoff/parvis.toml flow --corner tt` on commit 61501dc (taps and core) |
+| Co-simulation of the RTL on the extracted colcore, 4 samples at tt | 4 of 4 codes equal to the trim bench's search | the CI run of 8b5507c |
 
 ## Layout
 
-colcore, the four precharges, column mux, write driver and sense amplifier of one column group, is drawn by layout/colcore.tcl at 12.8 by 133.6 um (1706.6 um2). Its configuration (signoff/colcore.toml) passes DRC, LVS, its row at tt, ss, ff and sf, and its planted layout fault, in the CI run of ef2a5b0. The other blocks are not drawn.
+colcore, the four precharges, column mux, write driver and sense amplifier of one column group, is drawn by layout/colcore.tcl at 12.8 by 133.6 um (1706.6 um2). Its configuration (signoff/colcore.toml) passes DRC, LVS, its row at tt, ss, ff and sf, and its planted layout fault, in the CI run of 8b5507c. The other blocks are not drawn.
 
 ![colcore layout](colcore_layout.png)
 
 ## Plots
 
-The four datasheet_*.png plots are generated by doc/datasheet_plots.py from the run folder of the CI run of ef2a5b0 (`python3 doc/datasheet_plots.py build/signoff/parvis ef2a5b0 doc/`, which needs matplotlib). colcore_layout.png is generated by layout/picture.py.
+The four datasheet_*.png plots are generated by doc/datasheet_plots.py from the run folder of the CI run of 8b5507c (`python3 doc/datasheet_plots.py build/signoff/parvis 8b5507c doc/`, which needs matplotlib). colcore_layout.png is generated by layout/picture.py.

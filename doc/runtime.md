@@ -1,36 +1,38 @@
 # Run times
 
-The CI run of commit ef2a5b0 (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 40 minutes (2,388 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 1,862 s in its spec check and 517 s in its faults check (the qcrit, logic and model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took under a second.
+The CI run of commit 8b5507c (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 45 minutes (2,706 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 2,156 s in its spec check and 543 s in its faults check (the qcrit, logic and model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took under a second.
 
 The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one process on one core (the flow takes two), and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time. The fault reruns and colcore's configuration are not in the table.
 
 | Bench | Runs | Total (min) | Longest run (min) | Plan's budget a run (min) |
 |---|---|---|---|---|
-| cosim | 4 | 2.7 | 0.69 | 3.00 |
-| flow | 1 | 1.2 | 1.21 | 6.00 |
-| logic | 1 | 0.0 | 0.00 | 6.00 |
-| march | 1 | 24.9 | 24.87 | 22.00 |
-| model | 5 | 14.4 | 3.55 | 5.00 |
-| power | 1 | 3.7 | 3.68 | 2.00 |
-| qcrit | 1 | 0.1 | 0.12 | 2.00 |
-| rw | 11 | 31.2 | 3.41 | 2.00 |
-| snm | 320 | 3.5 | 0.02 | 0.08 |
-| split | 32 | 14.4 | 0.54 | none |
-| standby | 1 | 1.9 | 1.93 | 1.00 |
-| trim | 80 | 78.8 | 2.03 | 0.67 |
-| write | 32 | 7.9 | 0.32 | none |
-| all | 490 | 184.9 | | |
+| cosim | 4 | 3.8 | 0.97 | 3.00 |
+| flow | 1 | 1.2 | 1.22 | 6.00 |
+| logic | 1 | 0.0 | 0.01 | 6.00 |
+| march | 1 | 26.3 | 26.31 | 22.00 |
+| model | 5 | 14.6 | 3.28 | 5.00 |
+| power | 1 | 3.8 | 3.77 | 2.00 |
+| qcrit | 1 | 0.1 | 0.09 | 2.00 |
+| rw | 11 | 30.5 | 3.18 | 2.00 |
+| snm | 320 | 3.3 | 0.01 | 0.08 |
+| split | 32 | 15.6 | 0.61 | none |
+| standby | 1 | 1.9 | 1.90 | 1.00 |
+| trim | 80 | 103.9 | 2.48 | 0.67 |
+| write | 32 | 9.2 | 0.35 | none |
+| all | 490 | 214.2 | | |
 
 The plan's budgets for cosim, logic, flow and model are from its verification table. measure/runtime.py prints "none" for them, because its budget list predates those benches.
 
+The CI run of the commit before it, ef2a5b0, whose trim bench judged each polarity trial on a single read from rest, took 40 minutes and 185 CPU minutes, with trim at 78.8 minutes. The two reads of each polarity trial cost trim 25 minutes more (32%) and cosim, whose search is the trim bench's, 1.1 minutes more. The other benches, whose decks did not change, took from 2% less (rw) to 16% more (write) than in that run, which is the spread between runs.
+
 ## Against the plan
 
-The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. This run took 185 CPU minutes and the march 24.9 minutes, both inside.
+The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. This run took 214 CPU minutes and the march 26.3 minutes. The total is inside the budget, and the march is 1.3 minutes over its 25.
 
-- The circuit benches (all but cosim, flow, logic and model) took 290 CPU minutes in the CI run of 0a9572d, with the march at 31.1 minutes, and 167 in this one, on the same kind of machine. About 86 of the 124 minutes saved are the write bench's (its largest step, below). The rest is the spread between runs and machines that the plan allows for: march, rw, trim and split each took 15 to 30% less for the same decks.
+- The circuit benches (all but cosim, flow, logic and model) took 290 CPU minutes in the CI run of 0a9572d, with the march at 31.1 minutes, and 167 in the CI run of ef2a5b0, on the same kind of machine. About 86 of the 124 minutes saved are the write bench's (its largest step, below). The rest is the spread between runs and machines that the plan allows for: march, rw, trim and split each took 15 to 30% less for the same decks.
 - The march is the longest single run, and the wall time of the whole run follows it. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. The march's iterations were cut by 17%, short of the 40% that the second round of the design review asked for (below).
 - Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here, and 2 more to colcore's configuration. With 8 whole-macro jobs, runs were killed by the kernel for lack of memory.
-- trim takes 2 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without.
+- trim takes up to 2.5 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without, five of them polarity trials of two reads.
 - The model's planted fault reruns its bench at five corners, and the logic fault reruns the logic bench, inside the 517 s of the faults check.
 
 An earlier CI run, of commit 821425f before colcore was drawn, took 65 minutes and 386 CPU minutes, with the march at 59 minutes. Its march ran 187 cycles with tolerances that were later changed.
@@ -108,4 +110,4 @@ The iterations fall by 91%. Over samples 1 to 4 (from a second run of four sampl
 
 ## Model bench
 
-The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, we expected about 35 CPU minutes in a CI run. In the CI run of ef2a5b0 the five clean runs took 14.4 minutes (131 to 213 CPU s each by the bench's own count), and the faults check with the model's five reruns took 517 s of wall time.
+The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, we expected about 35 CPU minutes in a CI run. In the CI run of ef2a5b0 the five clean runs took 14.4 minutes (131 to 213 CPU s each by the bench's own count), and the faults check with the model's five reruns took 517 s of wall time (14.6 minutes and 543 s in that of 8b5507c).

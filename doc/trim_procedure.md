@@ -50,4 +50,4 @@ The trim itself takes 210 ns and the normal-mode check 5.1 us, so the fuse progr
 
 ## Figures
 
-The timing of the search is that of the controller's logic bench around the macro's model and of the co-simulation against the extracted colcore, which are described in the trim controller document. The access time under 6 ns is from the rw bench, extracted, in the CI run of ef2a5b0 (4.75 ns at ss, 1.62 V and 125 C, and 3.38 ns at tt, 125 C).
+The timing of the search is that of the controller's logic bench around the macro's model and of the co-simulation against the extracted colcore, which are described in the trim controller document. The access time under 6 ns is from the rw bench, extracted, in the CI run of 8b5507c (4.75 ns at ss, 1.62 V and 125 C, and 3.38 ns at tt, 125 C).

@@ -15,3 +15,6 @@ The read out of rest differs because of the amplifier's tail. At the operating p
 ## Fix
 
 The trim bench's polarity trial is now two test-mode reads at the trial code, 20 ns apart, judged on the second, as the controller reads. The read offsets that the bench bisects stay single reads from rest. With this change `signoff sim signoff/parvis.toml cosim --corner tt --samples 4` gave the same code from both searches on all four samples (sample 1 at +4), with 68 devices' draws compared. The trim bench on tt samples 1 to 4 (`signoff sim signoff/parvis.toml trim --corner tt --samples 4`) found the same codes as before on samples 2 to 4, and +4 on sample 1, whose residual from rest is then -5.44 mV at 1.8 V and 27 C and -7.04 mV at 1.98 V and -40 C, against +1.38 and 3.35 mV at code +3. The step from code +3 to +4 on that sample is 6.8 mV against an average of about 4.1 mV a code, so the code that the controller finds in a run of reads can leave more than 5 mV where a search from rest would not. That figure belongs to the trimmed offset row, which is already pending. The bench still prints first_trial_apart and writes both trial lists to trials.txt, so a sign or bit-order error can be told from a miss at a boundary.
+
+The CI run of 8b5507c ran every corner with the new polarity trial. The cosim row holds on all four samples, and the trimmed offset row misses on 15 of 80 samples (4, 2, 1, 6 and 2 at tt, ss, ff, sf and fs), worst 8.8 mV at ss sample 15, against 9 of 80 and 8.2 mV with the search from rest in the CI run of ef2a5b0. Samples with a large raw offset moved most. ss sample 15 (raw 24.1 mV, about 9 codes at 2.7 mV a code) now drops the trial at +8 and ends at +5 with 6.1 mV left at 1.8 V and 27 C, so at large codes the history is worth several millivolts, more than the 1 mV measured at +4 on tt sample 1. The likely reason, not yet measured at large codes, is that the inner nodes of every enabled finger recover through the input pair in subthreshold after each read as the tail does, so the more fingers are on, the more the history moves the decision. The next change is in the amplifier: reset the tail and the finger nodes during the precharge, so that every read starts from the same state, and then measure the residual in a run of reads as well as from rest.
+
