@@ -23,7 +23,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
      - A finger's correction scales with the input overdrive, the mismatch does not, so a held code drifts over supply and temperature.
      - serious
      - Input pair at 3 um2 a side. The trim bench holds the code and bisects the residual at 1.62 and 1.98 V by -40 and 125 C. The step per LSB still moves from 0.83 to 3.05 mV over corners and temperature, which is an open point of the sense amplifier.
-     - trim bench, row offset_trimmed at every corner with 16 samples. The row is missed (12.5 mV worst, in signoff/pending), mainly because the raw offset sigma is 13 to 19 mV against its 3 mV budget (sense amplifier document).
+     - trim bench, row offset_trimmed at every corner with 16 samples. The row is missed (8.8 mV worst on the extracted colcore in the CI run of 8b5507c, in signoff/pending), because the raw offset sigma is 5.5 to 6.8 mV against its 3.5 mV budget, the step follows the NMOS corner (V1, V2), and a read after a read decides differently from a read out of rest (R7).
    * - R3
      - A minimum unit finger at the pair's own L is worth 100 mV or more, so no code lands within 5 mV.
      - serious
