@@ -58,6 +58,12 @@ def stamp(run, commit):
     return {"Software": "doc/datasheet_plots.py", "Description": f"generated from the signoff run of commit {commit} in {run}"}
 
 
+def save(figure, out, name, run, commit):
+    figure.tight_layout()
+    figure.savefig(Path(out) / name, dpi=90, metadata=stamp(run, commit))
+    plt.close(figure)
+
+
 def butterfly(run, table, commit, out):
     rows = {"hold": "hold_snm", "read": "read_snm", "hs": "halfselect_snm"}
     titles = {"hold": "Hold", "read": "Read", "hs": "Half-selected"}
@@ -75,9 +81,7 @@ def butterfly(run, table, commit, out):
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("qb (V)", fontsize=8)
     figure.suptitle(f"Butterfly curves of the worst sample, schematic (run of {commit})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(Path(out) / "datasheet_butterfly.png", dpi=90, metadata=stamp(run, commit))
-    plt.close(figure)
+    save(figure, out, "datasheet_butterfly.png", run, commit)
 
 
 def strikes(folder, cell):
@@ -107,9 +111,7 @@ def qcrit(run, commit, out):
     axis.set_title(f"Critical charge search at ss, 1.62 V, 125 C, schematic (run of {commit})", fontsize=8)
     axis.legend(fontsize=7)
     axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(Path(out) / "datasheet_qcrit.png", dpi=90, metadata=stamp(run, commit))
-    plt.close(figure)
+    save(figure, out, "datasheet_qcrit.png", run, commit)
 
 
 def offsets(run, table, commit, out):
@@ -128,9 +130,7 @@ def offsets(run, table, commit, out):
     axis.set_ylim(0, 1.2 * max(max(trimmed.values()), 5))
     axis.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(Path(out) / "datasheet_offset.png", dpi=90, metadata=stamp(run, commit))
-    plt.close(figure)
+    save(figure, out, "datasheet_offset.png", run, commit)
 
 
 def access(run, commit, out):
@@ -151,9 +151,7 @@ def access(run, commit, out):
     axis.set_title(f"Read access time, extracted colcore (run of {commit})", fontsize=8)
     axis.legend(fontsize=7)
     axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(Path(out) / "datasheet_access.png", dpi=90, metadata=stamp(run, commit))
-    plt.close(figure)
+    save(figure, out, "datasheet_access.png", run, commit)
 
 
 def main(run, commit, out):
