@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from measure import trim
-from measure.ngspice import Session, SimulationError, header, measured, run, workdir
+from measure.ngspice import Session, SimulationError, header, iterations, measured, run, workdir
 
 ROOT = trim.ROOT
 RTL = ROOT / "rtl" / "trim_ctrl.sv"
@@ -253,10 +253,6 @@ def mismatched(first, second):
     if set(first) != set(second):
         raise CosimError("the two decks printed different probes")
     return [name for name in first if first[name] != second[name]]
-
-
-def iterations(text):
-    return int(measured(text, "Transient iterations"))
 
 
 def cpu_seconds():

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from measure import stimulus, trim
-from measure.ngspice import Session, SimulationError, header, measured, run, workdir
+from measure.ngspice import Session, SimulationError, header, iterations, measured, run, workdir
 from measure.stimulus import BITS, EDGE, PERIOD, Cycle
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,14 +96,6 @@ def percent(model, transistors):
     if not transistors > 0:
         raise ModelError(f"transistor access time {transistors} is no delay")
     return 100 * abs(model - transistors) / transistors
-
-
-def iterations(text):
-    """The last transient iteration count that ngspice's rusage printed."""
-    counts = re.findall(r"(?m)^Transient iterations\s*=\s*(\d+)", text)
-    if not counts:
-        raise SimulationError("ngspice printed no transient iteration count")
-    return int(counts[-1])
 
 
 # Block runs

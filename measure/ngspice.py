@@ -136,3 +136,11 @@ def measured(text, name):
     if value != value or value in (float("inf"), float("-inf")):
         raise SimulationError(f"the run printed {name} = {lines[-1]}, which is no number")
     return value
+
+
+def iterations(text):
+    """The last transient iteration count that ngspice's rusage printed."""
+    counts = re.findall(r"(?m)^Transient iterations\s*=\s*(\d+)", text)
+    if not counts:
+        raise SimulationError("ngspice printed no transient iteration count")
+    return int(counts[-1])
