@@ -205,11 +205,16 @@ proc decode {bit inv kind en_p en_n} {
 # Each pair of rows lists its tracks in mirrored order, so that the two sides see the same wiring.
 # The latch PMOS share one abutted row next to the tail device, which keeps sae short. In both input
 # rows dl and dlb take the tracks nearest the devices, so that sae never runs beside one data line only.
-row latch_n1 nfet {vss outp outn} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
-row latch_n2 nfet {vss outn outp} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
+# The outputs' tracks in latch_n1 span the centre and those in latch_n2 do not, so each row's vss track
+# has a long output track beside it in one channel and a short one in the other: outp in the gate
+# channel of latch_n2 and the source-drain channel of latch_n1, outn in the other two. dlb is the
+# nearer data line to sae in input_a, because the tail device sits between two dlb devices and that
+# coupling (about 0.08 fF) is not in the tracks.
+row latch_n1 nfet {vss outn outp} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
+row latch_n2 nfet {vss outp outn} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
 row latch_p pfet {outp sae outn} {vdd {outp outn} {dp dn}} {MRSTDP = MRSTOUTP MPLATN = MPLATP MRSTOUTN = MRSTDN}
-row input_a nfet {dl dlb vss sae} {tail vss dp dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
-row input_b nfet {dlb dl vss} {tail vss dn dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
+row input_a nfet {dlb dl vss sae} {tail vss dp dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
+row input_b nfet {dl dlb vss} {tail vss dn dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
 
 # Trim block in four rows, each side the mirror of the other
 # The bit 3 fingers and the other switches are flipped, gates down. The two finger rows then face each
@@ -250,14 +255,16 @@ decode h M enh enph ennh
 
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
 # dp and dn keep one place away from the data lines to limit kickback onto them, and sae has a spine
-# on each side so that it couples equally into outp and outn. All sixteen places are taken across the
+# on each side so that it couples equally into outp and outn. tail has one on each side as well, in
+# the places that enph and ennh leave above the decode: with one spine right of the centre, dn, dlb
+# and the x-nodes of the n side carried 0.16, 0.04 and 0.07 fF more to tail than their twins. All sixteen places are taken across the
 # trim rows, so vdd runs on metal4 over the vss spine and lands at 6.8 um, clear of the tail below.
 # The data lines run on metal4 as well, further from the tracks they cross on their way down.
 array set spine {
     dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.0
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
-    dp 2.0    outp 3.6  sae {5.2 7.6}  tail 6.8  outn 9.2  dn 10.8
+    dp 2.0    outp 3.6  sae {5.2 7.6}  tail {5.2 7.6}  outn 9.2  dn 10.8
     enp0 1.2  enp2 2.8  enp1 3.6   enp3 4.4   enph 5.2
     ennh 7.6  enn3 8.4  enn1 9.2   enn2 10.0  enn0 11.6
     t4 0.4    t4b 12.4
