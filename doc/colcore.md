@@ -40,9 +40,32 @@ Every device size is a line in the table at the top of the script (type, total W
 | Trim units | Each finger and its switch has its mirror image on the other side of the row's centre tap |
 | Amplifier and trim rows | Drawn as mirror images about the centre line, sources and drains included |
 | Amplifier tracks | Each pair of amplifier rows lists its tracks in mirrored order (outn, dp, dn, outp above outp, dn, dp, outn), so each net sees the same neighbours as its twin. In both input rows dl and dlb take the tracks nearest the devices |
-| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. sae has a spine on each side. dp and dn keep one place away from the data lines |
+| Spines | dl and dlb, dp and dn, outp and outn, and each enable pair sit at mirrored places. sae and tail each have a spine on each side, at 5.2 and 7.6 um. dp and dn keep one place away from the data lines |
 
-Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone. The sides are still not identical, because the centre line has the vss spine on one side and the tail spine and the vdd landings on the other. outn carries 0.3 fF more than outp, and the offset is -0.1 to 1.4 mV (table below).
+Dummies have gate, source and drain on vss, and LVS drops them. The amplifier is very sensitive to wiring on its inner nodes. On the schematic, 1.2 fF more on outp moves the input offset by 8 mV and 0.9 fF more on dp moves it by -4 mV. The first layout with mirrored devices but plain track orders had 17.6 mV of offset at tt from wiring alone.
+
+With the lines floating before sae, as in a read, the offset also takes in every coupling of sae, tail and the outputs that kicks one data line more than the other. On the layout of commit 3211c80 the floating-line bench read -2.8 to -3.3 mV, against -0.1 to 1.4 mV with held lines. Summed over build/extracted/colcore.spice (`signoff extract signoff/colcore.toml`), the twins differed as follows.
+
+| Coupling | 3211c80 | ab9ea00 |
+|---|---|---|
+| sae to dl, dlb | 0.070, 0.178 fF | 0.075, 0.157 fF |
+| sae to dp, dn | 0.120, 0.076 fF | 0.119, 0.075 fF |
+| sae to outp, outn | 0.869, 0.824 fF | 0.869, 0.824 fF |
+| outp, outn to vss | 3.900, 4.214 fF | 4.095, 4.030 fF |
+| outp to dp, outn to dn | 1.321, 1.432 fF | 1.321, 1.448 fF |
+| outp, outn in all | 9.275, 9.646 fF | 9.630, 9.525 fF |
+| tail to dp, dn | 2.774, 2.932 fF | 3.162, 3.122 fF |
+| tail to dl, dlb | 1.550, 1.597 fF | 1.773, 1.737 fF |
+| tail to xp3, xn3 and xph, xnh | 1.561, 1.629 and 0.156, 0.184 fF | within 0.01 fF |
+| dl, dlb to vss | 9.131, 9.625 fF | 9.161, 9.682 fF |
+| dl, dlb in all | 23.260, 23.343 fF | 23.304, 23.319 fF |
+| dp, dn in all | 19.449, 19.450 fF | 19.612, 19.602 fF |
+| tail in all | 23.8 fF | 26.7 fF |
+| x-nodes | within 0.04 fF of their twins | within 0.04 fF |
+
+To find which of these counted, we replaced the couplings of a group in the extracted netlist of 3211c80 by the mean of each and its mirror twin and ran the floating-line bench at tt (-2.84 mV as drawn, 0.03 mV with every coupling so replaced). sae to the data lines was worth -3.4 mV, the outputs to dp and dn +2.8 mV, sae to the outputs +1.8 mV, the outputs to vss -1.8 mV, the data lines' other couplings -1.1 mV, sae to dp and dn -0.5 mV and tail to dp and dn -0.3 mV. The contributions of about 3 mV each cancelled to -2.8 mV. On that netlist 0.1 fF between sae and one data line moves the offset by about 2.5 mV.
+
+Only part of this is the centre line. The vss spine at 6.0 um and the tail spine at 6.8 um gave tail its excess on the n side, but the outputs' excess to vss came from the track orders of the latch rows: the outputs' tracks in latch_n1 cross the centre (4.1 um) and those in latch_n2 do not (2.3 um), so the mirrored track orders put outn beside vss for 6.9 um and outp for 3.8 um. sae meets dlb more than dl mostly in input_a itself, where the tail device sits between two dlb devices, and only about 0.02 fF of it was in the tracks. Commit ab9ea00 therefore (1) splits the tail spine into two mirrored halves at 5.2 and 7.6 um, the places that enph and ennh leave above the decode, (2) swaps the gate channel orders of latch_n1 and latch_n2 so that each output has one long and one short track beside vss, and (3) swaps dl and dlb in the gate channels of both input rows, so that dl is the data line nearer sae in input_a and the track coupling works against the device's. vss and the vdd landings still sit left and right of the centre: with all sixteen places taken across the trim rows, a vss spine on the centre line would leave no room on metal3 for vdd's landings. The 2.9 fF more on tail adds about 0.4 uA to the macro's supply current at the 0.15 uA per fF found below, and 15 to 31 ps to the decision.
 
 The amplifier also responds to the edge of sae. While the latch PMOS filled two rows at the top of the latch, sae ran past both outputs, and the enp3 and enn3 spines were carried up as shields between them. With the latch PMOS next to the tail device, sae only meets the outputs in latch_p and the shields were dropped. sae must not run beside one data line only, which once put the offset at -5.7 mV (doc/failures/colcore-sae-data-line.md). Any change to the spines or track orders of the amplifier and the data lines should be checked with the offset row at every corner.
 
@@ -65,7 +88,7 @@ All figures come from the extracted layout (parasitics "c") unless marked as sch
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, Magic extraction and netgen | match |
 | Area (colcore.area_um2) | 1706.6 um2 |
-| Wiring capacitance (colcore.wiring_fF) | 434 fF |
+| Wiring capacitance (colcore.wiring_fF) | 435.8 fF (433.6 fF before the tail spine was split, commit ab9ea00) |
 | Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
 
 The figures below were summed over the coupling capacitors of each net in build/extracted/colcore.spice. The first column is the 190.4 um core with the trim units in eight rows, the second the 161 um core with the trim block in four rows (commit 24ff4ea).
@@ -97,13 +120,13 @@ benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the
 
 The extracted column comes from `signoff run signoff/colcore.toml`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle, and ss meets it by 1.19 ns. The wiring on dp, dn, outp, outn and tail adds about 0.3 ns at ss to the decision of the current-limited amplifier, which the macro's access time must absorb, so the amplifier's sizing should be judged on the extracted netlist.
 
-benches/colcore_offset.sp runs the same read ten times and bisects the split at which the column group reads the other way. With no mismatch in the models this offset comes from the wiring alone, and the row holds it within 3 mV.
+benches/colcore_offset.sp reads as the macro reads, at the trim bench's timing (measure/trim.py). preb is released at 1 ns and sae rises about 1.2 ns later, both through ctrl's preb_driver and sae_driver (spice/ctrl.sp) from 100 ps edges, with the 7.7 fF sae wire. A small PMOS on each of bl0 and blb0 pulls it towards its source from 1.1 to 1.7 ns and then turns off, so the lines float for the last 0.5 ns before sae. Sixteen idle cells hold a checkerboard on the selected lines, and the bitline wire and the output latch are the same as in the read bench. The control block lowers one source by the split and bisects it in nine steps over +-16 mV to a bracket of 62.5 uV. A positive offset is a split v(blb0) - v(bl0) that must be exceeded for the column group to read bl low, which is the trim bench's offset_raw with its sign turned. With no mismatch in the models this offset comes from the wiring alone, and the row holds it within 3 mV. The bench before commit 6ba15d2 held the lines through 5 kohm right through sae and drove sae from a small inverter, so it absorbed the kickback of sae, tail and the outputs onto the data lines, and saw none of the offset below (doc/failures/colcore-offset-held-lines.md).
 
-| Corner | Offset, extracted |
-|---|---|
-| tt | 0.32 mV |
-| ss | 1.38 mV |
-| ff | 0.09 mV |
-| sf | -0.09 mV |
+| Corner | Held lines, 3211c80 | Floating lines, 6ba15d2 (layout of 3211c80) | Floating lines, ab9ea00 |
+|---|---|---|---|
+| tt | 0.32 mV | -2.84 mV | 0.84 mV |
+| ss | 1.38 mV | -2.84 mV | 1.34 mV |
+| ff | 0.09 mV | -3.28 mV | 0.84 mV |
+| sf | -0.09 mV | -3.09 mV | 0.66 mV |
 
-These come from the same `signoff run signoff/colcore.toml -j 2`. The same bisection on the schematic gave 0.02 mV at tt.
+Each column comes from `make netlists layout` and `signoff run signoff/colcore.toml -j 2` on its commit. The floating-line bench on the schematic gave -0.03 mV at tt (`signoff sim signoff/colcore.toml offset --corner tt --schematic`, bench of 6ba15d2). At ab9ea00 the read bench's decisions are 987, 1837, 940 and 875 ps at tt, ss, ff and sf.
