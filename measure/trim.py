@@ -1,5 +1,6 @@
 """Sense-amplifier trim on colcore: the controller's code search in test mode, then the residual offset held over supply and temperature."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,14 +11,23 @@ ROOT = Path(__file__).resolve().parents[1]
 NOMINAL = (1.8, 27.0)
 ENDS = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
 MAGNITUDE_BITS = 4
+# Every step is held to STEP, idle precharge included. A maximum step of 50 ps moved the bisected offsets by up
+# to 0.16 mV and one of 0.2 ns by up to 2.4 mV on tt sample 1, so the step stays fixed.
 STEP = "20p"
 STOP = 5.6e-9
 LATE = (9.5e-9, 9.6e-9)
 READ_AT = 5.5e-9
 PERIOD = 20e-9
 RESOLUTION = 0.25e-3
+FINE = 0.0625e-3
 LSB_GUESS = 1.3e-3
 CELLS = 16
+
+# The second read's threshold is bracketed this tightly around its guess, since it sits near the read from rest.
+HISTORY_WIDTH = 0.25e-3
+
+# Bit weights cost nine fine bisections a sample, so they run at these corners only.
+WEIGHT_CORNERS = ("tt", "sf")
 
 # Steps per LSB cost four offsets a temperature end, so they run on one sample in four.
 STEP_SAMPLES = 4
@@ -131,10 +141,11 @@ def edges(vdd, force, reads=1):
     """PWL points of preb, sae and the split device's gate at this supply.
 
     With reads above 1 the read repeats every PERIOD, as at 50 MHz: the precharge returns 10 ns after each
-    release and sae falls 1 ns later, as at the falling clock edge, and the last read is the one judged.
+    release and sae falls 1 ns later, as at the falling clock edge, and the last read is the one judged. The split
+    device pulls the lines apart in every read, so a read offset in the second read follows a read of the same split.
     """
     on = vdd if force else 0.0
-    preb, sae = [f"0 {vdd:g}"], [f"0 {vdd:g}"]
+    preb, sae, split = [f"0 {vdd:g}"], [f"0 {vdd:g}"], ["0 0"]
     for read in range(reads):
         start = read * PERIOD * 1e9
         if read:
@@ -142,8 +153,8 @@ def edges(vdd, force, reads=1):
             sae.append(f"{start - 9:g}n 0 {start - 8.9:g}n {vdd:g}")
         preb.append(f"{start + 1:g}n {vdd:g} {start + 1.1:g}n 0")
         sae.append(f"{start + 2.1:g}n {vdd:g} {start + 2.2:g}n 0")
-    return {"preb": " ".join(preb), "sae": " ".join(sae),
-            "force": f"0 0 1.0n 0 1.1n {on:g} 1.6n {on:g} 1.7n 0"}
+        split.append(f"{start + 1:.1f}n 0 {start + 1.1:.1f}n {on:g} {start + 1.6:.1f}n {on:g} {start + 1.7:.1f}n 0")
+    return {"preb": " ".join(preb), "sae": " ".join(sae), "force": " ".join(split)}
 
 
 def deck(header_text, vdd=NOMINAL[0]):
@@ -258,8 +269,8 @@ class Bench:
         # than a read from rest does, and that moves the decision by about 1 mV. Two reads match it.
         return self.trial(*NOMINAL, signed(sign, magnitude), True, 0.0, reads=2)
 
-    def offset(self, vdd, temp, code, guess=0.0, width=2e-3):
-        return threshold(lambda split: self.trial(vdd, temp, code, False, split), guess, width)
+    def offset(self, vdd, temp, code, guess=0.0, width=2e-3, reads=1, tm=False, resolution=RESOLUTION):
+        return threshold(lambda split: self.trial(vdd, temp, code, tm, split, True, reads), guess, width, resolution)
 
 
 def outputs(time):
@@ -296,6 +307,68 @@ def largest(residuals):
     return max(residuals, key=lambda point: abs(residuals[point]))
 
 
+def finite(value, what):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"{what} is {value!r}, which is no number")
+    return value
+
+
+def worse(rest, second):
+    """The residual of larger magnitude of a read from rest and the second of two reads. A tie keeps rest."""
+    return second if abs(finite(second, "the second read's residual")) > abs(finite(rest, "the residual from rest")) else rest
+
+
+def judged(rest, second):
+    """The worse of the two histories at every supply and temperature. Both must cover the same points."""
+    if set(rest) != set(second):
+        raise TrimError(f"residuals from rest at {sorted(rest)} but after a read at {sorted(second)}")
+    return {point: worse(rest[point], second[point]) for point in rest}
+
+
+def history(rest, second):
+    """The largest difference between the two histories over every supply and temperature."""
+    if not rest or set(rest) != set(second):
+        raise TrimError("the two histories do not cover the same points")
+    return max(abs(finite(second[point], "a residual") - finite(rest[point], "a residual")) for point in rest)
+
+
+def weight_codes():
+    return [sign * (1 << bit) for bit in range(MAGNITUDE_BITS) for sign in (1, -1)]
+
+
+def weights(offsets):
+    """Each bit's weight as a fraction of its binary share, and the mean LSB (V), from offsets by code.
+
+    A code c moves the offset by -c LSB, so (offset(0) - offset(c)) / c is one LSB from either side. The mean
+    of the eight is the sample's LSB. A bit that pulls the wrong way gets a negative weight.
+    """
+    missing = [code for code in [0] + weight_codes() if code not in offsets]
+    if missing:
+        raise TrimError(f"no offset at code {missing[0]}")
+    zero = finite(offsets[0], "the offset at code 0")
+    steps = {code: (zero - finite(offsets[code], f"the offset at code {code}")) / code for code in weight_codes()}
+    lsb = sum(steps.values()) / len(steps)
+    if lsb <= 0:
+        raise TrimError(f"the mean LSB is {lsb * 1e3:g} mV, so the code does not correct the offset")
+    return {code: step / lsb for code, step in steps.items()}, lsb
+
+
+def weight_error(found):
+    """The worst deviation of a weight from 1, in percent."""
+    if len(found) != len(weight_codes()):
+        raise TrimError(f"{len(found)} bit weights, not {len(weight_codes())}")
+    return 100 * max(abs(finite(value, "a bit weight") - 1) for value in found.values())
+
+
+def half_unit(tested, zero, lsb):
+    """The half unit's weight in LSB. tm high with sign 0 puts it on the inn side, which raises the offset."""
+    return (finite(tested, "the offset with tm high") - finite(zero, "the offset at code 0")) / lsb
+
+
+def weights_wanted(corner):
+    return corner in WEIGHT_CORNERS
+
+
 def label(vdd, temp):
     """A figure name for a supply and temperature, such as 1v62_m40c."""
     return f"{vdd:.2f}".replace(".", "v") + ("_m" if temp < 0 else "_") + f"{abs(temp):.0f}c"
@@ -309,6 +382,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     seed = os.environ.get("SIGNOFF_SEED", "1")
+    corner = os.environ["SIGNOFF_CORNER"]
 
     with Session(deck(header()), "trim") as session:
         bench = Bench(session)
@@ -317,13 +391,27 @@ def main():
         sign, magnitude = search(bench.polarity)
         code = signed(sign, magnitude)
 
-        # residual in a read with the code held, bracketed from what is known so far
-        nominal = bench.offset(*NOMINAL, code, 0.0, LSB_GUESS)
-        raw = bench.offset(*NOMINAL, 0, nominal + code * LSB_GUESS, 3e-3)
+        # residual with the code held, from rest and in the second of two reads, bracketed from what is known
+        nominal = bench.offset(*NOMINAL, code, 0.0, LSB_GUESS, resolution=FINE)
+        after = bench.offset(*NOMINAL, code, nominal, 2 * HISTORY_WIDTH, reads=2, resolution=FINE)
+        raw = bench.offset(*NOMINAL, 0, nominal + code * LSB_GUESS, 3e-3, resolution=FINE)
         lsb = (raw - nominal) / code if code else LSB_GUESS
-        residuals = {NOMINAL: nominal}
+        rest, second = {NOMINAL: nominal}, {NOMINAL: after}
         for point in conditions(vdd, temp)[1:]:
-            residuals[point] = bench.offset(*point, code, nominal, 1.5e-3)
+            rest[point] = bench.offset(*point, code, nominal, 1.5e-3)
+            second[point] = bench.offset(*point, code, rest[point] + after - nominal, HISTORY_WIDTH, reads=2)
+
+        # bit weights and half unit from rest at 1.8 V and 27 C
+        offsets = {}
+        if weights_wanted(corner):
+            offsets[0] = raw
+            estimate = lsb if code else LSB_GUESS
+            for step_code in weight_codes():
+                offsets[step_code] = bench.offset(*NOMINAL, step_code, raw - step_code * estimate, 2e-3,
+                                                  resolution=FINE)
+                done = [(raw - offsets[known]) / known for known in offsets if known]
+                estimate = max(sum(done) / len(done), 0.2e-3)
+            tested = bench.offset(*NOMINAL, 0, raw + 0.5 * estimate, 2e-3, tm=True, resolution=FINE)
 
         # step per LSB at both temperature ends
         steps = {}
@@ -334,15 +422,28 @@ def main():
                 minus = bench.offset(vdd, cold_or_hot, -8, zero + 8 * lsb, 3e-3)
                 steps[name] = ((minus - plus) / 16, (minus - zero) / 8, (zero - plus) / 8)
 
+    residuals = judged(rest, second)
     worst = largest(residuals)
     print(f"trim_code = {code}")
     print(f"offset_raw_mv = {raw * 1e3:.4f}")
-    print(f"residual_nominal_mv = {residuals[NOMINAL] * 1e3:.4f}")
-    for point, value in residuals.items():
-        print(f"residual_{label(*point)}_mv = {value * 1e3:.4f}")
+    print(f"residual_nominal_mv = {nominal * 1e3:.4f}")
+    print(f"residual_nominal_second_mv = {after * 1e3:.4f}")
+    for point in rest:
+        print(f"residual_{label(*point)}_mv = {rest[point] * 1e3:.4f}")
+        print(f"residual_{label(*point)}_second_mv = {second[point] * 1e3:.4f}")
     print(f"offset_trimmed_mv = {abs(residuals[worst]) * 1e3:.4f}")
     print(f"worst_vdd = {worst[0]:g}")
     print(f"worst_temp = {worst[1]:g}")
+    print(f"worst_reads = {1 if residuals[worst] == rest[worst] else 2}")
+    print(f"history_nominal_mv = {(after - nominal) * 1e3:.4f}")
+    print(f"history_mv = {history(rest, second) * 1e3:.4f}")
+    if offsets:
+        found, lsb_mean = weights(offsets)
+        for step_code, value in found.items():
+            print(f"weight_bit{abs(step_code).bit_length() - 1}_{'plus' if step_code > 0 else 'minus'} = {value:.4f}")
+        print(f"bit_weight_error_pct = {weight_error(found):.2f}")
+        print(f"lsb_mean_mv = {lsb_mean * 1e3:.4f}")
+        print(f"half_unit_lsb = {half_unit(tested, raw, lsb_mean):.4f}")
     for name, (mean, minus_half, plus_half) in steps.items():
         print(f"step_{name}_mv = {mean * 1e3:.4f}")
         print(f"step_{name}_minus_mv = {minus_half * 1e3:.4f}")

@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from measure.ngspice import SimulationError
-from measure.trim import (RESOLUTION, ROOT, TrimError, bits, column, conditions, deck, decision, largest, search,
-                          settings, signed, steps_wanted, threshold)
+from measure.trim import (RESOLUTION, ROOT, TrimError, bits, column, conditions, deck, decision, edges, half_unit,
+                          history, judged, largest, search, settings, signed, steps_wanted, threshold, weight_codes,
+                          weight_error, weights, weights_wanted, worse)
 
 CASES = Path(__file__).parent / "cases" / "trim"
 
@@ -243,3 +244,135 @@ def test_an_undecided_polarity_trial_is_read_again_after_its_second_read():
     assert Bench(session).polarity(0, 0) is True
     assert "tran 20p 29.6n" in session.batches[1]
     assert any("at=29.5n" in line for line in session.batches[1])
+
+
+def test_worse_history_in_both_orders():
+    assert worse(-4.1e-3, 3.2e-3) == -4.1e-3
+    assert worse(3.2e-3, -4.1e-3) == -4.1e-3
+    assert worse(1.0e-3, 1.5e-3) == 1.5e-3
+    assert worse(1.5e-3, 1.0e-3) == 1.5e-3
+
+
+def test_judged_takes_the_worse_history_at_each_point():
+    rest = {(1.8, 27.0): -5.4e-3, (1.98, -40.0): -4.0e-3}
+    second = {(1.8, 27.0): -5.2e-3, (1.98, -40.0): -7.0e-3}
+    residuals = judged(rest, second)
+    assert residuals == {(1.8, 27.0): -5.4e-3, (1.98, -40.0): -7.0e-3}
+    assert largest(residuals) == (1.98, -40.0)
+    assert largest(judged(second, rest)) == (1.98, -40.0)
+    assert history(rest, second) == pytest.approx(3.0e-3)
+    assert history(second, rest) == pytest.approx(3.0e-3)
+
+
+def test_a_missing_history_fails():
+    rest = {(1.8, 27.0): -5.4e-3, (1.98, -40.0): -4.0e-3}
+    with pytest.raises(TrimError):
+        judged(rest, {(1.8, 27.0): -5.2e-3})
+    with pytest.raises(TrimError):
+        history(rest, {(1.8, 27.0): -5.2e-3})
+    with pytest.raises(TrimError):
+        history({}, {})
+
+
+def test_a_garbled_residual_fails():
+    with pytest.raises(TrimError):
+        worse(float("nan"), 1e-3)
+    with pytest.raises(TrimError):
+        worse(1e-3, float("inf"))
+    with pytest.raises(TrimError):
+        judged({(1.8, 27.0): 1e-3}, {(1.8, 27.0): None})
+
+
+def weight_case(name):
+    """Offsets (V) by code with tm low, and the offset at code 0 with tm high, of one case."""
+    with open(CASES / "bit_weights.csv") as table:
+        rows = [row for row in csv.DictReader(table) if row["case"] == name]
+    offsets = {int(row["code"]): float(row["offset_mv"]) * 1e-3 for row in rows if row["tm"] == "0"}
+    tested = [float(row["offset_mv"]) * 1e-3 for row in rows if row["tm"] == "1"]
+    return offsets, tested[0]
+
+
+def test_binary_bits_weigh_one():
+    offsets, tested = weight_case("binary")
+    found, lsb = weights(offsets)
+    assert lsb == pytest.approx(2.5e-3)
+    assert all(value == pytest.approx(1.0) for value in found.values())
+    assert weight_error(found) == pytest.approx(0.0, abs=1e-9)
+    assert half_unit(tested, offsets[0], lsb) == pytest.approx(0.6)
+
+
+def test_a_bit_of_twice_its_share_shows():
+    # bit 2 on the plus side moves 20 mV where 10 mV is binary; the mean LSB is then 2.8125 mV
+    offsets, tested = weight_case("bit2_double")
+    found, lsb = weights(offsets)
+    assert lsb == pytest.approx(2.8125e-3)
+    assert found[4] == pytest.approx(16 / 9)
+    assert found[-4] == pytest.approx(8 / 9) and found[1] == pytest.approx(8 / 9)
+    assert weight_error(found) == pytest.approx(700 / 9)
+    assert half_unit(tested, offsets[0], lsb) == pytest.approx(1.5 / 2.8125)
+
+
+def test_a_bit_with_a_swapped_sign_shows():
+    offsets, tested = weight_case("bit1_swapped")
+    found, lsb = weights(offsets)
+    assert lsb == pytest.approx(1.875e-3)
+    assert found[-2] == pytest.approx(-4 / 3)
+    assert found[2] == pytest.approx(4 / 3)
+    assert weight_error(found) == pytest.approx(700 / 3)
+
+
+def test_a_half_unit_on_the_wrong_side_is_negative():
+    assert half_unit(8.1e-3, 9.6e-3, 2.5e-3) == pytest.approx(-0.6)
+
+
+def test_a_missing_or_garbled_weight_offset_fails():
+    with pytest.raises(TrimError, match="code -8"):
+        weights(weight_case("bit3_missing")[0])
+    with pytest.raises(TrimError):
+        weights(weight_case("garbled")[0])
+    with pytest.raises(TrimError):
+        weight_error({1: 1.0, -1: 1.0})
+    with pytest.raises(TrimError):
+        half_unit(float("nan"), 9.6e-3, 2.5e-3)
+
+
+def test_a_code_that_raises_the_offset_fails():
+    offsets, _ = weight_case("binary")
+    with pytest.raises(TrimError):
+        weights({code: -value for code, value in offsets.items()})
+
+
+def test_weights_cover_each_bit_on_each_side():
+    assert sorted(weight_codes()) == [-8, -4, -2, -1, 1, 2, 4, 8]
+
+
+def test_weights_run_at_tt_and_one_more_corner():
+    assert weights_wanted("tt") and weights_wanted("sf")
+    assert not weights_wanted("ss") and not weights_wanted("ff") and not weights_wanted("fs")
+
+
+def test_the_split_is_applied_in_every_read():
+    force = edges(1.8, True, 2)["force"]
+    assert force == "0 0 1.0n 0 1.1n 1.8 1.6n 1.8 1.7n 0 21.0n 0 21.1n 1.8 21.6n 1.8 21.7n 0"
+    assert "1.8" not in edges(1.8, False, 2)["force"]
+
+
+def test_a_read_offset_in_the_second_read_is_two_reads_with_the_split():
+    from measure.trim import Bench
+    session = Replies(*["trial_inn_wins.log", "trial_inp_wins.log"] + ["trial_inp_wins.log"] * 20)
+    bench = Bench(session)
+    found = bench.offset(1.8, 27.0, 4, -5.0e-3, 0.25e-3, reads=2)
+    assert abs(found + 5.0e-3) <= 0.51 * RESOLUTION
+    batch = session.batches[0]
+    assert "tran 20p 25.6n" in batch and "meas tran vop find v(outp) at=25.5n" in batch
+    assert "alter vtm dc=1.8" in batch
+    assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 1.8 1.6n 1.8 1.7n 0 21.0n 0 21.1n 1.8 21.6n 1.8 21.7n 0 ]" in batch
+
+
+def test_the_half_unit_offset_holds_tm_high_with_the_split():
+    from measure.trim import Bench
+    session = Replies("trial_inn_wins.log", "trial_inp_wins.log", *["trial_inp_wins.log"] * 20)
+    Bench(session).offset(1.8, 27.0, 0, 10e-3, 1e-3, tm=True)
+    batch = session.batches[0]
+    assert "alter vtm dc=0" in batch
+    assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 1.8 1.6n 1.8 1.7n 0 ]" in batch
