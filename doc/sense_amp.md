@@ -233,11 +233,32 @@ The trim bench (`python3 -m measure.trim`, cells colcore, outlatch and bitcell8t
 A trial releases preb at 1 ns and raises sae about 1.2 ns later. In a read, a 0.84/0.15 PMOS on each bitline of column 0 pulls it to vdd - dv from a source at that level from the release until 1.7 ns, and the lines then float for 0.5 ns before sae. We chose this over a mismatched cell because it gives an exact, static split that does not depend on the cell current or on the time to sae, so the bisected value is the amplifier's offset alone, while the lines, mux and precharge stay real. The two PMOS are identical and switch together, so their charge injection falls on both lines. In test mode both stay off, the lines float at their precharged level, and tm is high, as the control block runs a read with no wordline.
 
 1. Search at 1.8 V and 27 C in test mode by the controller's algorithm (above). Each polarity trial is two test-mode reads at the trial code, 20 ns apart as at 50 MHz, judged on the second at 25.5 ns, because the controller's judged read always follows a read one cycle earlier. That read leaves the amplifier's tail at about 1.18 V where a read from rest starts it at 1.37 V, which moves the decision by about 1 mV (failure note on the co-simulation at a rounding boundary).
-2. Hold the code with tm low and bisect the offset in a read to 0.25 mV. The bracket starts from what is already known, so most bisections take six or seven trials: the residual at 1.8 V and 27 C from zero, the raw offset (code 0) from that residual plus the code at 1.3 mV a code, and the other conditions from the nominal residual.
-3. Do this at 1.8 V and 27 C, at the corner's own supply and temperature, and at 1.62 and 1.98 V by -40 and 125 C. The largest magnitude is offset_trimmed_mv and the 1.8 V, 27 C value is residual_nominal_mv. offset_raw_mv is the offset at code 0, 1.8 V and 27 C (signed).
-4. step_cold_mv and step_hot_mv are (offset(-8) - offset(+8)) / 16 at -40 and 125 C at the corner's own supply, with the halves from code 0 as step_*_minus_mv and step_*_plus_mv. They run on one sample in four (seeds 1, 5, 9 and 13) to save time.
+2. Hold the code with tm low and bisect the residual offset twice at each condition: in a single read from rest, and in the second of two reads 20 ns apart with the same split in both, as in a run of reads. The read from rest is bisected first, from a bracket set by what is already known. The second read is then bracketed within 0.25 mV of the read from rest plus the difference already found at 1.8 V and 27 C, and only a side that misses is widened.
+3. Do this at 1.8 V and 27 C, at the corner's own supply and temperature, and at 1.62 and 1.98 V by -40 and 125 C. offset_trimmed_mv is the largest magnitude over every condition and both histories. At 1.8 V and 27 C the two residuals and the raw offset are bisected to 0.0625 mV and elsewhere to 0.25 mV, because history_nominal_mv must resolve a difference of a few tenths of a millivolt.
+4. At tt and at one more corner, sf for now (WEIGHT_CORNERS in measure/trim.py), the bench also bisects, from rest at 1.8 V and 27 C and to 0.0625 mV, the offset at codes +1, -1, +2, -2, +4, -4, +8 and -8, and at code 0 with tm high. A code c moves the offset by -c LSB, so (offset(0) - offset(c)) / c is one LSB seen through that bit, and the mean of the eight is the sample's LSB. A bit's weight is its own LSB over that mean, so 1 is a binary bit, 2 a bit of twice its share, and a negative weight a bit that pulls the wrong way.
+5. step_cold_mv and step_hot_mv are (offset(-8) - offset(+8)) / 16 at -40 and 125 C at the corner's own supply, with the halves from code 0 as step_*_minus_mv and step_*_plus_mv. They run on one sample in four (seeds 1, 5, 9 and 13) to save time.
 
-Every decision comes from outp, outn and q at 5.5 ns (25.5 ns in a polarity trial). A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns (29.5 ns), and fails the run if it is still undecided. The disagreement case matters on the drawn colcore, where the amplifier decides slowly near zero input: outp and outn fall together for about 1 ns before they part, so q can still be moving at 5.5 ns (one tt sample read q = 1.650 V with outp at 0.300 V and outn at 1.518 V). A missing or garbled figure fails the trial at once. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial). The bench prints `trials`.
+| Figure | Meaning |
+|---|---|
+| trim_code | Code found by the search |
+| offset_raw_mv | Offset at code 0, 1.8 V and 27 C, from rest (signed) |
+| residual_nominal_mv, residual_nominal_second_mv | Residual at 1.8 V and 27 C, from rest and in the second read |
+| residual_LABEL_mv, residual_LABEL_second_mv | The same at each condition, with LABEL such as 1v62_m40c |
+| offset_trimmed_mv | Largest magnitude over every condition and both histories |
+| worst_vdd, worst_temp, worst_reads | Where it is, with 1 for the read from rest and 2 for the second read |
+| history_nominal_mv | Second read minus read from rest at 1.8 V and 27 C with the sample's own code |
+| history_mv | Largest difference between the two histories over every condition |
+| weight_bitK_plus, weight_bitK_minus | Weight of bit K on the inp side (code +2^K) and on the inn side (code -2^K) |
+| bit_weight_error_pct | Worst deviation of the eight weights from 1 |
+| lsb_mean_mv | Mean of the eight LSB |
+| half_unit_lsb | Offset with tm high less the offset with tm low, both at code 0, over the mean LSB |
+| trials | Trials the sample took |
+
+Every decision comes from outp, outn and q at 5.5 ns (25.5 ns after two reads). A trial whose outputs have not separated by half the supply, or whose q disagrees with them, runs again to 9.5 ns (29.5 ns), and fails the run if it is still undecided. The disagreement case matters on the drawn colcore, where the amplifier decides slowly near zero input: outp and outn fall together for about 1 ns before they part, so q can still be moving at 5.5 ns (one tt sample read q = 1.650 V with outp at 0.300 V and outn at 1.518 V). A missing or garbled figure fails the trial at once, and so does a residual, weight or history that is not a number or is missing at one condition. Trials change the sources with alter, since alterparam needs a reset, which rebuilds every device's binned model and took longer than the transient itself (2.4 s against 0.7 s a trial).
+
+Every trial runs with a fixed 20 ps step, the idle precharge included, because a larger maximum step moves the decision. We bisected the offset at code 0 and the residual at code +4, from rest and in the second read, to 0.01 mV on the deck of tt sample 1 (extracted colcore, run of `signoff sim signoff/parvis.toml trim --corner tt --samples 4` at commit 3211c80, in an ngspice session outside signoff with signoff's start-up file). Against the 20 ps step, a maximum step of 50 ps moved them by up to 0.16 mV, 0.1 ns by up to 0.27 mV and 0.2 ns by up to 2.4 mV, while a 10 ps step moved them by under 0.05 mV. A 0.2 ns maximum step cut the iterations of a two-read trial from about 4,000 to 750, but it is not safe, so the step stays.
+
+A two-read trial costs about four times the CPU time of a single read (about 4 s against 1 s at tt). In `signoff sim signoff/parvis.toml trim --corner tt --samples 4 -j 2` (extracted colcore), the three samples without step figures took 43 or 44 trials and 56 to 58 CPU s each on commit 3211c80, and 143 to 154 trials and 284 to 289 CPU s each with the second read and the bit weights (commit aefd1eb). Of those, the second read took 3 to 9 trials of two reads a condition away from 1.8 V and 27 C (4.4 on average) and 7 to 10 at 1.8 V and 27 C, and the weights about 75 single reads. Sample 1, which also has the step figures, took 116 and 411 CPU s. From these counts a sample without the weights should cost about 210 CPU s, about 3.5 times as much as before, which was not run at the other corners.
 
 ## Results
 
