@@ -17,6 +17,10 @@ RESOLUTION = 10e-6
 LEAVES = ["precharge", "colmux4", "wrdrv", "outlatch", "bitcell8t"]
 KIT = "sky130A/libs.tech/combined"
 
+# Wiring of the drawn core's switching nets (fF), from its extraction. dl and dlb already carry 3 fF in
+# spice/colcore.sp, so they get the rest here.
+WIRING = {"dp": 19.4, "dn": 19.5, "tail": 23.8, "outp": 9.3, "outn": 9.6, "inp": 20.3, "inn": 20.3}
+
 # Devices on the inp side of each group; the gate of every one of them moves up by SHIFT.
 GROUPS = {
     "input pair": r"XMINP\d*",
@@ -24,6 +28,7 @@ GROUPS = {
     "latch PMOS": r"XMPLATP",
     "reset of outp": r"XMRSTOUTP",
     "reset of dp": r"XMRSTDP",
+    "trim fingers": r"XMFP(\d_\d+|H)",
 }
 
 
@@ -85,6 +90,16 @@ def shifted(netlist, pattern, shift=SHIFT):
         raise SensitivityError("the netlist has no .ends")
     sources = [f"vshift_{gate} {gate}_shifted {gate} {shift:g}" for gate in sorted(gates)]
     return "\n".join(lines[:ends[0]] + sources + lines[ends[0]:]) + "\n"
+
+
+def wired(netlist, wiring=WIRING):
+    """The netlist with a capacitor to vss on each wired node, so that the schematic loads like the drawn core."""
+    ends = [index for index, line in enumerate(netlist.splitlines()) if line.lower().startswith(".ends")]
+    if not ends:
+        raise SensitivityError("the netlist has no .ends")
+    lines = netlist.splitlines()
+    caps = [f"cwire_{node} {node} vss {value:g}f" for node, value in wiring.items()]
+    return "\n".join(lines[:ends[0]] + caps + lines[ends[0]:]) + "\n"
 
 
 def factors(offsets, shift=SHIFT):
@@ -226,9 +241,12 @@ def main(argv=None):
     parser.add_argument("--steps", action="store_true", help="also print the step per LSB and the half unit")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--no-groups", action="store_true", help="skip the group factors")
+    parser.add_argument("--wiring", action="store_true", help="add the drawn core's wiring to the amplifier")
     arguments = parser.parse_args(argv)
 
     netlist = Path(arguments.netlist).read_text()
+    if arguments.wiring:
+        netlist = wired(netlist)
     start_up(Path(arguments.folder))
     known = corners()
     for name in arguments.corner or ["tt"]:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.sensitivity import (GROUPS, STEP_POINTS, SensitivityError, corners, devices, factors, model_header, shifted,
+from measure.sensitivity import (GROUPS, wired, STEP_POINTS, SensitivityError, corners, devices, factors, model_header, shifted,
                                  side_sigma, step_figures, table, vt_sigma)
 
 AMP = (Path(__file__).parent / "cases" / "sensitivity" / "amp.spice").read_text()
@@ -97,3 +97,11 @@ def test_step_figures_from_known_offsets():
 def test_step_figures_need_every_point():
     with pytest.raises(KeyError):
         step_figures({(1.8, 27.0, 8, False): 0.0})
+
+
+def test_wiring_goes_inside_the_subcircuit():
+    text = wired(AMP, {"dp": 19.4, "tail": 2})
+    assert "cwire_dp dp vss 19.4f" in text and "cwire_tail tail vss 2f" in text
+    assert text.index("cwire_dp") < text.index(".ends")
+    with pytest.raises(SensitivityError):
+        wired(AMP.replace(".ends", ""))
