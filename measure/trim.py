@@ -26,8 +26,9 @@ CELLS = 16
 # The second read's threshold is bracketed this tightly around its guess, since it sits near the read from rest.
 HISTORY_WIDTH = 0.25e-3
 
-# Bit weights cost nine fine bisections a sample, so they run at these corners only.
+# Bit weights cost nine bisections a sample, so they run at these corners only.
 WEIGHT_CORNERS = ("tt", "sf")
+WEIGHT_RESOLUTION = 0.125e-3
 
 # Steps per LSB cost four offsets a temperature end, so they run on one sample in four.
 STEP_SAMPLES = 4
@@ -319,17 +320,21 @@ def worse(rest, second):
 
 
 def judged(rest, second):
-    """The worse of the two histories at every supply and temperature. Both must cover the same points."""
-    if set(rest) != set(second):
+    """The worse of the two histories at each supply and temperature that has both, the read from rest elsewhere.
+
+    The second read is run where it can decide the row: at 1.8 V and 27 C and at the worst point from rest.
+    """
+    if not second or not set(second) <= set(rest):
         raise TrimError(f"residuals from rest at {sorted(rest)} but after a read at {sorted(second)}")
-    return {point: worse(rest[point], second[point]) for point in rest}
+    return {point: worse(rest[point], second[point]) if point in second else finite(rest[point], "a residual")
+            for point in rest}
 
 
 def history(rest, second):
-    """The largest difference between the two histories over every supply and temperature."""
-    if not rest or set(rest) != set(second):
-        raise TrimError("the two histories do not cover the same points")
-    return max(abs(finite(second[point], "a residual") - finite(rest[point], "a residual")) for point in rest)
+    """The largest difference between the two histories over the points that have both."""
+    if not second or not set(second) <= set(rest):
+        raise TrimError("the second read covers a point that has no read from rest")
+    return max(abs(finite(second[point], "a residual") - finite(rest[point], "a residual")) for point in second)
 
 
 def weight_codes():
@@ -399,7 +404,13 @@ def main():
         rest, second = {NOMINAL: nominal}, {NOMINAL: after}
         for point in conditions(vdd, temp)[1:]:
             rest[point] = bench.offset(*point, code, nominal, 1.5e-3)
-            second[point] = bench.offset(*point, code, rest[point] + after - nominal, HISTORY_WIDTH, reads=2)
+
+        # A two-read trial costs four single reads, so away from 1.8 V and 27 C the second read is only run
+        # at the point that is worst from rest.
+        worst_rest = largest(rest)
+        if worst_rest != NOMINAL:
+            second[worst_rest] = bench.offset(*worst_rest, code, rest[worst_rest] + after - nominal, HISTORY_WIDTH,
+                                              reads=2)
 
         # bit weights and half unit from rest at 1.8 V and 27 C
         offsets = {}
@@ -408,10 +419,10 @@ def main():
             estimate = lsb if code else LSB_GUESS
             for step_code in weight_codes():
                 offsets[step_code] = bench.offset(*NOMINAL, step_code, raw - step_code * estimate, 2e-3,
-                                                  resolution=FINE)
+                                                  resolution=WEIGHT_RESOLUTION)
                 done = [(raw - offsets[known]) / known for known in offsets if known]
                 estimate = max(sum(done) / len(done), 0.2e-3)
-            tested = bench.offset(*NOMINAL, 0, raw + 0.5 * estimate, 2e-3, tm=True, resolution=FINE)
+            tested = bench.offset(*NOMINAL, 0, raw + 0.5 * estimate, 2e-3, tm=True, resolution=WEIGHT_RESOLUTION)
 
         # step per LSB at both temperature ends
         steps = {}
@@ -430,6 +441,7 @@ def main():
     print(f"residual_nominal_second_mv = {after * 1e3:.4f}")
     for point in rest:
         print(f"residual_{label(*point)}_mv = {rest[point] * 1e3:.4f}")
+    for point in second:
         print(f"residual_{label(*point)}_second_mv = {second[point] * 1e3:.4f}")
     print(f"offset_trimmed_mv = {abs(residuals[worst]) * 1e3:.4f}")
     print(f"worst_vdd = {worst[0]:g}")

@@ -264,12 +264,22 @@ def test_judged_takes_the_worse_history_at_each_point():
     assert history(second, rest) == pytest.approx(3.0e-3)
 
 
+def test_judged_keeps_the_read_from_rest_where_no_second_read_ran():
+    rest = {(1.8, 27.0): -1.0e-3, (1.62, -40.0): 3.5e-3, (1.98, 125.0): -2.0e-3}
+    second = {(1.8, 27.0): -1.2e-3, (1.62, -40.0): 4.4e-3}
+    residuals = judged(rest, second)
+    assert residuals == {(1.8, 27.0): -1.2e-3, (1.62, -40.0): 4.4e-3, (1.98, 125.0): -2.0e-3}
+    assert history(rest, second) == pytest.approx(0.9e-3)
+
+
 def test_a_missing_history_fails():
     rest = {(1.8, 27.0): -5.4e-3, (1.98, -40.0): -4.0e-3}
     with pytest.raises(TrimError):
-        judged(rest, {(1.8, 27.0): -5.2e-3})
+        judged(rest, {})
     with pytest.raises(TrimError):
-        history(rest, {(1.8, 27.0): -5.2e-3})
+        judged(rest, {(1.62, 125.0): -5.2e-3})
+    with pytest.raises(TrimError):
+        history(rest, {(1.62, 125.0): -5.2e-3})
     with pytest.raises(TrimError):
         history({}, {})
 
