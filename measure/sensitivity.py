@@ -247,6 +247,7 @@ def main(argv=None):
     netlist = Path(arguments.netlist).read_text()
     if arguments.wiring:
         netlist = wired(netlist)
+    arguments.folder = str(Path(arguments.folder).resolve())
     start_up(Path(arguments.folder))
     known = corners()
     for name in arguments.corner or ["tt"]:
