@@ -27,7 +27,7 @@ CELLS = 16
 HISTORY_WIDTH = 0.25e-3
 
 # Bit weights cost nine bisections a sample, so they run at these corners only.
-WEIGHT_CORNERS = ("tt", "sf")
+WEIGHT_CORNERS = ("tt", "ss")
 WEIGHT_RESOLUTION = 0.125e-3
 
 # Steps per LSB cost four offsets a temperature end, so they run on one sample in four.

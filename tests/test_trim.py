@@ -357,8 +357,8 @@ def test_weights_cover_each_bit_on_each_side():
 
 
 def test_weights_run_at_tt_and_one_more_corner():
-    assert weights_wanted("tt") and weights_wanted("sf")
-    assert not weights_wanted("ss") and not weights_wanted("ff") and not weights_wanted("fs")
+    assert weights_wanted("tt") and weights_wanted("ss")
+    assert not weights_wanted("sf") and not weights_wanted("ff") and not weights_wanted("fs")
 
 
 def test_the_split_is_applied_in_every_read():
