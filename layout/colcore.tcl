@@ -18,15 +18,16 @@ array set size {
     sa_lat_n    {nfet 2    0.3  1}
     sa_lat_p    {pfet 1.5  0.15 1}
     sa_rst      {pfet 0.84 0.15 1}
-    sa_finger   {nfet 0.42 0.3  1}
-    sa_finger2  {nfet 0.84 0.3  2}
-    sa_finger4  {nfet 1.68 0.3  4}
-    sa_finger8  {nfet 3.36 0.3  8}
+    sa_rst_tail {pfet 0.42 0.15 1}
+    sa_finger   {nfet 0.42 0.4  1}
+    sa_finger2  {nfet 0.84 0.4  2}
+    sa_finger4  {nfet 1.68 0.4  4}
+    sa_finger8  {nfet 3.36 0.4  8}
     sa_switch   {nfet 0.42 0.15 1}
     sa_switch2  {nfet 0.84 0.15 2}
     sa_switch4  {nfet 1.68 0.15 4}
     sa_switch8  {nfet 3.36 0.15 8}
-    sa_finger_h {nfet 0.42 0.39 1}
+    sa_finger_h {nfet 0.42 0.6  1}
     sa_switch_h {nfet 0.42 0.15 1}
     sa_inv_p    {pfet 0.42 0.15 1}
     sa_inv_n    {nfet 0.42 0.15 1}
@@ -98,6 +99,8 @@ device MRSTOUTP sa_rst  vdd  sae  outp
 device MRSTOUTN sa_rst  vdd  sae  outn
 device MRSTDP  sa_rst   dp   sae  vdd
 device MRSTDN  sa_rst   dn   sae  vdd
+device MRSTTAIL0 sa_rst_tail tail sae vdd
+device MRSTTAIL1 sa_rst_tail tail sae vdd
 
 # Dummies are one finger of their kind with every terminal on vss
 foreach name {DIN0 DIN1 DIN2 DIN3 DIN4} {
@@ -209,10 +212,11 @@ proc decode {bit inv kind en_p en_n} {
 # has a long output track beside it in one channel and a short one in the other: outp in the gate
 # channel of latch_n2 and the source-drain channel of latch_n1, outn in the other two. dlb is the
 # nearer data line to sae in input_a, because the tail device sits between two dlb devices and that
-# coupling (about 0.08 fF) is not in the tracks.
+# coupling (about 0.08 fF) is not in the tracks. The tail resets sit at the ends of latch_p with tail on
+# their outer contacts, away from dp and dn.
 row latch_n1 nfet {vss outn outp} {vss outn dp dn outp} {tap DLAT0 MLATP0 MLATN0 DLAT1 tap}
 row latch_n2 nfet {vss outp outn} {vss outp dn dp outn} {tap DLAT2 MLATN1 MLATP1 DLAT3 tap}
-row latch_p pfet {outp sae outn} {vdd {outp outn} {dp dn}} {MRSTDP = MRSTOUTP MPLATN = MPLATP MRSTOUTN = MRSTDN}
+row latch_p pfet {outp sae outn} {vdd {outp outn} {dp dn}} {MRSTTAIL0 MRSTDP = MRSTOUTP MPLATN = MPLATP MRSTOUTN = MRSTDN MRSTTAIL1}
 row input_a nfet {dlb dl vss sae} {tail vss dp dn} {tap DIN0 MINP0 = MINN0 MTAIL MINN1 = MINP1 DIN1 tap}
 row input_b nfet {dl dlb vss} {tail vss dn dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP3 = MINN3 DIN3 tap}
 
@@ -220,21 +224,21 @@ row input_b nfet {dl dlb vss} {tail vss dn dp} {tap DIN2 MINN2 = MINP2 DIN4 MINP
 # The bit 3 fingers and the other switches are flipped, gates down. The two finger rows then face each
 # other on the data lines, which end halfway down the block, and each finger row shares its source-drain
 # channel with its switches, so the bit nodes never leave it. Within a row the devices of a side abut on
-# shared tail or dp contacts (=). The half unit keeps its gap, because its longer gate brings the nitride
-# cuts of the poly contacts too close, and its switch keeps one too so that the bit nodes of the two rows
-# line up.
-proc trim {name gate sd devices} {
+# shared tail or dp contacts (=). At L 0.4 the fingers of bits 2, 1 and 0 and the half unit only fit in
+# one row without a centre tap, so trim_f2 and trim_s2 have none and rely on the taps of the rows beside
+# them. The half unit's switch keeps its gap, which keeps the bit nodes of the two rows apart.
+proc trim {name gate sd devices {centre tap}} {
     set left {}; set right {}
     foreach device $devices {
         set left [linsert $left 0 [string map {N P} $device]]
         lappend right $device
     }
-    row $name nfet $gate $sd [concat $left tap $right]
+    row $name nfet $gate $sd [concat $left $centre $right]
 }
 trim trim_s1 {{enp3 enn3}} {{dp dn} vss {x*}} {MSN3}
 trim trim_f1 {{dl dlb}} {tail {x*} vss} {MFN3}
-trim trim_f2 {{dl dlb}} {tail vss {x*}} {MFNH MFN1 = MFN2 = MFN0}
-trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} {x*} vss} {MSNH MSN1 = MSN2 = MSN0}
+trim trim_f2 {{dl dlb}} {tail vss {x*}} {MFNH = MFN1 = MFN2 = MFN0} {}
+trim trim_s2 {{enph ennh} {enp1 enn1} {enp2 enn2} {enp0 enn0}} {{dp dn} vss {x*}} {MSNH MSN1 = MSN2 = MSN0} {}
 
 # Flipped rows have their gates below, and each pair here shares the channel between its rows
 set flipped {mux_n write_n trim_f1 trim_s2}
@@ -255,7 +259,8 @@ decode h M enh enph ennh
 
 # Vertical spines: net and x, on a 0.8 um grid that every group repeats
 # dp and dn keep one place away from the data lines to limit kickback onto them, and sae has a spine
-# on each side so that it couples equally into outp and outn. tail has one on each side as well, in
+# on each side so that it couples equally into outp and outn. sae takes the places of enp3 and enn3
+# above the trim block, because tail runs up to its resets in latch_p. tail has one on each side, in
 # the places that enph and ennh leave above the decode: with one spine right of the centre, dn, dlb
 # and the x-nodes of the n side carried 0.16, 0.04 and 0.07 fF more to tail than their twins. All sixteen places are taken across the
 # trim rows, so vdd runs on metal4 over the vss spine and lands at 6.8 um, clear of the tail below.
@@ -264,7 +269,7 @@ array set spine {
     dl 0.4    bl0 1.2   blb0 2.0   bl1 4.4   blb1 5.2   vdd 6.0   vss 6.0
     bl2 7.6   blb2 8.4  bl3 10.8  blb3 11.6  dlb 12.4
     d 2.0     db 2.8    wenb 3.6   went 9.2   dt 10.0    wen 10.8
-    dp 2.0    outp 3.6  sae {5.2 7.6}  tail {5.2 7.6}  outn 9.2  dn 10.8
+    dp 2.0    outp 3.6  sae {4.4 8.4}  tail {5.2 7.6}  outn 9.2  dn 10.8
     enp0 1.2  enp2 2.8  enp1 3.6   enp3 4.4   enph 5.2
     ennh 7.6  enn3 8.4  enn1 9.2   enn2 10.0  enn0 11.6
     t4 0.4    t4b 12.4
@@ -309,7 +314,7 @@ foreach entry $devices {
 # The generator draws the diffusion 0.29 um past each gate with its contacts 0.145 um from the ends.
 # Short gates drawn in several fingers or abutted are spaced as 0.28 um gates, because their poly
 # contact heads would otherwise sit closer than the poly spacing.
-array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1 sa_rst 1 sa_lat_p 1 mux_n 1 mux_p 1}
+array set stretched {sa_switch 1 sa_switch_h 1 wr_pull_p 1 wr_pull_n 1 sa_rst 1 sa_rst_tail 1 sa_lat_p 1 mux_n 1 mux_p 1}
 proc geometry {instance} {
     set name [lindex [split $instance .] 0]
     if {![info exists ::device($name)]} {error "no device $name"}
@@ -625,6 +630,18 @@ foreach a $stubs {
         if {$y1 < $other_y2 + 0.14 && $other_y1 < $y2 + 0.14} {
             error "stubs of $net and $other_net cross at x = $x in channel $id"
         }
+    }
+}
+
+# Stubs of one net that land less than 0.43 um apart in a channel would leave their vias and m1 too
+# close, so they are joined into one via area.
+foreach a $segments {
+    lassign $a net y x id
+    foreach b $segments {
+        lassign $b other_net other_y other_x other_id
+        if {$other_id ne $id || $other_net ne $net || $other_x <= $x || $other_x - $x >= 0.43} continue
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$other_x + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$other_x + 0.13}] [expr {$y + 0.13}]
     }
 }
 
