@@ -26,8 +26,8 @@ CELLS = 16
 # The second read's threshold is bracketed this tightly around its guess, since it sits near the read from rest.
 HISTORY_WIDTH = 0.25e-3
 
-# Bit weights cost nine bisections a sample, so they run at these corners only.
-WEIGHT_CORNERS = ("tt", "ss")
+# Bit weights cost nine bisections a sample, so they run at these corners and on the samples with steps only.
+WEIGHT_CORNERS = ("tt",)
 WEIGHT_RESOLUTION = 0.125e-3
 
 # Steps per LSB cost four offsets a temperature end, so they run on one sample in four.
@@ -322,7 +322,7 @@ def worse(rest, second):
 def judged(rest, second):
     """The worse of the two histories at each supply and temperature that has both, the read from rest elsewhere.
 
-    The second read is run where it can decide the row: at 1.8 V and 27 C and at the worst point from rest.
+    A two-read trial costs four single reads, so the second read runs at 1.8 V and 27 C only.
     """
     if not second or not set(second) <= set(rest):
         raise TrimError(f"residuals from rest at {sorted(rest)} but after a read at {sorted(second)}")
@@ -405,16 +405,10 @@ def main():
         for point in conditions(vdd, temp)[1:]:
             rest[point] = bench.offset(*point, code, nominal, 1.5e-3)
 
-        # A two-read trial costs four single reads, so away from 1.8 V and 27 C the second read is only run
-        # at the point that is worst from rest.
-        worst_rest = largest(rest)
-        if worst_rest != NOMINAL:
-            second[worst_rest] = bench.offset(*worst_rest, code, rest[worst_rest] + after - nominal, HISTORY_WIDTH,
-                                              reads=2)
 
         # bit weights and half unit from rest at 1.8 V and 27 C
         offsets = {}
-        if weights_wanted(corner):
+        if weights_wanted(corner) and steps_wanted(seed):
             offsets[0] = raw
             estimate = lsb if code else LSB_GUESS
             for step_code in weight_codes():

@@ -356,9 +356,9 @@ def test_weights_cover_each_bit_on_each_side():
     assert sorted(weight_codes()) == [-8, -4, -2, -1, 1, 2, 4, 8]
 
 
-def test_weights_run_at_tt_and_one_more_corner():
-    assert weights_wanted("tt") and weights_wanted("ss")
-    assert not weights_wanted("sf") and not weights_wanted("ff") and not weights_wanted("fs")
+def test_weights_run_at_tt_only():
+    assert weights_wanted("tt")
+    assert not any(weights_wanted(corner) for corner in ("ss", "sf", "ff", "fs"))
 
 
 def test_the_split_is_applied_in_every_read():
