@@ -1,7 +1,7 @@
 PARVIS design review
 ====================
 
-The plan was reviewed twice by reading, before any simulation. The first review raised findings R1 to R12, and the plan was corrected for each one. The second review raised three more cases (W1 to W3 below). After the first circuit ran whole, a third review read the circuit and its runs and raised V1 to V14. This table keeps the failing case of each, what was done about it in the design, and the test or run that now covers it. Where the covering part is not built yet, the case stands in signoff/pending under the key named here.
+The plan was reviewed twice by reading, before any simulation. The first review raised findings R1 to R12, and the plan was corrected for each one. The second review raised three more cases (W1 to W3 below). After the first circuit ran whole, a third review read the circuit and its runs and raised V1 to V14. After the drawn core, the model and the trim controller, a fourth review read the netlists and failure notes with the step table run on edited amplifiers, and raised X1 to X3 for the sense amplifier. This table keeps the failing case of each, what was done about it in the design, and the test or run that now covers it. Where the covering part is not built yet, the case stands in signoff/pending under the key named here.
 
 Runs named here are the configuration signoff/parvis.toml, run with ``signoff sim`` for one bench or ``signoff run`` for all of it. Figures are from the schematic unless the row says extracted (colcore drawn and extracted with capacitance only).
 
@@ -159,3 +159,18 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
      - minor
      - The design holds no kit resistor or capacitor, and extracted wiring is a fixed capacitance, so the crossing of passives against transistors does not apply. The two transistor crossings were run (crossings document).
      - ``make crossings``, crossings document.
+   * - X1
+     - Enabling a trim unit adds current to one side and its switch and inner node to the node that side integrates on, so the step is a near-cancelling difference that follows the narrow switch's threshold (0.29 to 5.25 mV/LSB over the corners). Balancing the load gave one sign but a step that doubles from -40 to 125 C.
+     - serious
+     - Six unit arrangements were run on the five-corner step table with the drawn core's wiring (sense amplifier document, arrangements studied). The unit finger went to L 0.4, which makes the step flat over temperature: a held 10 mV correction moves at most 1.41 mV over supply and temperature at every corner, the step has one sign everywhere, and the half unit rounds at 0.54 to 0.67 LSB. The step still spans 1.32 to 5.27 mV over the corners (4:1, against 2:1), so the LSB is 5.3 mV at sf against 1.5 to 2.5 mV. Load-balanced units of 1 um width track the pair within 1.2:1 over the corners, but need about three times the gate area on the data lines for a 2 mV LSB. The raw sigma is 4 to 5 mV against 3.5 mV, mostly from the pair's factor of 1.8 to 2.0. offset_trimmed stays in signoff/pending.
+     - ``python3 -m measure.sensitivity --steps --wiring`` at five corners; ``python3 -m measure.arrangements``; trim bench, bit weights on four samples at tt, offset_trimmed.
+   * - X2
+     - colcore's offset bench held the lines through 5 kOhm through sae, which absorbed the kickback, so it read -0.1 to 1.4 mV while the floating-line trim bench saw a mean near +5.5 mV on the same core.
+     - serious
+     - The bench now floats the lines 0.5 ns before sae and drives preb and sae through ctrl's drivers. On the old layout it read -2.8 to -3.3 mV. The tail spine was split into mirrored halves and the track orders of the latch and input rows were balanced against vss and sae, which brought it to 0.7 to 1.3 mV, and the redrawn core reads -0.5 to 0.6 mV (colcore document).
+     - colcore offset row (signoff/colcore.toml); offset_raw mean over the 80 trim samples.
+   * - X3
+     - A read that follows a read started the tail and finger nodes at about 1.18 V against 1.37 V from rest, worth 1 mV at code +4 and several mV at large codes, and the residual was judged from rest only.
+     - serious
+     - Two PMOS on sae reset the tail to vdd during the precharge, so the unit nodes charge through their fingers to the same level before every read. The trim bench bisects the residual from rest at every condition and in the second of two reads 20 ns apart at 1.8 V and 27 C, and judges the worse of the two where both ran.
+     - trim bench, history_nominal_mv and history_mv; offset_trimmed.

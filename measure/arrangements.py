@@ -30,15 +30,12 @@ def pfet(name, drain, gate, source, width, length):
 #   tail_reset, node_reset: PMOS on sae that pull the tail and every unit node to vdd during the precharge
 UNITS = {bit: (0.42, 0.3, 1 << int(bit)) if bit != "h" else (0.42, 0.39, 1) for bit in BITS}
 ARRANGEMENTS = {
-    "present": dict(fingers=UNITS, switch=("n", 0.42), balance=False, tail_reset=False, node_reset=False),
+    "previous": dict(fingers=UNITS, switch=("n", 0.42), balance=False, tail_reset=False, node_reset=False),
     "tail_reset": dict(fingers=UNITS, switch=("n", 0.42), balance=False, tail_reset=True, node_reset=False),
     "nmos_balanced": dict(fingers=UNITS, switch=("n", 0.42), balance=True, tail_reset=True, node_reset=True),
     "pmos_balanced": dict(fingers=UNITS, switch=("p", 0.84), balance=True, tail_reset=True, node_reset=True),
     "pmos_balanced_wide": dict(fingers={bit: (1, 0.8, 1 << int(bit)) if bit != "h" else (1, 1.6, 1) for bit in BITS},
                                switch=("p", 0.84), balance=True, tail_reset=True, node_reset=True),
-    "pmos_balanced_sized": dict(fingers={"0": (0.42, 1.5, 1), "1": (0.64, 1.15, 1), "2": (1, 0.9, 1), "3": (2, 0.9, 1),
-                                         "h": (0.42, 3.0, 1)},
-                                switch=("p", 0.42), balance=True, tail_reset=True, node_reset=True),
 }
 
 

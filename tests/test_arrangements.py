@@ -7,8 +7,8 @@ def devices(text, prefix):
     return [line.split() for line in text.splitlines() if line.startswith(prefix)]
 
 
-def test_present_arrangement_has_the_schematic_units():
-    text = netlist("present")
+def test_previous_arrangement_has_the_old_schematic_units():
+    text = netlist("previous")
     fingers = devices(text, "XMFP")
     assert len(fingers) == 16 and len(devices(text, "XMFN")) == 16
     assert ["XMFP3_7", "xp3", "inp", "tail"] == fingers[-2][:4]
