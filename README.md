@@ -1,6 +1,6 @@
 # PARVIS
 
-PARVIS is a 256-bit single-event-hardened SRAM hard macro in SKY130. It holds 64 words of 4 bits in a 16 by 16 array of an 8T cell, reads and writes one word per clock at 50 MHz, and runs from 1.62 to 1.98 V over -40 to 125 C on nfet_01v8 and pfet_01v8 only. Each access transistor of the 6T core has a second one in parallel. RD alone opens the weak read pair, and RD with WR opens all four for a write, so the pull-up can be sized strong for critical charge. Each of the four column groups reads through a StrongARM sense amplifier whose offset is trimmed by a 5-bit sign-and-magnitude code.
+PARVIS is a 256-bit single-event-hardened SRAM hard macro in SKY130. It holds 64 words of 4 bits in a 16 by 16 array of an 8T cell, reads and writes one word per clock at 50 MHz, and runs from 1.62 to 1.98 V over -40 to 125 C on nfet_01v8 and pfet_01v8 only. Each access transistor of the 6T core has a second one in parallel. RD alone opens the weak read pair, and RD with WR opens all four for a write, so the pull-up can be sized strong for critical charge. Each of the four column groups reads through a StrongARM sense amplifier whose offset is trimmed by a 5-bit sign-and-magnitude code, and whose tail is reset to vdd during the precharge so that every read starts from the same state.
 
 The whole macro runs on transistors. Leaf cells are xschem schematics and the levels above them hand-written SPICE. colcore, the precharges, mux, write driver and sense amplifier of one column group, is drawn by a Magic Tcl script, passes DRC and LVS in its own configuration, and is simulated extracted wherever the macro's benches use it.
 
@@ -39,8 +39,8 @@ Every figure below comes from one `.ci/run` of commit 8b5507c on a clean clone w
 | halfselect_snm | at least 80 mV | 268.4 mV | sf, 125 C, sample 4 of 32 | schematic | met |
 | hold_snm | printed | 553.4 to 743.7 mV | | schematic | |
 | qcrit_ratio | at least 1.5 | 2.517 | ss | schematic | met, and the 2.5 stretch row too |
-| offset_trimmed | at most 5 mV | 8.8 mV | ss, sample 15, at 1.62 V and -40 C | extracted, 16 samples a corner, code found in a run of reads as the controller finds it | missed in 15 of 80 samples (4, 2, 1, 6 and 2 at tt, ss, ff, sf and fs), pending after three attempts |
-| offset_raw | printed | -5.7 to 24.1 mV, sigma 5.5 to 6.8 mV a corner | | extracted | |
+| offset_trimmed | at most 5 mV | 8.06 mV | sf, sample 1, at 1.62 V and -40 C | extracted, 16 samples a corner, CI run of 74f8fc4, code found in a run of reads as the controller finds it, worse of a read from rest and the second of two reads at 1.8 V and 27 C | missed in 10 of 80 samples (2, 4, 0, 2 and 2 at tt, ss, ff, sf and fs), pending |
+| offset_raw | printed | -10.0 to 7.4 mV, mean -1.79 mV, sigma 4.5 to 5.1 mV a corner | | extracted, CI run of 74f8fc4 | |
 | access_time | at most 6 ns | 4.75 ns | ss | extracted | met |
 | supply_current | at most 150 uA | 156.4 uA | tt | extracted (129.5 uA on the schematic, `signoff sim ... power --schematic` on commit 333a78f) | missed extracted, pending |
 | standby_leakage | at most 25 uA | 8.61 uA | ff | extracted | met |

@@ -59,8 +59,8 @@ The bitline split at sae on the same runs is 108 mV or more (fs, 125 C), and wit
 | Critical charge, 8T | ss, 1.62 V, 125 C, 50 ps pulse with 10 ps edges, node to ground | | 26.6 fC | schematic |
 | Critical charge, 6T reference (4:2:1) | the same | | 10.6 fC | schematic |
 | Critical charge ratio | the same | at least 1.5 | 2.52 | schematic |
-| Sense offset before trim | 16 samples a corner | printed | -5.7 to 24.1 mV, sigma 5.5 to 6.8 mV | extracted |
-| Sense offset after trim | code found at 1.8 V and 27 C as the controller finds it, held at the corner's own supply and temperature and at 1.62 and 1.98 V by -40 and 125 C | at most 5 mV | 8.8 mV (ss, sample 15, 1.62 V, -40 C), **unmet** in 15 of 80 samples | extracted |
+| Sense offset before trim | 16 samples a corner | printed | -10.0 to 7.4 mV, sigma 4.5 to 5.1 mV (CI run of 74f8fc4) | extracted |
+| Sense offset after trim | code found at 1.8 V and 27 C as the controller finds it, held at the corner's own supply and temperature and at 1.62 and 1.98 V by -40 and 125 C | at most 5 mV | 8.06 mV (sf, sample 1, 1.62 V, -40 C), **unmet** in 10 of 80 samples (CI run of 74f8fc4) | extracted |
 | Write window to spare, worst of 32 samples | sf, 1.62 V, -40 C | at least 30% | 74.1% | extracted |
 | Static write margin, worst of 32 samples | sf, 1.62 V, -40 C, data-line level at which a mismatched cell flips | at least 100 mV | 562.0 mV | extracted |
 
@@ -72,7 +72,7 @@ The critical charge is the charge of the smallest pulse that flips the cell, fou
 
 ![Offset before and after trim](datasheet_offset.png)
 
-The offset after trim is the largest residual over the six supply and temperature points at which the held code is checked. The step per LSB follows the NMOS threshold corner (about 4 mV at tt, 7.5 mV at sf and 1.8 mV at fs, from codes +8 and -8 on one sample in four), so at sf the rounding of one code alone can leave more than 5 mV. The amplifier also decides differently in a read that follows a read than in a read out of rest, by about 1 mV at code +4 and by several millivolts at large codes, so the code that the controller finds in its run of reads can leave more than the nearest code would (failure note on the co-simulation at a rounding boundary). The sense amplifier document gives the analysis and the three attempts at it.
+The offset after trim is the largest residual over the six supply and temperature points at which the held code is checked, and at 1.8 V and 27 C the worse of a read from rest and the second of two reads. The step per LSB is flat over supply and temperature but follows the NMOS threshold corner (1.3 mV at fs to 5.3 mV at sf with no mismatch), so at sf the rounding of one code alone can leave 2.7 mV. A read that follows a read still decides differently from a read out of rest, by about 0.5 mV a code, so the code that the controller finds in its run of reads can leave more than the nearest code would. The sense amplifier document gives the analysis, the arrangements studied and the attempts at it. The offset plot below is from the CI run of 8b5507c and was not redrawn for this amplifier.
 
 ## Model
 
@@ -114,7 +114,7 @@ The trim controller (rtl/trim_ctrl.sv) is synthesisable SystemVerilog placed bes
 
 ## Layout
 
-colcore, the four precharges, column mux, write driver and sense amplifier of one column group, is drawn by layout/colcore.tcl at 12.8 by 133.6 um (1706.6 um2). Its configuration (signoff/colcore.toml) passes DRC, LVS, its row at tt, ss, ff and sf, and its planted layout fault, in the CI run of 8b5507c. The other blocks are not drawn.
+colcore, the four precharges, column mux, write driver and sense amplifier of one column group, is drawn by layout/colcore.tcl at 12.8 by 133.5 um (1707.4 um2). Its configuration (signoff/colcore.toml) passes DRC, LVS, its rows at tt, ss, ff and sf, and its planted layout fault, in the CI run of 74f8fc4. The other blocks are not drawn.
 
 ![colcore layout](colcore_layout.png)
 

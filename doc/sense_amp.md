@@ -185,12 +185,12 @@ The CI run of commit 74f8fc4 (`.ci/run` on a clean clone, extracted colcore, 16 
 | ss | 16 | -3 to +3 | -2.07 | 5.12 | 6.27 (sample 16, 1.62 V, 125 C) | 4 | -1.59 to +1.91 |
 | ff | 16 | -2 to +1 | -1.52 | 4.45 | 4.94 (sample 16, 1.62 V, 125 C) | 0 | -1.34 to +1.53 |
 | sf | 16 | -1 to +1 | -1.81 | 4.92 | 8.06 (sample 1, 1.62 V, -40 C) | 2 | -1.22 to +1.34 |
-| fs | 4 | -1 to +3 | -0.08 | 4.78 | 4.70 (sample 3, 1.62 V, 125 C) | 0 | -0.97 to +0.72 |
+| fs | 16 | -3 to +3 | -1.77 | 4.62 | 6.20 (sample 16, 1.62 V, 125 C) | 2 | -1.03 to +1.28 |
 
-offset_trimmed stays above 5 mV on some samples at tt, ss and sf, so the row stays in signoff/pending. Against the amplifier before it (8.8 mV worst, 15 of 80 samples over 5 mV, raw sigma 5.5 to 6.8 mV in the CI run of 8b5507c) the raw sigma fell to 4.5 to 5.1 mV and fewer samples miss, and three things still miss the offset budget:
+offset_trimmed is above 5 mV on 10 of the 80 samples (at tt, ss, sf and fs), so the row stays in signoff/pending. Against the amplifier before it (8.8 mV worst, 15 of 80 samples over 5 mV, raw sigma 5.5 to 6.8 mV in the CI run of 8b5507c) the raw sigma fell to 4.5 to 5.1 mV and the worst sample to 8.06 mV, and three things still miss the offset budget:
 
 - At sf the step is about 5.3 mV, so rounding alone leaves up to 2.7 mV. The step's corner spread (4.0 to 1) is the arrangement's, and the section on the arrangements studied shows what closing it would cost.
 - The two read histories still differ by up to about 1.9 mV at 1.8 V and 27 C, in proportion to the code (about 0.5 mV a code, the second read weaker), so the search, which runs in a run of reads, can land a code away from the rounding of a read from rest. tt sample 11 has a raw offset of -8.16 mV and keeps code -1 with 6.60 mV left. The failure note "Sense amplifier: read history in the tail and the unit nodes" gives the cause and the next fix.
-- The raw sigma is 4.5 to 5.1 mV against 3.5 mV, and the pair's factor of 1.8 to 2.0 is most of it. The raw mean is -1.7 mV over the samples, just outside the 1.5 mV that the budget gives the drawn core.
+- The raw sigma is 4.5 to 5.1 mV against 3.5 mV, and the pair's factor of 1.8 to 2.0 is most of it. The raw mean is -1.79 mV over the 80 samples, just outside the 1.5 mV that the budget gives the drawn core.
 
 The bit weights on the four tt samples with steps are 0.22 to 1.82 of their binary share (37 to 82% from 1), far outside 30%. Bit 0 is weakest, at 0.22 to 1.37. A 0.42/0.4 unit finger has 13.9 mV of Vt sigma by the kit's formula and a unit is worth only a few percent of a side's current, so a single unit's weight is dominated by its own mismatch. The half unit rounds at 0.22 to 0.52 LSB on the same samples, against 0.54 to 0.67 with no mismatch.
