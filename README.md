@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 8b5507c on a clean clone with an empty HOME (45 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
+Every figure below comes from one `.ci/run` of commit 8b5507c, except the rows that name the `.ci/run` of commit 74f8fc4 (the present amplifier; its other rows moved by under 3% or not at all) on a clean clone with an empty HOME (45 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -41,10 +41,10 @@ Every figure below comes from one `.ci/run` of commit 8b5507c on a clean clone w
 | qcrit_ratio | at least 1.5 | 2.517 | ss | schematic | met, and the 2.5 stretch row too |
 | offset_trimmed | at most 5 mV | 8.06 mV | sf, sample 1, at 1.62 V and -40 C | extracted, 16 samples a corner, CI run of 74f8fc4, code found in a run of reads as the controller finds it, worse of a read from rest and the second of two reads at 1.8 V and 27 C | missed in 10 of 80 samples (2, 4, 0, 2 and 2 at tt, ss, ff, sf and fs), pending |
 | offset_raw | printed | -10.0 to 7.4 mV, mean -1.79 mV, sigma 4.5 to 5.1 mV a corner | | extracted, CI run of 74f8fc4 | |
-| access_time | at most 6 ns | 4.75 ns | ss | extracted | met |
-| supply_current | at most 150 uA | 156.4 uA | tt | extracted (129.5 uA on the schematic, `signoff sim ... power --schematic` on commit 333a78f) | missed extracted, pending |
+| access_time | at most 6 ns | 5.11 ns | ss | extracted, CI run of 74f8fc4 | met |
+| supply_current | at most 150 uA | 160.6 uA | tt | extracted, CI run of 74f8fc4 (129.5 uA on the schematic of an earlier amplifier, commit 333a78f) | missed extracted, pending |
 | standby_leakage | at most 25 uA | 8.61 uA | ff | extracted | met |
-| model_access | at most 20% | 7.5% | fs (1.7 to 7.5% over the five corners) | model against the extracted macro | met |
+| model_access | at most 20% | 6.2% | fs (0.5 to 6.2% over the five corners) | model against the extracted macro, CI run of 74f8fc4 | met |
 | logic_failures, logic_checks, logic_reset_unknown | 0, at least 100, 0 | 0 in 1476 checks, 0 unknown | | RTL around the model in Icarus | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 10.30 ns, 0.105 ns | slow and fast Liberty, 5% derate | stock OpenROAD flow on sky130hd | met |
 | model_split (project) | at least 60 mV | 111.9 mV | fs | model | met |
