@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 8b5507c, except the rows that name the `.ci/run` of commit 74f8fc4 (the present amplifier; its other rows moved by under 3% or not at all) on a clean clone with an empty HOME (45 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
+Every figure below comes from one `.ci/run` of commit 8b5507c, except the rows that name the `.ci/run` of commit 74f8fc4 (the present amplifier). The other rows were not rewritten from that run; in it, every row other than offset_trimmed and supply_current was met on a clean clone with an empty HOME (45 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
