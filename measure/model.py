@@ -414,13 +414,14 @@ def offsets(session, vdd, temp):
     bench = trim.Bench(session)
 
     def offset(code, guess, width, resolution):
-        return trim.threshold(lambda split: bench.trial(vdd, temp, code, False, split), guess, width, resolution)
+        return bench.offset(vdd, temp, code, guess, width, resolution=resolution)
 
-    # The step is 1.8 to 7.5 mV an LSB over the corners, so +8 starts from a wide bracket and -8 from the
-    # mirror of +8. Half a millivolt at each end of the 30 to 120 mV between them puts the step within 2%.
-    raw = offset(0, 0.0, 2e-3, trim.RESOLUTION)
-    plus = offset(8, raw - 8 * 3e-3, 12e-3, 0.5e-3)
-    minus = offset(-8, 2 * raw - plus, 2e-3, 0.5e-3)
+    # Offsets are data-line splits at sae. The step is about 1 to 3.5 mV an LSB on the lines over the corners,
+    # so +8 starts from a wide bracket and -8 from the mirror of +8. A third of a millivolt at each end of the
+    # 16 to 56 mV between them puts the step within 2%.
+    raw = offset(0, 0.0, 1.5e-3, trim.RESOLUTION)
+    plus = offset(8, raw - 8 * 2e-3, 8e-3, 0.3e-3)
+    minus = offset(-8, 2 * raw - plus, 1.5e-3, 0.3e-3)
     text = session.send("rusage traniter")
     return raw * 1e3, plus * 1e3, minus * 1e3, bench.trials, iterations(text)
 

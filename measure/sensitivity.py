@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from measure.ngspice import Session, SimulationError, measured
-from measure.trim import ROOT, STEP, Bench, TrimError, deck, edges, threshold
+from measure.trim import ROOT, STEP, Bench, TrimError, deck, edges
 
 SHIFT = 10e-3
 RESOLUTION = 10e-6
@@ -163,9 +163,7 @@ def offset(job):
     """The offset (V) at the corner's own supply and temperature, code 0, in a read."""
     group, netlist, corner, folder = job
     with session(netlist, corner, folder, "sensitivity") as running:
-        bench = Bench(running)
-        return group, threshold(lambda split: bench.trial(corner["vdd"], corner["temp"], 0, False, split),
-                                0.0, 2e-3, RESOLUTION)
+        return group, Bench(running).offset(corner["vdd"], corner["temp"], 0, 0.0, 1.5e-3, resolution=RESOLUTION)
 
 
 # (vdd, temp, code, tm) of each offset that the step figures need
@@ -179,8 +177,7 @@ def held(job):
     point, netlist, corner, folder = job
     vdd, temp, code, tm = point
     with session(netlist, corner, folder, "step") as running:
-        bench = Bench(running)
-        return point, threshold(lambda split: bench.trial(vdd, temp, code, tm, split, True), 0.0, 20e-3, RESOLUTION)
+        return point, Bench(running).offset(vdd, temp, code, 0.0, 12e-3, tm=tm, resolution=RESOLUTION)
 
 
 def step_figures(offsets):
@@ -203,7 +200,7 @@ def charge(netlist, corner, folder):
     start = edges(vdd, False)
     cycle = {f"vpreb preb_in 0 pwl({start['preb']})": f"vpreb preb_in 0 pwl({start['preb']} 11n 0 11.1n {vdd:g})",
              f"vsae sae_in 0 pwl({start['sae']})": f"vsae sae_in 0 pwl({start['sae']} 11n 0 11.1n {vdd:g})",
-             ".save v(outp) v(outn) v(q)": ".save v(outp) v(outn) v(q) i(vsup) i(vsaedrv)"}
+             ".save v(outp) v(outn) v(q)": ".save i(vsup) i(vsaedrv) v(outp) v(outn) v(q)"}
     for old, new in cycle.items():
         if old not in text:
             raise SensitivityError(f"the trim deck has no line {old}")

@@ -4,6 +4,7 @@ import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from measure.ngspice import Session, SimulationError, header, measured
 
@@ -18,17 +19,25 @@ STOP = 5.6e-9
 LATE = (9.5e-9, 9.6e-9)
 READ_AT = 5.5e-9
 PERIOD = 20e-9
-RESOLUTION = 0.25e-3
-FINE = 0.0625e-3
-LSB_GUESS = 1.3e-3
+RESOLUTION = 0.15e-3
+FINE = 0.04e-3
+LSB_GUESS = 0.85e-3
 CELLS = 16
 
+# The amplifier decides on the data lines, so every offset is the split dl - dlb as sae starts to rise (10% of
+# vdd), before the tail conducts. What the lines do after that is the amplifier's own kickback and belongs to its
+# offset. The split source reaches the lines at only 0.55 to 0.70 of its value by then, so each bisection runs on
+# the source and the line split of its trials is fitted; this ratio guesses the source bracket until a fit exists.
+LINE_NODES = ("xcore.dl", "xcore.dlb")
+SAE_START = 0.1
+RATIO_GUESS = 0.63
+
 # The second read's threshold is bracketed this tightly around its guess, since it sits near the read from rest.
-HISTORY_WIDTH = 0.25e-3
+HISTORY_WIDTH = 0.2e-3
 
 # Bit weights cost nine bisections a sample, so they run at these corners and on the samples with steps only.
 WEIGHT_CORNERS = ("tt",)
-WEIGHT_RESOLUTION = 0.125e-3
+WEIGHT_RESOLUTION = 0.08e-3
 
 # Steps per LSB cost four offsets a temperature end, so they run on one sample in four.
 STEP_SAMPLES = 4
@@ -100,10 +109,7 @@ cwp outp 0 1.5f
 cwn outn 0 1.5f
 cq q 0 22f
 
-.save v(outp) v(outn) v(q)
-.meas tran vop find v(outp) at=5.5n
-.meas tran von find v(outn) at=5.5n
-.meas tran vq find v(q) at=5.5n
+.save v(outp) v(outn) v(q) v(sae) v({line_p}) v({line_n})
 .end
 """
 
@@ -160,7 +166,7 @@ def edges(vdd, force, reads=1):
 
 def deck(header_text, vdd=NOMINAL[0]):
     return DECK.format(header=header_text, root=ROOT, vdd=vdd, cells=column(), selects=SELECTS.format(vdd=vdd),
-                       **edges(vdd, False))
+                       line_p=LINE_NODES[0], line_n=LINE_NODES[1], **edges(vdd, False))
 
 
 def settings(vdd, code, tm, split, force=None, reads=1):
@@ -244,15 +250,22 @@ class Bench:
     def __init__(self, session):
         self.session = session
         self.trials = 0
+        self.line = None
+        self.fits = {}
+        self.splits = []
 
     def trial(self, vdd, temp, code, tm, split, force=None, reads=1):
+        """True when the inp side wins. The data-line split at sae is left in self.line (V)."""
         # alter rather than alterparam, since a reset rebuilds every device's binned model and costs more than the run
         later = (reads - 1) * PERIOD
+        self.line = None
         text = self.session.send(*settings(vdd, code, tm, split, force, reads), f"option temp={temp:g}",
-                                 f"tran {STEP} {nanoseconds(STOP + later)}", *(outputs(READ_AT + later) if reads > 1 else []))
+                                 f"tran {STEP} {nanoseconds(STOP + later)}", *outputs(READ_AT + later, vdd, reads))
         self.trials += 1
         try:
-            return decision(text, vdd)
+            won = decision(text, vdd)
+            self.line = line_split(text)
+            return won
         except Undecided:
             pass
 
@@ -261,23 +274,79 @@ class Bench:
         # outputs can also fall together for about 1 ns before they part, which leaves q still moving at
         # the first read, so a q that disagrees with outp and outn is read again as well.
         read, stop = LATE
-        text = self.session.send(f"tran {STEP} {nanoseconds(stop + later)}", *outputs(read + later))
+        text = self.session.send(f"tran {STEP} {nanoseconds(stop + later)}", *outputs(read + later, vdd, reads))
         self.trials += 1
-        return decision(text, vdd)
+        won = decision(text, vdd)
+        self.line = line_split(text)
+        return won
 
     def polarity(self, sign, magnitude):
         # The controller's judged read follows a read one cycle earlier, which leaves the amplifier's tail lower
         # than a read from rest does, and that moves the decision by about 1 mV. Two reads match it.
         return self.trial(*NOMINAL, signed(sign, magnitude), True, 0.0, reads=2)
 
+    def split(self, vdd, temp, code, guess=0.0, width=2e-3, reads=1, tm=False, resolution=RESOLUTION):
+        """The data-line split at sae (V) at which the decision turns, with its source split and ratio.
+
+        guess, width and resolution are line splits. They become source splits through the last fit at this
+        supply and temperature, so a bracket is as tight on the lines at every corner.
+        """
+        intercept, ratio = self.fits.get((vdd, temp), (0.0, RATIO_GUESS))
+        pairs = []
+
+        def decide(source):
+            won = self.trial(vdd, temp, code, tm, source, True, reads)
+            pairs.append((source, self.line))
+            return won
+
+        source = threshold(decide, (guess - intercept) / ratio, width / ratio, resolution / ratio)
+        found = settled(pairs, source)
+        self.fits[(vdd, temp)] = (found.line - found.ratio * source, found.ratio)
+        self.splits.append(((vdd, temp, code, reads, tm), found))
+        return found
+
     def offset(self, vdd, temp, code, guess=0.0, width=2e-3, reads=1, tm=False, resolution=RESOLUTION):
-        return threshold(lambda split: self.trial(vdd, temp, code, tm, split, True, reads), guess, width, resolution)
+        """The offset (V) as the data-line split at sae, guess, width and resolution on the lines too."""
+        return self.split(vdd, temp, code, guess, width, reads, tm, resolution).line
 
 
-def outputs(time):
-    """Measures of the outputs at one time (s), replacing the deck's own."""
-    return [f"meas tran {name} find v({node}) at={nanoseconds(time)}"
-            for name, node in (("vop", "outp"), ("von", "outn"), ("vq", "q"))]
+def outputs(time, vdd=NOMINAL[0], reads=1):
+    """Measures of the outputs at one time (s), and of the data-line split as sae of the last read starts to rise."""
+    found = [f"meas tran {name} find v({node}) at={nanoseconds(time)}"
+             for name, node in (("vop", "outp"), ("von", "outn"), ("vq", "q"))]
+    return found + [f"let line_split_v = v({LINE_NODES[0]}) - v({LINE_NODES[1]})",
+                    f"meas tran line_split find line_split_v when v(sae)={SAE_START * vdd:.6g} rise={reads}"]
+
+
+class Split(NamedTuple):
+    line: float
+    source: float
+    ratio: float
+
+
+def line_split(text):
+    """The data-line split (V) that one trial printed."""
+    return measured(text, "line_split")
+
+
+def settled(pairs, source):
+    """The line split at a source split, and the ratio k of line to source split, fitted to (source, line) trials.
+
+    Every trial of a bisection adds a pair, so the fit rests on the bracket's ends as well as on the trials
+    next to the threshold. A ratio that is not positive means that the lines did not follow the source.
+    """
+    if any(line is None or not math.isfinite(line) for _, line in pairs):
+        raise TrimError("a trial has no line split")
+    sources = [point for point, _ in pairs]
+    if len(set(sources)) < 2:
+        raise TrimError("a line-split fit needs trials at two source splits")
+    middle = sum(sources) / len(sources)
+    level = sum(line for _, line in pairs) / len(pairs)
+    spread = sum((point - middle) ** 2 for point in sources)
+    ratio = sum((point - middle) * (line - level) for point, line in pairs) / spread
+    if not ratio > 0:
+        raise TrimError(f"the line split does not follow the source (ratio {ratio:g})")
+    return Split(level + ratio * (source - middle), source, ratio)
 
 
 def nanoseconds(time):
@@ -330,13 +399,6 @@ def judged(rest, second):
             for point in rest}
 
 
-def history(rest, second):
-    """The largest difference between the two histories over the points that have both."""
-    if not second or not set(second) <= set(rest):
-        raise TrimError("the second read covers a point that has no read from rest")
-    return max(abs(finite(second[point], "a residual") - finite(rest[point], "a residual")) for point in second)
-
-
 def weight_codes():
     return [sign * (1 << bit) for bit in range(MAGNITUDE_BITS) for sign in (1, -1)]
 
@@ -383,11 +445,46 @@ def steps_wanted(seed):
     return int(seed) % STEP_SAMPLES == 1
 
 
+def raws_wanted(seed):
+    return steps_wanted(seed)
+
+
+def raw_points(points, worst, every):
+    """Where the raw offset is measured besides 1.8 V and 27 C: every condition, or the worst one alone."""
+    if every:
+        return [point for point in points if point != NOMINAL]
+    return [] if worst == NOMINAL else [worst]
+
+
+def drift(raws):
+    """The largest change of the raw offset from 1.8 V and 27 C, with its sign, and where it is."""
+    if NOMINAL not in raws:
+        raise TrimError("no raw offset at 1.8 V and 27 C")
+    others = {point: finite(value, "a raw offset") - raws[NOMINAL] for point, value in raws.items() if point != NOMINAL}
+    if not others:
+        return 0.0, NOMINAL
+    point = largest(others)
+    return others[point], point
+
+
+def terms(residuals, rest, raws, nominal):
+    """The worst residual as the sum of the landing at 1.8 V and 27 C, the read history, the raw offset's drift
+    and the drift of the code's correction, all in V."""
+    worst = largest(residuals)
+    if worst not in raws or NOMINAL not in raws:
+        raise TrimError(f"no raw offset at {worst}")
+    history_term = residuals[worst] - rest[worst]
+    raw_term = raws[worst] - raws[NOMINAL]
+    return {"landing": nominal, "history": history_term, "raw_drift": raw_term,
+            "correction_drift": rest[worst] - nominal - raw_term}
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     seed = os.environ.get("SIGNOFF_SEED", "1")
     corner = os.environ["SIGNOFF_CORNER"]
+    points = conditions(vdd, temp)
 
     with Session(deck(header()), "trim") as session:
         bench = Bench(session)
@@ -397,14 +494,21 @@ def main():
         code = signed(sign, magnitude)
 
         # residual with the code held, from rest and in the second of two reads, bracketed from what is known
-        nominal = bench.offset(*NOMINAL, code, 0.0, LSB_GUESS, resolution=FINE)
+        found = bench.split(*NOMINAL, code, 0.0, LSB_GUESS, resolution=FINE)
+        nominal = found.line
         after = bench.offset(*NOMINAL, code, nominal, 2 * HISTORY_WIDTH, reads=2, resolution=FINE)
-        raw = bench.offset(*NOMINAL, 0, nominal + code * LSB_GUESS, 3e-3, resolution=FINE)
+        raw = bench.offset(*NOMINAL, 0, nominal + code * LSB_GUESS, 2e-3, resolution=FINE)
         lsb = (raw - nominal) / code if code else LSB_GUESS
-        rest, second = {NOMINAL: nominal}, {NOMINAL: after}
-        for point in conditions(vdd, temp)[1:]:
-            rest[point] = bench.offset(*point, code, nominal, 1.5e-3)
+        rest, second, ratios = {NOMINAL: nominal}, {NOMINAL: after}, {NOMINAL: found.ratio}
+        for point in points[1:]:
+            found = bench.split(*point, code, nominal, 1e-3)
+            rest[point], ratios[point] = found.line, found.ratio
 
+        # raw offset at every condition on the samples with steps, and where the residual is worst on the others
+        residuals = judged(rest, second)
+        raws = {NOMINAL: raw}
+        for point in raw_points(points, largest(residuals), raws_wanted(seed)):
+            raws[point] = bench.offset(*point, 0, rest[point] + code * lsb, 1e-3)
 
         # bit weights and half unit from rest at 1.8 V and 27 C
         offsets = {}
@@ -412,37 +516,45 @@ def main():
             offsets[0] = raw
             estimate = lsb if code else LSB_GUESS
             for step_code in weight_codes():
-                offsets[step_code] = bench.offset(*NOMINAL, step_code, raw - step_code * estimate, 2e-3,
+                offsets[step_code] = bench.offset(*NOMINAL, step_code, raw - step_code * estimate, 1.5e-3,
                                                   resolution=WEIGHT_RESOLUTION)
                 done = [(raw - offsets[known]) / known for known in offsets if known]
-                estimate = max(sum(done) / len(done), 0.2e-3)
-            tested = bench.offset(*NOMINAL, 0, raw + 0.5 * estimate, 2e-3, tm=True, resolution=WEIGHT_RESOLUTION)
+                estimate = max(sum(done) / len(done), 0.15e-3)
+            tested = bench.offset(*NOMINAL, 0, raw + 0.5 * estimate, 1.5e-3, tm=True, resolution=WEIGHT_RESOLUTION)
 
-        # step per LSB at both temperature ends
+        # step per LSB at both temperature ends, from the raw offset there where it is known
         steps = {}
         if steps_wanted(seed):
             for name, cold_or_hot in (("cold", -40.0), ("hot", 125.0)):
-                zero = bench.offset(vdd, cold_or_hot, 0, raw, 3e-3)
-                plus = bench.offset(vdd, cold_or_hot, 8, zero - 8 * lsb, 3e-3)
-                minus = bench.offset(vdd, cold_or_hot, -8, zero + 8 * lsb, 3e-3)
+                end = (round(vdd, 3), cold_or_hot)
+                zero = raws[end] if end in raws else bench.offset(*end, 0, raw, 2e-3)
+                plus = bench.offset(*end, 8, zero - 8 * lsb, 2e-3)
+                minus = bench.offset(*end, -8, zero + 8 * lsb, 2e-3)
                 steps[name] = ((minus - plus) / 16, (minus - zero) / 8, (zero - plus) / 8)
 
-    residuals = judged(rest, second)
     worst = largest(residuals)
+    change, moved = drift(raws)
     print(f"trim_code = {code}")
     print(f"offset_raw_mv = {raw * 1e3:.4f}")
+    for point, value in raws.items():
+        print(f"raw_{label(*point)}_mv = {value * 1e3:.4f}")
+    print(f"offset_drift_mv = {change * 1e3:.4f}")
+    print(f"offset_drift_vdd = {moved[0]:g}")
+    print(f"offset_drift_temp = {moved[1]:g}")
     print(f"residual_nominal_mv = {nominal * 1e3:.4f}")
     print(f"residual_nominal_second_mv = {after * 1e3:.4f}")
     for point in rest:
         print(f"residual_{label(*point)}_mv = {rest[point] * 1e3:.4f}")
-    for point in second:
-        print(f"residual_{label(*point)}_second_mv = {second[point] * 1e3:.4f}")
+    for point, ratio in ratios.items():
+        print(f"k_{label(*point)} = {ratio:.4f}")
     print(f"offset_trimmed_mv = {abs(residuals[worst]) * 1e3:.4f}")
     print(f"worst_vdd = {worst[0]:g}")
     print(f"worst_temp = {worst[1]:g}")
     print(f"worst_reads = {1 if residuals[worst] == rest[worst] else 2}")
-    print(f"history_nominal_mv = {(after - nominal) * 1e3:.4f}")
-    print(f"history_mv = {history(rest, second) * 1e3:.4f}")
+    for name, value in terms(residuals, rest, raws, nominal).items():
+        print(f"worst_{name}_mv = {value * 1e3:.4f}")
+    print(f"lsb_nominal_mv = {lsb * 1e3:.4f}")
+    print(f"history_mv = {(after - nominal) * 1e3:.4f}")
     if offsets:
         found, lsb_mean = weights(offsets)
         for step_code, value in found.items():

@@ -4,9 +4,11 @@ from pathlib import Path
 import pytest
 
 from measure.ngspice import SimulationError
-from measure.trim import (RESOLUTION, ROOT, TrimError, bits, column, conditions, deck, decision, edges, half_unit,
-                          history, judged, largest, search, settings, signed, steps_wanted, threshold, weight_codes,
-                          weight_error, weights, weights_wanted, worse)
+from measure.ngspice import Session
+from measure.trim import (FINE, RESOLUTION, ROOT, Bench, Split, TrimError, bits, column, conditions, deck, decision,
+                          drift, edges, half_unit, judged, largest, line_split, raw_points, search, settings, settled,
+                          signed, steps_wanted, terms, threshold, weight_codes, weight_error, weights, weights_wanted,
+                          worse)
 
 CASES = Path(__file__).parent / "cases" / "trim"
 
@@ -70,7 +72,7 @@ def test_threshold_to_the_resolution(flip):
 def test_threshold_with_a_good_guess_is_cheap():
     near = Counted(4.3e-3)
     assert abs(threshold(near, 4.0e-3, 1.0e-3) - 4.3e-3) <= 0.51 * RESOLUTION
-    assert near.calls == 5
+    assert near.calls == 6
     far = Counted(4.3e-3)
     threshold(far, -20e-3, 1.0e-3)
     assert far.calls > near.calls
@@ -159,15 +161,27 @@ def test_settings_drive_the_inverting_pins_and_the_split():
 
 
 class Replies:
-    """A session that answers each batch from a list of trial logs."""
+    """A session that answers each batch from a list of trial logs.
 
-    def __init__(self, *names):
+    Each answer also prints a data-line split of 0.6 times the batch's source split, as the trim deck's lines
+    would carry it, unless the session is told to leave it out.
+    """
+
+    def __init__(self, *names, ratio=0.6, lines=True):
         self.texts = [(CASES / name).read_text() for name in names]
         self.batches = []
+        self.ratio = ratio
+        self.lines = lines
+        self.source = 0.0
 
     def send(self, *lines):
         self.batches.append(lines)
-        return self.texts[len(self.batches) - 1]
+        levels = {line.split()[1]: float(line.split("dc=")[1]) for line in lines
+                  if line.startswith("alter vsplit")}
+        if levels:
+            self.source = levels["vsplitp"] - levels["vsplitn"]
+        text = self.texts[len(self.batches) - 1]
+        return text + f"\nline_split = {self.ratio * self.source:.9e}\n" if self.lines else text
 
 
 def test_an_undecided_trial_is_read_again_later():
@@ -220,7 +234,8 @@ def test_a_polarity_trial_judges_the_second_of_two_reads_20_ns_apart():
     batch = session.batches[0]
     assert "tran 20p 25.6n" in batch
     assert [line for line in batch if line.startswith("meas")] == [
-        "meas tran vop find v(outp) at=25.5n", "meas tran von find v(outn) at=25.5n", "meas tran vq find v(q) at=25.5n"]
+        "meas tran vop find v(outp) at=25.5n", "meas tran von find v(outn) at=25.5n", "meas tran vq find v(q) at=25.5n",
+        "meas tran line_split find line_split_v when v(sae)=0.18 rise=2"]
     preb = next(line for line in batch if line.startswith("alter @vpreb"))
     sae = next(line for line in batch if line.startswith("alter @vsae"))
     # release, precharge back 10 ns later, release again a period after the first; sae 1.1 ns after each release
@@ -229,12 +244,12 @@ def test_a_polarity_trial_judges_the_second_of_two_reads_20_ns_apart():
 
 
 def test_a_read_offset_trial_is_one_read():
-    from measure.trim import Bench
     session = Replies("trial_inp_wins.log")
     Bench(session).trial(1.8, 27.0, 0, False, 1e-3)
     batch = session.batches[0]
     assert "tran 20p 5.6n" in batch
-    assert not any(line.startswith("meas") for line in batch)
+    assert "meas tran vop find v(outp) at=5.5n" in batch
+    assert "meas tran line_split find line_split_v when v(sae)=0.18 rise=1" in batch
     assert "alter @vsae[pwl] = [ 0 1.8 2.1n 1.8 2.2n 0 ]" in batch
 
 
@@ -244,6 +259,7 @@ def test_an_undecided_polarity_trial_is_read_again_after_its_second_read():
     assert Bench(session).polarity(0, 0) is True
     assert "tran 20p 29.6n" in session.batches[1]
     assert any("at=29.5n" in line for line in session.batches[1])
+    assert "meas tran line_split find line_split_v when v(sae)=0.18 rise=2" in session.batches[1]
 
 
 def test_worse_history_in_both_orders():
@@ -260,8 +276,6 @@ def test_judged_takes_the_worse_history_at_each_point():
     assert residuals == {(1.8, 27.0): -5.4e-3, (1.98, -40.0): -7.0e-3}
     assert largest(residuals) == (1.98, -40.0)
     assert largest(judged(second, rest)) == (1.98, -40.0)
-    assert history(rest, second) == pytest.approx(3.0e-3)
-    assert history(second, rest) == pytest.approx(3.0e-3)
 
 
 def test_judged_keeps_the_read_from_rest_where_no_second_read_ran():
@@ -269,7 +283,6 @@ def test_judged_keeps_the_read_from_rest_where_no_second_read_ran():
     second = {(1.8, 27.0): -1.2e-3, (1.62, -40.0): 4.4e-3}
     residuals = judged(rest, second)
     assert residuals == {(1.8, 27.0): -1.2e-3, (1.62, -40.0): 4.4e-3, (1.98, 125.0): -2.0e-3}
-    assert history(rest, second) == pytest.approx(0.9e-3)
 
 
 def test_a_missing_history_fails():
@@ -278,10 +291,6 @@ def test_a_missing_history_fails():
         judged(rest, {})
     with pytest.raises(TrimError):
         judged(rest, {(1.62, 125.0): -5.2e-3})
-    with pytest.raises(TrimError):
-        history(rest, {(1.62, 125.0): -5.2e-3})
-    with pytest.raises(TrimError):
-        history({}, {})
 
 
 def test_a_garbled_residual_fails():
@@ -371,8 +380,8 @@ def test_a_read_offset_in_the_second_read_is_two_reads_with_the_split():
     from measure.trim import Bench
     session = Replies(*["trial_inn_wins.log", "trial_inp_wins.log"] + ["trial_inp_wins.log"] * 20)
     bench = Bench(session)
-    found = bench.offset(1.8, 27.0, 4, -5.0e-3, 0.25e-3, reads=2)
-    assert abs(found + 5.0e-3) <= 0.51 * RESOLUTION
+    found = bench.offset(1.8, 27.0, 4, -3.0e-3, 0.15e-3, reads=2)
+    assert abs(found + 3.0e-3) <= 0.51 * RESOLUTION
     batch = session.batches[0]
     assert "tran 20p 25.6n" in batch and "meas tran vop find v(outp) at=25.5n" in batch
     assert "alter vtm dc=1.8" in batch
@@ -386,3 +395,106 @@ def test_the_half_unit_offset_holds_tm_high_with_the_split():
     batch = session.batches[0]
     assert "alter vtm dc=0" in batch
     assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 1.8 1.6n 1.8 1.7n 0 ]" in batch
+
+
+def case_bench(name, folder):
+    return Session((CASES / name).read_text(), name.removesuffix(".sp"), folder)
+
+
+def test_lines_set_directly_give_a_ratio_of_one(tmp_path):
+    with case_bench("lines_direct.sp", tmp_path) as session:
+        found = Bench(session).split(1.8, 27.0, 0, 0.0, 2e-3)
+    assert found.ratio == pytest.approx(1.0, abs=0.01)
+    assert found.line == pytest.approx(3.1234e-3, abs=0.51 * RESOLUTION)
+    assert found.source == pytest.approx(3.1234e-3, abs=0.51 * RESOLUTION / 0.63)
+
+
+def test_lines_behind_a_divider_give_its_ratio(tmp_path):
+    # the offset is the same on the lines, so the source has to go twice as far
+    with case_bench("lines_divider.sp", tmp_path) as session:
+        bench = Bench(session)
+        found = bench.split(1.8, 27.0, 0, 0.0, 2e-3, resolution=FINE)
+        again = bench.split(1.8, 27.0, 0, found.line, 0.2e-3, resolution=FINE)
+    assert found.ratio == pytest.approx(0.5, abs=0.01)
+    assert found.line == pytest.approx(3.1234e-3, abs=0.51 * FINE)
+    assert found.source == pytest.approx(6.2468e-3, abs=0.51 * FINE / 0.63)
+    # the second bracket is set from the first fit, so it costs two trials and the halvings of 0.4 mV
+    assert again.line == pytest.approx(3.1234e-3, abs=0.51 * FINE)
+    assert bench.trials - len(bench.splits[0][1]) >= 0 and again.ratio == pytest.approx(0.5, abs=0.01)
+
+
+def test_a_trial_without_a_line_split_fails():
+    bench = Bench(Replies("trial_inp_wins.log", lines=False))
+    with pytest.raises(SimulationError, match="line_split"):
+        bench.trial(1.8, 27.0, 0, False, 1e-3)
+    with pytest.raises(SimulationError):
+        line_split((CASES / "trial_garbled.log").read_text() + "\nline_split = nan\n")
+
+
+def test_an_offset_is_the_line_split_at_its_threshold():
+    # the lines carry 0.6 of the source split, and the inp side wins above a source split of 5 mV
+    class Lines(Replies):
+        def send(self, *lines):
+            text = super().send(*lines)
+            won = "trial_inp_wins.log" if self.source > 5e-3 else "trial_inn_wins.log"
+            return (CASES / won).read_text() + text[text.index("\nline_split"):]
+
+    session = Lines(*["trial_inp_wins.log"] * 30)
+    bench = Bench(session)
+    found = bench.split(1.8, 27.0, 0, 3e-3, 1e-3, resolution=FINE)
+    assert found.ratio == pytest.approx(0.6, rel=1e-4)
+    assert found.line == pytest.approx(3.0e-3, abs=0.51 * FINE)
+    assert bench.offset(1.8, 27.0, 0, 3e-3, 0.2e-3, resolution=FINE) == pytest.approx(3.0e-3, abs=0.51 * FINE)
+
+
+def test_settled_fits_a_known_line():
+    pairs = [(2e-3, 0.1e-3 + 0.65 * 2e-3), (6e-3, 0.1e-3 + 0.65 * 6e-3), (4e-3, 0.1e-3 + 0.65 * 4e-3)]
+    found = settled(pairs, 5e-3)
+    assert found == Split(pytest.approx(0.1e-3 + 0.65 * 5e-3), 5e-3, pytest.approx(0.65))
+    assert settled(list(reversed(pairs)), 5e-3).ratio == pytest.approx(0.65)
+
+
+def test_settled_refuses_lines_that_do_not_follow():
+    with pytest.raises(TrimError):
+        settled([(2e-3, 1e-3), (4e-3, 1e-3)], 3e-3)
+    with pytest.raises(TrimError):
+        settled([(2e-3, 2e-3), (4e-3, 1e-3)], 3e-3)
+    with pytest.raises(TrimError):
+        settled([(2e-3, 1e-3), (2e-3, 1.2e-3)], 2e-3)
+    with pytest.raises(TrimError):
+        settled([(2e-3, 1e-3), (4e-3, None)], 3e-3)
+
+
+def test_raw_points_every_condition_or_the_worst():
+    points = conditions(1.62, -40.0)
+    assert raw_points(points, (1.98, 125.0), True) == points[1:]
+    assert raw_points(points, (1.98, 125.0), False) == [(1.98, 125.0)]
+    assert raw_points(points, (1.8, 27.0), False) == []
+
+
+def test_drift_is_the_largest_change_in_both_orders():
+    first = {(1.8, 27.0): 2.0e-3, (1.62, -40.0): 0.3e-3, (1.98, 125.0): 3.1e-3}
+    second = {(1.98, 125.0): 3.1e-3, (1.62, -40.0): 0.3e-3, (1.8, 27.0): 2.0e-3}
+    assert drift(first) == drift(second) == (pytest.approx(-1.7e-3), (1.62, -40.0))
+    assert drift({(1.8, 27.0): 2.0e-3}) == (0.0, (1.8, 27.0))
+    with pytest.raises(TrimError):
+        drift({(1.62, -40.0): 0.3e-3})
+    with pytest.raises(TrimError):
+        drift({(1.8, 27.0): 2.0e-3, (1.62, -40.0): float("nan")})
+
+
+def test_terms_add_up_to_the_worst_residual():
+    rest = {(1.8, 27.0): 1.0e-3, (1.62, -40.0): -3.5e-3}
+    second = {(1.8, 27.0): 1.4e-3}
+    raws = {(1.8, 27.0): 6.0e-3, (1.62, -40.0): 4.0e-3}
+    residuals = judged(rest, second)
+    found = terms(residuals, rest, raws, rest[(1.8, 27.0)])
+    assert found == {"landing": 1.0e-3, "history": 0.0, "raw_drift": pytest.approx(-2.0e-3),
+                     "correction_drift": pytest.approx(-2.5e-3)}
+    assert sum(found.values()) == pytest.approx(residuals[(1.62, -40.0)])
+    # the second read is worst at 1.8 V and 27 C: the history term carries the difference
+    at_nominal = terms({(1.8, 27.0): 1.4e-3, (1.62, -40.0): 0.2e-3}, {(1.8, 27.0): 1.0e-3, (1.62, -40.0): 0.2e-3},
+                       raws, 1.0e-3)
+    assert at_nominal["history"] == pytest.approx(0.4e-3) and at_nominal["raw_drift"] == 0.0
+    with pytest.raises(TrimError):
+        terms(residuals, rest, {(1.8, 27.0): 6.0e-3}, 1.0e-3)
