@@ -6,7 +6,7 @@ import pytest
 from measure.ngspice import SimulationError
 from measure.ngspice import Session
 from measure.trim import (FINE, RESOLUTION, ROOT, Bench, Split, TrimError, bits, column, conditions, deck, decision,
-                          drift, edges, half_unit, judged, largest, line_split, raw_points, search, settings, settled,
+                          drift, edges, half_unit, judged, largest, line_split, search, settings, settled,
                           signed, steps_wanted, terms, threshold, weight_codes, weight_error, weights, weights_wanted,
                           worse)
 
@@ -232,7 +232,7 @@ def test_a_polarity_trial_judges_the_second_of_two_reads_20_ns_apart():
     bench = Bench(session)
     assert bench.polarity(0, 4) is True
     batch = session.batches[0]
-    assert "tran 20p 25.6n" in batch
+    assert "tran 50p 25.6n" in batch
     assert [line for line in batch if line.startswith("meas")] == [
         "meas tran vop find v(outp) at=25.5n", "meas tran von find v(outn) at=25.5n", "meas tran vq find v(q) at=25.5n",
         "meas tran line_split find line_split_v when v(sae)=0.18 rise=2"]
@@ -247,7 +247,7 @@ def test_a_read_offset_trial_is_one_read():
     session = Replies("trial_inp_wins.log")
     Bench(session).trial(1.8, 27.0, 0, False, 1e-3)
     batch = session.batches[0]
-    assert "tran 20p 5.6n" in batch
+    assert "tran 50p 5.6n" in batch
     assert "meas tran vop find v(outp) at=5.5n" in batch
     assert "meas tran line_split find line_split_v when v(sae)=0.18 rise=1" in batch
     assert "alter @vsae[pwl] = [ 0 1.8 2.1n 1.8 2.2n 0 ]" in batch
@@ -257,7 +257,7 @@ def test_an_undecided_polarity_trial_is_read_again_after_its_second_read():
     from measure.trim import Bench
     session = Replies("trial_unresolved.log", "trial_inp_wins.log")
     assert Bench(session).polarity(0, 0) is True
-    assert "tran 20p 29.6n" in session.batches[1]
+    assert "tran 50p 29.6n" in session.batches[1]
     assert any("at=29.5n" in line for line in session.batches[1])
     assert "meas tran line_split find line_split_v when v(sae)=0.18 rise=2" in session.batches[1]
 
@@ -383,7 +383,7 @@ def test_a_read_offset_in_the_second_read_is_two_reads_with_the_split():
     found = bench.offset(1.8, 27.0, 4, -3.0e-3, 0.15e-3, reads=2)
     assert abs(found + 3.0e-3) <= 0.51 * RESOLUTION
     batch = session.batches[0]
-    assert "tran 20p 25.6n" in batch and "meas tran vop find v(outp) at=25.5n" in batch
+    assert "tran 50p 25.6n" in batch and "meas tran vop find v(outp) at=25.5n" in batch
     assert "alter vtm dc=1.8" in batch
     assert "alter @vforce[pwl] = [ 0 0 1.0n 0 1.1n 1.8 1.6n 1.8 1.7n 0 21.0n 0 21.1n 1.8 21.6n 1.8 21.7n 0 ]" in batch
 
@@ -463,13 +463,6 @@ def test_settled_refuses_lines_that_do_not_follow():
         settled([(2e-3, 1e-3), (2e-3, 1.2e-3)], 2e-3)
     with pytest.raises(TrimError):
         settled([(2e-3, 1e-3), (4e-3, None)], 3e-3)
-
-
-def test_raw_points_every_condition_or_the_worst():
-    points = conditions(1.62, -40.0)
-    assert raw_points(points, (1.98, 125.0), True) == points[1:]
-    assert raw_points(points, (1.98, 125.0), False) == [(1.98, 125.0)]
-    assert raw_points(points, (1.8, 27.0), False) == []
 
 
 def test_drift_is_the_largest_change_in_both_orders():
