@@ -19,8 +19,8 @@ STOP = 5.6e-9
 LATE = (9.5e-9, 9.6e-9)
 READ_AT = 5.5e-9
 PERIOD = 20e-9
-RESOLUTION = 0.15e-3
-FINE = 0.04e-3
+RESOLUTION = 0.2e-3
+FINE = 0.06e-3
 LSB_GUESS = 0.85e-3
 CELLS = 16
 
@@ -44,7 +44,7 @@ WEIGHT_RESOLUTION = 0.08e-3
 STEP_SAMPLES = 4
 
 # Timing of one trial, as in a read at tt: preb releases the lines at 1 ns and sae rises about 1.2 ns later.
-# In a read the split device holds the selected bitlines at vdd - dv from the release until 1.7 ns, and
+# In a read the split device pulls the selected bitlines towards vdd - dv from the release until 1.7 ns, and
 # the lines then float for 0.5 ns before sae. The outputs are read 3.3 ns after sae.
 DECK = """* PARVIS sense amplifier trim bench on colcore
 {header}
@@ -543,7 +543,8 @@ def main():
     print(f"worst_reads = {1 if residuals[worst] == rest[worst] else 2}")
     for name, value in terms(residuals, rest, raws, nominal).items():
         print(f"worst_{name}_mv = {value * 1e3:.4f}")
-    print(f"lsb_nominal_mv = {lsb * 1e3:.4f}")
+    if code:
+        print(f"lsb_nominal_mv = {lsb * 1e3:.4f}")
     print(f"history_mv = {(after - nominal) * 1e3:.4f}")
     if offsets:
         found, lsb_mean = weights(offsets)
