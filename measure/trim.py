@@ -446,6 +446,13 @@ def steps_wanted(seed):
     return int(seed) % STEP_SAMPLES == 1
 
 
+def raw_points(points, worst, every):
+    """Where the raw offset is measured besides 1.8 V and 27 C: every condition, or the worst one alone."""
+    if every:
+        return [point for point in points if point != NOMINAL]
+    return [] if worst == NOMINAL else [worst]
+
+
 def drift(raws):
     """The largest change of the raw offset from 1.8 V and 27 C, with its sign, and where it is."""
     if NOMINAL not in raws:
@@ -494,9 +501,9 @@ def main():
             found = bench.split(*point, code, nominal, 1e-3)
             rest[point], ratios[point] = found.line, found.ratio
 
-        # raw offset at every condition, for its drift and the worst residual's terms
+        # raw offset at every condition on the samples with steps, and where the residual is worst on the others
         raws = {NOMINAL: raw}
-        for point in points[1:]:
+        for point in raw_points(points, largest(judged(rest, second)), steps_wanted(seed)):
             raws[point] = bench.offset(*point, 0, rest[point] + code * lsb, 1e-3)
 
         # bit weights and half unit from rest at 1.8 V and 27 C
@@ -523,14 +530,16 @@ def main():
 
     residuals = judged(rest, second)
     worst = largest(residuals)
-    change, moved = drift(raws)
     print(f"trim_code = {code}")
     print(f"offset_raw_mv = {raw * 1e3:.4f}")
     for point, value in raws.items():
         print(f"raw_{label(*point)}_mv = {value * 1e3:.4f}")
-    print(f"offset_drift_mv = {change * 1e3:.4f}")
-    print(f"offset_drift_vdd = {moved[0]:g}")
-    print(f"offset_drift_temp = {moved[1]:g}")
+    # the drift is printed where the raw offset ran at every condition
+    if len(raws) == len(points):
+        change, moved = drift(raws)
+        print(f"offset_drift_mv = {change * 1e3:.4f}")
+        print(f"offset_drift_vdd = {moved[0]:g}")
+        print(f"offset_drift_temp = {moved[1]:g}")
     print(f"residual_nominal_mv = {nominal * 1e3:.4f}")
     print(f"residual_nominal_second_mv = {after * 1e3:.4f}")
     for point in rest:

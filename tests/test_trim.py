@@ -6,7 +6,7 @@ import pytest
 from measure.ngspice import SimulationError
 from measure.ngspice import Session
 from measure.trim import (FINE, RESOLUTION, ROOT, Bench, Split, TrimError, bits, column, conditions, deck, decision,
-                          drift, edges, half_unit, judged, largest, line_split, search, settings, settled,
+                          drift, edges, half_unit, judged, largest, line_split, raw_points, search, settings, settled,
                           signed, steps_wanted, terms, threshold, weight_codes, weight_error, weights, weights_wanted,
                           worse)
 
@@ -463,6 +463,13 @@ def test_settled_refuses_lines_that_do_not_follow():
         settled([(2e-3, 1e-3), (2e-3, 1.2e-3)], 2e-3)
     with pytest.raises(TrimError):
         settled([(2e-3, 1e-3), (4e-3, None)], 3e-3)
+
+
+def test_raw_points_every_condition_or_the_worst():
+    points = conditions(1.62, -40.0)
+    assert raw_points(points, (1.98, 125.0), True) == points[1:]
+    assert raw_points(points, (1.98, 125.0), False) == [(1.98, 125.0)]
+    assert raw_points(points, (1.8, 27.0), False) == []
 
 
 def test_drift_is_the_largest_change_in_both_orders():
