@@ -22,33 +22,33 @@ cload2 dout2 0 20f
 xload3 clk dout3 0 0 vkit vkit sampled3 sky130_fd_sc_hd__dfxtp_1
 cload3 dout3 0 20f
 * inputs, each from a PWL source through a kit buffer
-vclk clk_src 0 pwl(0.0000n {0*vdd} 10.0000n {0*vdd} 10.1000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd} 30.0000n {0*vdd} 30.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 50.0000n {0*vdd} 50.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 70.0000n {0*vdd} 70.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 90.0000n {0*vdd} 90.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 110.0000n {0*vdd} 110.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 130.0000n {0*vdd} 130.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 150.0000n {0*vdd} 150.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 170.0000n {0*vdd} 170.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 190.0000n {0*vdd} 190.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 210.0000n {0*vdd} 210.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 230.0000n {0*vdd} 230.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 250.0000n {0*vdd} 250.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 270.0000n {0*vdd} 270.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 290.0000n {0*vdd} 290.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd} 310.0000n {0*vdd} 310.1000n {1*vdd} 320.0000n {1*vdd} 320.1000n {0*vdd})
+vclk clk_src 0 pwl(0.0000n {0*vdd} 10.0000n {0*vdd} 10.1000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd} 30.0000n {0*vdd} 30.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 50.0000n {0*vdd} 50.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 70.0000n {0*vdd} 70.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 90.0000n {0*vdd} 90.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 110.0000n {0*vdd} 110.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 130.0000n {0*vdd} 130.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 150.0000n {0*vdd} 150.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 170.0000n {0*vdd} 170.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 190.0000n {0*vdd} 190.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 210.0000n {0*vdd} 210.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 230.0000n {0*vdd} 230.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 250.0000n {0*vdd} 250.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 270.0000n {0*vdd} 270.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 290.0000n {0*vdd} 290.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
 xbclk clk_src 0 0 vkit vkit clk sky130_fd_sc_hd__buf_2
-vcsb csb_src 0 pwl(0.0000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd})
+vcsb csb_src 0 pwl(0.0000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd})
 xbcsb csb_src 0 0 vkit vkit csb sky130_fd_sc_hd__buf_2
-vweb web_src 0 pwl(0.0000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd})
+vweb web_src 0 pwl(0.0000n {1*vdd} 20.0000n {1*vdd} 20.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd})
 xbweb web_src 0 0 vkit vkit web sky130_fd_sc_hd__buf_2
-vtm tm_src 0 pwl(0.0000n {0*vdd} 300.0000n {0*vdd} 300.1000n {1*vdd})
+vtm tm_src 0 pwl(0.0000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd})
 xbtm tm_src 0 0 vkit vkit tm sky130_fd_sc_hd__buf_2
-vaddr0 addr0_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd})
+vaddr0 addr0_src 0 pwl(0.0000n {0*vdd} 20.0000n {0*vdd} 20.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd})
 xbaddr0 addr0_src 0 0 vkit vkit addr0 sky130_fd_sc_hd__buf_2
-vaddr1 addr1_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+vaddr1 addr1_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbaddr1 addr1_src 0 0 vkit vkit addr1 sky130_fd_sc_hd__buf_2
-vaddr2 addr2_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 300.0000n {0*vdd} 300.1000n {1*vdd})
+vaddr2 addr2_src 0 pwl(0.0000n {0*vdd} 20.0000n {0*vdd} 20.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd})
 xbaddr2 addr2_src 0 0 vkit vkit addr2 sky130_fd_sc_hd__buf_2
-vaddr3 addr3_src 0 pwl(0.0000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+vaddr3 addr3_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbaddr3 addr3_src 0 0 vkit vkit addr3 sky130_fd_sc_hd__buf_2
-vaddr4 addr4_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd} 300.0000n {0*vdd} 300.1000n {1*vdd})
+vaddr4 addr4_src 0 pwl(0.0000n {0*vdd} 20.0000n {0*vdd} 20.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd})
 xbaddr4 addr4_src 0 0 vkit vkit addr4 sky130_fd_sc_hd__buf_2
-vaddr5 addr5_src 0 pwl(0.0000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+vaddr5 addr5_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbaddr5 addr5_src 0 0 vkit vkit addr5 sky130_fd_sc_hd__buf_2
-vdin0 din0_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+vdin0 din0_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbdin0 din0_src 0 0 vkit vkit din0 sky130_fd_sc_hd__buf_2
-vdin1 din1_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
+vdin1 din1_src 0 pwl(0.0000n {0*vdd} 20.0000n {0*vdd} 20.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd})
 xbdin1 din1_src 0 0 vkit vkit din1 sky130_fd_sc_hd__buf_2
-vdin2 din2_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 60.0000n {1*vdd} 60.1000n {0*vdd} 100.0000n {0*vdd} 100.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 220.0000n {1*vdd} 220.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
+vdin2 din2_src 0 pwl(0.0000n {0*vdd} 20.0000n {0*vdd} 20.1000n {1*vdd} 40.0000n {1*vdd} 40.1000n {0*vdd} 80.0000n {0*vdd} 80.1000n {1*vdd} 120.0000n {1*vdd} 120.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 240.0000n {0*vdd} 240.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd})
 xbdin2 din2_src 0 0 vkit vkit din2 sky130_fd_sc_hd__buf_2
-vdin3 din3_src 0 pwl(0.0000n {0*vdd} 60.0000n {0*vdd} 60.1000n {1*vdd} 100.0000n {1*vdd} 100.1000n {0*vdd} 140.0000n {0*vdd} 140.1000n {1*vdd} 160.0000n {1*vdd} 160.1000n {0*vdd} 180.0000n {0*vdd} 180.1000n {1*vdd} 200.0000n {1*vdd} 200.1000n {0*vdd} 220.0000n {0*vdd} 220.1000n {1*vdd} 260.0000n {1*vdd} 260.1000n {0*vdd} 280.0000n {0*vdd} 280.1000n {1*vdd} 300.0000n {1*vdd} 300.1000n {0*vdd})
+vdin3 din3_src 0 pwl(0.0000n {0*vdd} 40.0000n {0*vdd} 40.1000n {1*vdd} 80.0000n {1*vdd} 80.1000n {0*vdd} 120.0000n {0*vdd} 120.1000n {1*vdd} 140.0000n {1*vdd} 140.1000n {0*vdd} 160.0000n {0*vdd} 160.1000n {1*vdd} 180.0000n {1*vdd} 180.1000n {0*vdd} 200.0000n {0*vdd} 200.1000n {1*vdd} 240.0000n {1*vdd} 240.1000n {0*vdd} 260.0000n {0*vdd} 260.1000n {1*vdd} 280.0000n {1*vdd} 280.1000n {0*vdd})
 xbdin3 din3_src 0 0 vkit vkit din3 sky130_fd_sc_hd__buf_2
 vtrim trim_src 0 0
 xbtrim0 trim_src 0 0 vkit vkit trim0 sky130_fd_sc_hd__buf_2
@@ -75,123 +75,152 @@ xbtrim19 trim_src 0 0 vkit vkit trim19 sky130_fd_sc_hd__buf_2
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xdut.sae) v(xdut.xgroup0.xcore.dl) v(xdut.xgroup0.xcore.dlb) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7) v(xdut.rd8) v(xdut.rd9) v(xdut.rd10) v(xdut.rd11) v(xdut.rd12) v(xdut.rd13) v(xdut.rd14) v(xdut.rd15) v(xdut.wr0) v(xdut.wr1) v(xdut.wr2) v(xdut.wr3) v(xdut.wr4) v(xdut.wr5) v(xdut.wr6) v(xdut.wr7) v(xdut.wr8) v(xdut.wr9) v(xdut.wr10) v(xdut.wr11) v(xdut.wr12) v(xdut.wr13) v(xdut.wr14) v(xdut.wr15)
 .control
 set num_threads=1
-tran 1n 320.0n
-meas tran vdd_level find v(vdd) at=319.0n
+tran 1n 300.0n
+rusage all
+meas tran vdd_level find v(vdd) at=299.0n
 let half = vdd_level / 2
 let errors = 0
 let checked = 0
-meas tran c5b0 find v(dout0) at=119.0000n
-let errors = errors + (c5b0 gt half)
+meas tran c4b0 find v(dout0) at=99.0000n
+let errors = errors + (c4b0 gt half)
 let checked = checked + 1
-meas tran c5b1 find v(dout1) at=119.0000n
-let errors = errors + (c5b1 lt half)
+meas tran c4b1 find v(dout1) at=99.0000n
+let errors = errors + (c4b1 lt half)
 let checked = checked + 1
-meas tran c5b2 find v(dout2) at=119.0000n
-let errors = errors + (c5b2 lt half)
+meas tran c4b2 find v(dout2) at=99.0000n
+let errors = errors + (c4b2 lt half)
 let checked = checked + 1
-meas tran c5b3 find v(dout3) at=119.0000n
-let errors = errors + (c5b3 gt half)
+meas tran c4b3 find v(dout3) at=99.0000n
+let errors = errors + (c4b3 gt half)
+let checked = checked + 1
+meas tran c6b0 find v(dout0) at=139.0000n
+let errors = errors + (c6b0 lt half)
+let checked = checked + 1
+meas tran c6b1 find v(dout1) at=139.0000n
+let errors = errors + (c6b1 gt half)
+let checked = checked + 1
+meas tran c6b2 find v(dout2) at=139.0000n
+let errors = errors + (c6b2 gt half)
+let checked = checked + 1
+meas tran c6b3 find v(dout3) at=139.0000n
+let errors = errors + (c6b3 lt half)
 let checked = checked + 1
 meas tran c7b0 find v(dout0) at=159.0000n
-let errors = errors + (c7b0 lt half)
+let errors = errors + (c7b0 gt half)
 let checked = checked + 1
 meas tran c7b1 find v(dout1) at=159.0000n
-let errors = errors + (c7b1 gt half)
+let errors = errors + (c7b1 lt half)
 let checked = checked + 1
 meas tran c7b2 find v(dout2) at=159.0000n
-let errors = errors + (c7b2 gt half)
+let errors = errors + (c7b2 lt half)
 let checked = checked + 1
 meas tran c7b3 find v(dout3) at=159.0000n
-let errors = errors + (c7b3 lt half)
+let errors = errors + (c7b3 gt half)
 let checked = checked + 1
-meas tran c8b0 find v(dout0) at=179.0000n
-let errors = errors + (c8b0 gt half)
+meas tran c11b0 find v(dout0) at=239.0000n
+let errors = errors + (c11b0 lt half)
 let checked = checked + 1
-meas tran c8b1 find v(dout1) at=179.0000n
-let errors = errors + (c8b1 lt half)
+meas tran c11b1 find v(dout1) at=239.0000n
+let errors = errors + (c11b1 gt half)
 let checked = checked + 1
-meas tran c8b2 find v(dout2) at=179.0000n
-let errors = errors + (c8b2 lt half)
+meas tran c11b2 find v(dout2) at=239.0000n
+let errors = errors + (c11b2 gt half)
 let checked = checked + 1
-meas tran c8b3 find v(dout3) at=179.0000n
-let errors = errors + (c8b3 gt half)
+meas tran c11b3 find v(dout3) at=239.0000n
+let errors = errors + (c11b3 lt half)
 let checked = checked + 1
 meas tran c12b0 find v(dout0) at=259.0000n
-let errors = errors + (c12b0 lt half)
+let errors = errors + (c12b0 gt half)
 let checked = checked + 1
 meas tran c12b1 find v(dout1) at=259.0000n
-let errors = errors + (c12b1 gt half)
+let errors = errors + (c12b1 lt half)
 let checked = checked + 1
 meas tran c12b2 find v(dout2) at=259.0000n
-let errors = errors + (c12b2 gt half)
+let errors = errors + (c12b2 lt half)
 let checked = checked + 1
 meas tran c12b3 find v(dout3) at=259.0000n
-let errors = errors + (c12b3 lt half)
+let errors = errors + (c12b3 gt half)
 let checked = checked + 1
 meas tran c13b0 find v(dout0) at=279.0000n
-let errors = errors + (c13b0 gt half)
+let errors = errors + (c13b0 lt half)
 let checked = checked + 1
 meas tran c13b1 find v(dout1) at=279.0000n
-let errors = errors + (c13b1 lt half)
+let errors = errors + (c13b1 gt half)
 let checked = checked + 1
 meas tran c13b2 find v(dout2) at=279.0000n
-let errors = errors + (c13b2 lt half)
+let errors = errors + (c13b2 gt half)
 let checked = checked + 1
 meas tran c13b3 find v(dout3) at=279.0000n
-let errors = errors + (c13b3 gt half)
+let errors = errors + (c13b3 lt half)
 let checked = checked + 1
-meas tran c14b0 find v(dout0) at=299.0000n
-let errors = errors + (c14b0 lt half)
+meas tran hold5b0 max v(dout0) from=99.0000n to=130.0000n
+let errors = errors + (hold5b0 gt half)
 let checked = checked + 1
-meas tran c14b1 find v(dout1) at=299.0000n
-let errors = errors + (c14b1 gt half)
+meas tran hold5b1 min v(dout1) from=99.0000n to=130.0000n
+let errors = errors + (hold5b1 lt half)
 let checked = checked + 1
-meas tran c14b2 find v(dout2) at=299.0000n
-let errors = errors + (c14b2 gt half)
+meas tran hold5b2 min v(dout2) from=99.0000n to=130.0000n
+let errors = errors + (hold5b2 lt half)
 let checked = checked + 1
-meas tran c14b3 find v(dout3) at=299.0000n
-let errors = errors + (c14b3 lt half)
-let checked = checked + 1
-meas tran hold6b0 max v(dout0) from=119.0000n to=150.0000n
-let errors = errors + (hold6b0 gt half)
-let checked = checked + 1
-meas tran hold6b1 min v(dout1) from=119.0000n to=150.0000n
-let errors = errors + (hold6b1 lt half)
-let checked = checked + 1
-meas tran hold6b2 min v(dout2) from=119.0000n to=150.0000n
-let errors = errors + (hold6b2 lt half)
-let checked = checked + 1
-meas tran hold6b3 max v(dout3) from=119.0000n to=150.0000n
-let errors = errors + (hold6b3 gt half)
+meas tran hold5b3 max v(dout3) from=99.0000n to=130.0000n
+let errors = errors + (hold5b3 gt half)
 let checked = checked + 1
 let access = 0
 let split = vdd_level
 let swing = 0
-meas tran t5sae when v(xdut.sae)=$&half td=110.0000n rise=1
-meas tran p5sae find v(xdut.xgroup0.xcore.dl) at=t5sae
-meas tran n5sae find v(xdut.xgroup0.xcore.dlb) at=t5sae
-if abs(p5sae - n5sae) < split
-let split = abs(p5sae - n5sae)
+meas tran t4sae when v(xdut.sae)=$&half td=90.0000n rise=1
+meas tran p4sae find v(xdut.xgroup0.xcore.dl) at=t4sae
+meas tran n4sae find v(xdut.xgroup0.xcore.dlb) at=t4sae
+if abs(p4sae - n4sae) < split
+let split = abs(p4sae - n4sae)
 end
-meas tran t5close when v(xdut.rd5)=$&half td=110.0000n fall=1
-meas tran p5close find v(xdut.xgroup0.xcore.dl) at=t5close
-meas tran n5close find v(xdut.xgroup0.xcore.dlb) at=t5close
-if abs(p5close - n5close) > swing
-let swing = abs(p5close - n5close)
+meas tran t4close when v(xdut.rd5)=$&half td=90.0000n fall=1
+meas tran p4close find v(xdut.xgroup0.xcore.dl) at=t4close
+meas tran n4close find v(xdut.xgroup0.xcore.dlb) at=t4close
+if abs(p4close - n4close) > swing
+let swing = abs(p4close - n4close)
 end
-meas tran a7b0 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout0) val=$&half td=150.0000n rise=1
+meas tran a6b0 trig v(clk) val=$&half td=129.0000n rise=1 targ v(dout0) val=$&half td=130.0000n rise=1
+if a6b0 > access
+let access = a6b0
+end
+meas tran a6b1 trig v(clk) val=$&half td=129.0000n rise=1 targ v(dout1) val=$&half td=130.0000n fall=1
+if a6b1 > access
+let access = a6b1
+end
+meas tran a6b2 trig v(clk) val=$&half td=129.0000n rise=1 targ v(dout2) val=$&half td=130.0000n fall=1
+if a6b2 > access
+let access = a6b2
+end
+meas tran a6b3 trig v(clk) val=$&half td=129.0000n rise=1 targ v(dout3) val=$&half td=130.0000n rise=1
+if a6b3 > access
+let access = a6b3
+end
+meas tran t6sae when v(xdut.sae)=$&half td=130.0000n rise=1
+meas tran p6sae find v(xdut.xgroup0.xcore.dl) at=t6sae
+meas tran n6sae find v(xdut.xgroup0.xcore.dlb) at=t6sae
+if abs(p6sae - n6sae) < split
+let split = abs(p6sae - n6sae)
+end
+meas tran t6close when v(xdut.rd5)=$&half td=130.0000n fall=1
+meas tran p6close find v(xdut.xgroup0.xcore.dl) at=t6close
+meas tran n6close find v(xdut.xgroup0.xcore.dlb) at=t6close
+if abs(p6close - n6close) > swing
+let swing = abs(p6close - n6close)
+end
+meas tran a7b0 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout0) val=$&half td=150.0000n fall=1
 if a7b0 > access
 let access = a7b0
 end
-meas tran a7b1 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout1) val=$&half td=150.0000n fall=1
+meas tran a7b1 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout1) val=$&half td=150.0000n rise=1
 if a7b1 > access
 let access = a7b1
 end
-meas tran a7b2 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout2) val=$&half td=150.0000n fall=1
+meas tran a7b2 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout2) val=$&half td=150.0000n rise=1
 if a7b2 > access
 let access = a7b2
 end
-meas tran a7b3 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout3) val=$&half td=150.0000n rise=1
+meas tran a7b3 trig v(clk) val=$&half td=149.0000n rise=1 targ v(dout3) val=$&half td=150.0000n fall=1
 if a7b3 > access
 let access = a7b3
 end
@@ -201,53 +230,53 @@ meas tran n7sae find v(xdut.xgroup0.xcore.dlb) at=t7sae
 if abs(p7sae - n7sae) < split
 let split = abs(p7sae - n7sae)
 end
-meas tran t7close when v(xdut.rd5)=$&half td=150.0000n fall=1
+meas tran t7close when v(xdut.rd10)=$&half td=150.0000n fall=1
 meas tran p7close find v(xdut.xgroup0.xcore.dl) at=t7close
 meas tran n7close find v(xdut.xgroup0.xcore.dlb) at=t7close
 if abs(p7close - n7close) > swing
 let swing = abs(p7close - n7close)
 end
-meas tran a8b0 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout0) val=$&half td=170.0000n fall=1
-if a8b0 > access
-let access = a8b0
+meas tran a11b0 trig v(clk) val=$&half td=229.0000n rise=1 targ v(dout0) val=$&half td=230.0000n rise=1
+if a11b0 > access
+let access = a11b0
 end
-meas tran a8b1 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout1) val=$&half td=170.0000n rise=1
-if a8b1 > access
-let access = a8b1
+meas tran a11b1 trig v(clk) val=$&half td=229.0000n rise=1 targ v(dout1) val=$&half td=230.0000n fall=1
+if a11b1 > access
+let access = a11b1
 end
-meas tran a8b2 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout2) val=$&half td=170.0000n rise=1
-if a8b2 > access
-let access = a8b2
+meas tran a11b2 trig v(clk) val=$&half td=229.0000n rise=1 targ v(dout2) val=$&half td=230.0000n fall=1
+if a11b2 > access
+let access = a11b2
 end
-meas tran a8b3 trig v(clk) val=$&half td=169.0000n rise=1 targ v(dout3) val=$&half td=170.0000n fall=1
-if a8b3 > access
-let access = a8b3
+meas tran a11b3 trig v(clk) val=$&half td=229.0000n rise=1 targ v(dout3) val=$&half td=230.0000n rise=1
+if a11b3 > access
+let access = a11b3
 end
-meas tran t8sae when v(xdut.sae)=$&half td=170.0000n rise=1
-meas tran p8sae find v(xdut.xgroup0.xcore.dl) at=t8sae
-meas tran n8sae find v(xdut.xgroup0.xcore.dlb) at=t8sae
-if abs(p8sae - n8sae) < split
-let split = abs(p8sae - n8sae)
+meas tran t11sae when v(xdut.sae)=$&half td=230.0000n rise=1
+meas tran p11sae find v(xdut.xgroup0.xcore.dl) at=t11sae
+meas tran n11sae find v(xdut.xgroup0.xcore.dlb) at=t11sae
+if abs(p11sae - n11sae) < split
+let split = abs(p11sae - n11sae)
 end
-meas tran t8close when v(xdut.rd10)=$&half td=170.0000n fall=1
-meas tran p8close find v(xdut.xgroup0.xcore.dl) at=t8close
-meas tran n8close find v(xdut.xgroup0.xcore.dlb) at=t8close
-if abs(p8close - n8close) > swing
-let swing = abs(p8close - n8close)
+meas tran t11close when v(xdut.rd5)=$&half td=230.0000n fall=1
+meas tran p11close find v(xdut.xgroup0.xcore.dl) at=t11close
+meas tran n11close find v(xdut.xgroup0.xcore.dlb) at=t11close
+if abs(p11close - n11close) > swing
+let swing = abs(p11close - n11close)
 end
-meas tran a12b0 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout0) val=$&half td=250.0000n rise=1
+meas tran a12b0 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout0) val=$&half td=250.0000n fall=1
 if a12b0 > access
 let access = a12b0
 end
-meas tran a12b1 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout1) val=$&half td=250.0000n fall=1
+meas tran a12b1 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout1) val=$&half td=250.0000n rise=1
 if a12b1 > access
 let access = a12b1
 end
-meas tran a12b2 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout2) val=$&half td=250.0000n fall=1
+meas tran a12b2 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout2) val=$&half td=250.0000n rise=1
 if a12b2 > access
 let access = a12b2
 end
-meas tran a12b3 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout3) val=$&half td=250.0000n rise=1
+meas tran a12b3 trig v(clk) val=$&half td=249.0000n rise=1 targ v(dout3) val=$&half td=250.0000n fall=1
 if a12b3 > access
 let access = a12b3
 end
@@ -263,19 +292,19 @@ meas tran n12close find v(xdut.xgroup0.xcore.dlb) at=t12close
 if abs(p12close - n12close) > swing
 let swing = abs(p12close - n12close)
 end
-meas tran a13b0 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout0) val=$&half td=270.0000n fall=1
+meas tran a13b0 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout0) val=$&half td=270.0000n rise=1
 if a13b0 > access
 let access = a13b0
 end
-meas tran a13b1 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout1) val=$&half td=270.0000n rise=1
+meas tran a13b1 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout1) val=$&half td=270.0000n fall=1
 if a13b1 > access
 let access = a13b1
 end
-meas tran a13b2 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout2) val=$&half td=270.0000n rise=1
+meas tran a13b2 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout2) val=$&half td=270.0000n fall=1
 if a13b2 > access
 let access = a13b2
 end
-meas tran a13b3 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout3) val=$&half td=270.0000n fall=1
+meas tran a13b3 trig v(clk) val=$&half td=269.0000n rise=1 targ v(dout3) val=$&half td=270.0000n rise=1
 if a13b3 > access
 let access = a13b3
 end
@@ -285,172 +314,144 @@ meas tran n13sae find v(xdut.xgroup0.xcore.dlb) at=t13sae
 if abs(p13sae - n13sae) < split
 let split = abs(p13sae - n13sae)
 end
-meas tran t13close when v(xdut.rd5)=$&half td=270.0000n fall=1
+meas tran t13close when v(xdut.rd10)=$&half td=270.0000n fall=1
 meas tran p13close find v(xdut.xgroup0.xcore.dl) at=t13close
 meas tran n13close find v(xdut.xgroup0.xcore.dlb) at=t13close
 if abs(p13close - n13close) > swing
 let swing = abs(p13close - n13close)
 end
-meas tran a14b0 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout0) val=$&half td=290.0000n rise=1
-if a14b0 > access
-let access = a14b0
+let line = 0
+meas tran m14rd0 max v(xdut.rd0) from=290.0000n to=299.5000n
+if m14rd0 > line
+let line = m14rd0
 end
-meas tran a14b1 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout1) val=$&half td=290.0000n fall=1
-if a14b1 > access
-let access = a14b1
+meas tran m14rd1 max v(xdut.rd1) from=290.0000n to=299.5000n
+if m14rd1 > line
+let line = m14rd1
 end
-meas tran a14b2 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout2) val=$&half td=290.0000n fall=1
-if a14b2 > access
-let access = a14b2
+meas tran m14rd2 max v(xdut.rd2) from=290.0000n to=299.5000n
+if m14rd2 > line
+let line = m14rd2
 end
-meas tran a14b3 trig v(clk) val=$&half td=289.0000n rise=1 targ v(dout3) val=$&half td=290.0000n rise=1
-if a14b3 > access
-let access = a14b3
+meas tran m14rd3 max v(xdut.rd3) from=290.0000n to=299.5000n
+if m14rd3 > line
+let line = m14rd3
+end
+meas tran m14rd4 max v(xdut.rd4) from=290.0000n to=299.5000n
+if m14rd4 > line
+let line = m14rd4
+end
+meas tran m14rd5 max v(xdut.rd5) from=290.0000n to=299.5000n
+if m14rd5 > line
+let line = m14rd5
+end
+meas tran m14rd6 max v(xdut.rd6) from=290.0000n to=299.5000n
+if m14rd6 > line
+let line = m14rd6
+end
+meas tran m14rd7 max v(xdut.rd7) from=290.0000n to=299.5000n
+if m14rd7 > line
+let line = m14rd7
+end
+meas tran m14rd8 max v(xdut.rd8) from=290.0000n to=299.5000n
+if m14rd8 > line
+let line = m14rd8
+end
+meas tran m14rd9 max v(xdut.rd9) from=290.0000n to=299.5000n
+if m14rd9 > line
+let line = m14rd9
+end
+meas tran m14rd10 max v(xdut.rd10) from=290.0000n to=299.5000n
+if m14rd10 > line
+let line = m14rd10
+end
+meas tran m14rd11 max v(xdut.rd11) from=290.0000n to=299.5000n
+if m14rd11 > line
+let line = m14rd11
+end
+meas tran m14rd12 max v(xdut.rd12) from=290.0000n to=299.5000n
+if m14rd12 > line
+let line = m14rd12
+end
+meas tran m14rd13 max v(xdut.rd13) from=290.0000n to=299.5000n
+if m14rd13 > line
+let line = m14rd13
+end
+meas tran m14rd14 max v(xdut.rd14) from=290.0000n to=299.5000n
+if m14rd14 > line
+let line = m14rd14
+end
+meas tran m14rd15 max v(xdut.rd15) from=290.0000n to=299.5000n
+if m14rd15 > line
+let line = m14rd15
+end
+meas tran m14wr0 max v(xdut.wr0) from=290.0000n to=299.5000n
+if m14wr0 > line
+let line = m14wr0
+end
+meas tran m14wr1 max v(xdut.wr1) from=290.0000n to=299.5000n
+if m14wr1 > line
+let line = m14wr1
+end
+meas tran m14wr2 max v(xdut.wr2) from=290.0000n to=299.5000n
+if m14wr2 > line
+let line = m14wr2
+end
+meas tran m14wr3 max v(xdut.wr3) from=290.0000n to=299.5000n
+if m14wr3 > line
+let line = m14wr3
+end
+meas tran m14wr4 max v(xdut.wr4) from=290.0000n to=299.5000n
+if m14wr4 > line
+let line = m14wr4
+end
+meas tran m14wr5 max v(xdut.wr5) from=290.0000n to=299.5000n
+if m14wr5 > line
+let line = m14wr5
+end
+meas tran m14wr6 max v(xdut.wr6) from=290.0000n to=299.5000n
+if m14wr6 > line
+let line = m14wr6
+end
+meas tran m14wr7 max v(xdut.wr7) from=290.0000n to=299.5000n
+if m14wr7 > line
+let line = m14wr7
+end
+meas tran m14wr8 max v(xdut.wr8) from=290.0000n to=299.5000n
+if m14wr8 > line
+let line = m14wr8
+end
+meas tran m14wr9 max v(xdut.wr9) from=290.0000n to=299.5000n
+if m14wr9 > line
+let line = m14wr9
+end
+meas tran m14wr10 max v(xdut.wr10) from=290.0000n to=299.5000n
+if m14wr10 > line
+let line = m14wr10
+end
+meas tran m14wr11 max v(xdut.wr11) from=290.0000n to=299.5000n
+if m14wr11 > line
+let line = m14wr11
+end
+meas tran m14wr12 max v(xdut.wr12) from=290.0000n to=299.5000n
+if m14wr12 > line
+let line = m14wr12
+end
+meas tran m14wr13 max v(xdut.wr13) from=290.0000n to=299.5000n
+if m14wr13 > line
+let line = m14wr13
+end
+meas tran m14wr14 max v(xdut.wr14) from=290.0000n to=299.5000n
+if m14wr14 > line
+let line = m14wr14
+end
+meas tran m14wr15 max v(xdut.wr15) from=290.0000n to=299.5000n
+if m14wr15 > line
+let line = m14wr15
 end
 meas tran t14sae when v(xdut.sae)=$&half td=290.0000n rise=1
-meas tran p14sae find v(xdut.xgroup0.xcore.dl) at=t14sae
-meas tran n14sae find v(xdut.xgroup0.xcore.dlb) at=t14sae
-if abs(p14sae - n14sae) < split
-let split = abs(p14sae - n14sae)
-end
-meas tran t14close when v(xdut.rd10)=$&half td=290.0000n fall=1
-meas tran p14close find v(xdut.xgroup0.xcore.dl) at=t14close
-meas tran n14close find v(xdut.xgroup0.xcore.dlb) at=t14close
-if abs(p14close - n14close) > swing
-let swing = abs(p14close - n14close)
-end
-let line = 0
-meas tran m15rd0 max v(xdut.rd0) from=310.0000n to=319.5000n
-if m15rd0 > line
-let line = m15rd0
-end
-meas tran m15rd1 max v(xdut.rd1) from=310.0000n to=319.5000n
-if m15rd1 > line
-let line = m15rd1
-end
-meas tran m15rd2 max v(xdut.rd2) from=310.0000n to=319.5000n
-if m15rd2 > line
-let line = m15rd2
-end
-meas tran m15rd3 max v(xdut.rd3) from=310.0000n to=319.5000n
-if m15rd3 > line
-let line = m15rd3
-end
-meas tran m15rd4 max v(xdut.rd4) from=310.0000n to=319.5000n
-if m15rd4 > line
-let line = m15rd4
-end
-meas tran m15rd5 max v(xdut.rd5) from=310.0000n to=319.5000n
-if m15rd5 > line
-let line = m15rd5
-end
-meas tran m15rd6 max v(xdut.rd6) from=310.0000n to=319.5000n
-if m15rd6 > line
-let line = m15rd6
-end
-meas tran m15rd7 max v(xdut.rd7) from=310.0000n to=319.5000n
-if m15rd7 > line
-let line = m15rd7
-end
-meas tran m15rd8 max v(xdut.rd8) from=310.0000n to=319.5000n
-if m15rd8 > line
-let line = m15rd8
-end
-meas tran m15rd9 max v(xdut.rd9) from=310.0000n to=319.5000n
-if m15rd9 > line
-let line = m15rd9
-end
-meas tran m15rd10 max v(xdut.rd10) from=310.0000n to=319.5000n
-if m15rd10 > line
-let line = m15rd10
-end
-meas tran m15rd11 max v(xdut.rd11) from=310.0000n to=319.5000n
-if m15rd11 > line
-let line = m15rd11
-end
-meas tran m15rd12 max v(xdut.rd12) from=310.0000n to=319.5000n
-if m15rd12 > line
-let line = m15rd12
-end
-meas tran m15rd13 max v(xdut.rd13) from=310.0000n to=319.5000n
-if m15rd13 > line
-let line = m15rd13
-end
-meas tran m15rd14 max v(xdut.rd14) from=310.0000n to=319.5000n
-if m15rd14 > line
-let line = m15rd14
-end
-meas tran m15rd15 max v(xdut.rd15) from=310.0000n to=319.5000n
-if m15rd15 > line
-let line = m15rd15
-end
-meas tran m15wr0 max v(xdut.wr0) from=310.0000n to=319.5000n
-if m15wr0 > line
-let line = m15wr0
-end
-meas tran m15wr1 max v(xdut.wr1) from=310.0000n to=319.5000n
-if m15wr1 > line
-let line = m15wr1
-end
-meas tran m15wr2 max v(xdut.wr2) from=310.0000n to=319.5000n
-if m15wr2 > line
-let line = m15wr2
-end
-meas tran m15wr3 max v(xdut.wr3) from=310.0000n to=319.5000n
-if m15wr3 > line
-let line = m15wr3
-end
-meas tran m15wr4 max v(xdut.wr4) from=310.0000n to=319.5000n
-if m15wr4 > line
-let line = m15wr4
-end
-meas tran m15wr5 max v(xdut.wr5) from=310.0000n to=319.5000n
-if m15wr5 > line
-let line = m15wr5
-end
-meas tran m15wr6 max v(xdut.wr6) from=310.0000n to=319.5000n
-if m15wr6 > line
-let line = m15wr6
-end
-meas tran m15wr7 max v(xdut.wr7) from=310.0000n to=319.5000n
-if m15wr7 > line
-let line = m15wr7
-end
-meas tran m15wr8 max v(xdut.wr8) from=310.0000n to=319.5000n
-if m15wr8 > line
-let line = m15wr8
-end
-meas tran m15wr9 max v(xdut.wr9) from=310.0000n to=319.5000n
-if m15wr9 > line
-let line = m15wr9
-end
-meas tran m15wr10 max v(xdut.wr10) from=310.0000n to=319.5000n
-if m15wr10 > line
-let line = m15wr10
-end
-meas tran m15wr11 max v(xdut.wr11) from=310.0000n to=319.5000n
-if m15wr11 > line
-let line = m15wr11
-end
-meas tran m15wr12 max v(xdut.wr12) from=310.0000n to=319.5000n
-if m15wr12 > line
-let line = m15wr12
-end
-meas tran m15wr13 max v(xdut.wr13) from=310.0000n to=319.5000n
-if m15wr13 > line
-let line = m15wr13
-end
-meas tran m15wr14 max v(xdut.wr14) from=310.0000n to=319.5000n
-if m15wr14 > line
-let line = m15wr14
-end
-meas tran m15wr15 max v(xdut.wr15) from=310.0000n to=319.5000n
-if m15wr15 > line
-let line = m15wr15
-end
-meas tran t15sae when v(xdut.sae)=$&half td=310.0000n rise=1
-let test_sae_ns = (t15sae - 310.0000e-9) * 1e9
-let read_sae_ns = (t14sae - 290.0000e-9) * 1e9
+let test_sae_ns = (t14sae - 290.0000e-9) * 1e9
+let read_sae_ns = (t13sae - 270.0000e-9) * 1e9
 let bit_errors = errors
 let bits_checked = checked
 let access_ns = access * 1e9

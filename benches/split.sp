@@ -11,8 +11,9 @@
 vdd vdd 0 {vdd}
 vkit vkit 0 {vdd}
 
-* clock and inputs from PWL sources through kit buffers, 100 ps edges
-vclk clk_src 0 pwl(0 0 3n 0 3.1n {vdd} 13n {vdd} 13.1n 0)
+* clock and inputs from PWL sources through kit buffers, 100 ps edges. Nothing moves before the first
+* clock edge, so it comes at 0.5 ns, right after the operating point.
+vclk clk_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 10.5n {vdd} 10.6n 0)
 xbclk clk_src 0 0 vkit vkit clk sky130_fd_sc_hd__buf_2
 vcsb csb_src 0 0
 xbcsb csb_src 0 0 vkit vkit csb sky130_fd_sc_hd__buf_2
@@ -184,16 +185,19 @@ ctmr tmr 0 7.7f
 .ic v(xcell15.q)={vdd} v(xcell15.qb)=0
 
 .save v(sae) v(bl0) v(blb0) v(dout0) v(clk)
+* Without a largest step ngspice holds every step to tstep. At 15 ps sae moves by 0.35% and the split by
+* under 5 mV against 10 ps steps. bl0 falls about 2.5 mV a ps as sae rises, so the split follows sae closely.
 .control
 set num_threads=1
-tran 10p 9n
-meas tran vdd_level find v(clk) at=8n
+tran 10p 6.5n 0 15p
+rusage all
+meas tran vdd_level find v(clk) at=5.5n
 let half = vdd_level / 2
 meas tran t_clk when v(clk)=half rise=1
 meas tran t_sae when v(sae)=half rise=1
 meas tran bl_at_sae find v(bl0) when v(sae)=half rise=1
 meas tran blb_at_sae find v(blb0) when v(sae)=half rise=1
-meas tran dout_end find v(dout0) at=8.9n
+meas tran dout_end find v(dout0) at=6.4n
 let split_mv = (blb_at_sae - bl_at_sae) * 1000
 let sae_delay_ns = (t_sae - t_clk) * 1e9
 let read_wrong = dout_end gt half

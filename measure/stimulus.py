@@ -78,13 +78,14 @@ def march():
 def rw():
     """From power-up: two words of row 5 and one of row 10 in both polarities, with a write between a read and the next.
 
-    Rows 5 and 10 differ in every row address bit, columns 1 and 2 in both column bits, and each word holds unequal
-    bits. After the first read, whose dout follows an unknown level, every read moves every dout to the other level.
-    A test-mode read of row 5 comes last, and its dout is each amplifier's own decision.
+    The supply ramp ends 5 ns before the first clock edge, so one idle cycle lets every flop capture a level before
+    the first write. Rows 5 and 10 differ in every row address bit, columns 1 and 2 in both column bits, and each
+    word holds unequal bits. After the first read, whose dout follows an unknown level, every read moves every dout
+    to the other level. A test-mode read of row 5 comes last, and its dout is each amplifier's own decision.
     """
     first, second, third = (5, 1), (5, 2), (10, 3)
     data = {first: 0b0110, second: 0b1001, third: 0b1001}
-    cycles = [Cycle("idle"), Cycle("idle")]
+    cycles = [Cycle("idle")]
     for word in (first, second, third):
         cycles.append(Cycle("write", *word, data[word], "pattern"))
     cycles.append(Cycle("read", *first, data[first], "pattern"))
@@ -223,7 +224,7 @@ def write_march(folder):
     lines = macro("* PARVIS march: checkerboard and its inverse on row 0 and column address 0, read back", "march", newton=True)
     lines += sources(cycles) + ["", f".save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd)",
                                 ".control", "set num_threads=1", f"tran 1n {stop * 1e9:.1f}n",
-                                "meas tran vdd_level find v(vdd) at=1n"]
+                                "rusage all", "meas tran vdd_level find v(vdd) at=1n"]
     lines += checks(cycles)
     lines += ["let bit_errors = errors", "let bits_checked = checked", "print bit_errors bits_checked", ".endc", ".end"]
     (folder / "march.sp").write_text("\n".join(lines) + "\n")
@@ -271,7 +272,7 @@ def write_rw(folder):
               "v(xdut.xgroup0.xcore.dl)", "v(xdut.xgroup0.xcore.dlb)"]
     probes += [f"v(xdut.{line}{row})" for line in ("rd", "wr") for row in range(ROWS)]
     lines += sources(cycles) + ["", ".save " + " ".join(probes), ".control", "set num_threads=1", f"tran 1n {stop * 1e9:.1f}n",
-                                f"meas tran vdd_level find v(vdd) at={stop * 1e9 - 1:.1f}n"]
+                                "rusage all", f"meas tran vdd_level find v(vdd) at={stop * 1e9 - 1:.1f}n"]
     lines += checks(cycles)
 
     # dout held across the write that follows a read

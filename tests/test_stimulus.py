@@ -49,3 +49,17 @@ def test_inputs_change_on_the_falling_clock_edge():
     address = next(line for line in lines if line.startswith("vaddr2 "))
     assert "20.0000n {1*vdd} 20.1000n {0*vdd}" in clock
     assert "20.0000n {0*vdd} 20.1000n {1*vdd}" in address
+
+
+def test_rw_reads_back_what_it_wrote_after_one_idle_cycle():
+    cycles = rw()
+    assert [cycle.kind for cycle in cycles[:2]] == ["idle", "write"]
+    assert replay(cycles) == 0
+
+
+@pytest.mark.parametrize("deck", ["march.sp", "rw.sp"])
+def test_macro_decks_print_their_transient_iterations(tmp_path, deck):
+    stimulus.main(tmp_path)
+    lines = (tmp_path / deck).read_text().splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran + 1] == "rusage all"
