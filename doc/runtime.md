@@ -108,6 +108,46 @@ ngspice limits the transient step to tstep when no tmax is given and tstep is un
 
 The iterations fall by 91%. Over samples 1 to 4 (from a second run of four samples) the spare moves by at most 0.9 points and the margin by 1.0 to 3.2 mV, against rows of 30% and 100 mV. A tmax of 0.5 ns gave the same spare, but margins 4.6 to 7.2 mV above the 10 ps deck's, so 0.2 ns is kept.
 
+## The split and rw benches' iterations
+
+The split deck used to run `tran 10p 9n` with its clock edge at 3 ns. With no largest step given, ngspice held every step to the 10 ps tstep, as in the write deck, and a third of the run came before the clock edge, where the operating point already holds every node. The clock edge now comes at 0.5 ns, and the deck runs `tran 10p 6.5n 0 15p`. dout is still read 5.8 ns after the clock edge, so a wrong read has as long to show as before. rw now starts from one idle cycle instead of two. The supply ramp ends at 5 ns and the first clock edge is at 10 ns, so one idle edge is enough for every flop to hold a level before the first write. The rw and march decks now print ngspice's counts with `rusage all` after the transient, so every run's log holds its iterations. The split deck prints them too.
+
+The figures below are from `signoff sim signoff/parvis.toml split --corner sf --at temp=-40 --samples 2 -j 2` and `signoff sim signoff/parvis.toml rw --corner tt` (27, -40 and 125 C). "Before" is commit 21b9f12 with `rusage all` added after the transient, and "after" is commit 882de8b. Every run simulated colcore drawn and extracted, and the rest of the macro from the schematic, on this machine beside other runs.
+
+| Deck | Run | Transient iterations before | After | Figures before | Figures after |
+|---|---|---|---|---|---|
+| split | sf, -40 C, sample 1 | 2,498 (914 timepoints) | 1,444 (-42%, 448 timepoints) | split 875.94 mV, sae 2.5784 ns, read right | split 880.43 mV, sae 2.5873 ns, read right |
+| split | sf, -40 C, sample 2 | 2,494 | 1,424 (-43%) | split 726.67 mV, sae 2.5800 ns, read right | split 729.18 mV, sae 2.5885 ns, read right |
+| split | ss, -40 C, sample 1 | 2,473 | 1,421 (-43%) | split 630.63 mV, sae 2.8495 ns, read right | split 634.78 mV, sae 2.8585 ns, read right |
+| split | ss, -40 C, sample 2 | 2,550 | 1,463 (-43%) | split 486.06 mV, sae 2.8471 ns, read right | split 489.89 mV, sae 2.8560 ns, read right |
+| rw | tt, 27 C | 14,535 (3,144 timepoints) | 13,947 (-4.0%, 3,019 timepoints) | 0 of 28 bits wrong, access 3.3509 ns, split 195.46 mV, swing 320.74 mV, test mode 0.047% | the same to the digits shown |
+| rw | tt, -40 C | 15,967 | 15,424 (-3.4%) | 0 of 28, access 3.1632 ns, split 202.52 mV, swing 352.02 mV, test mode 0.040% | the same to the digits shown |
+| rw | tt, 125 C | 13,522 | 12,781 (-5.5%) | 0 of 28, access 3.6437 ns, split 169.61 mV, swing 299.95 mV, test mode 0.053% | 0 of 28, access 3.6389 ns (-0.13%), split 169.61 mV, swing 299.95 mV, test mode 0.053% |
+
+The split moves up by 2.5 to 4.5 mV, away from its limit, and the sae delay by 0.31 to 0.35%. The ss rows come from the same command at `--corner ss`. In the old split run of sample 1 at sf, reading the netlist and finding the operating point took 18 s of its 37 s. Neither changed, so a split run's time falls by less than its iterations.
+
+The rw sae delays of the last read and of the test-mode read are unchanged at all three temperatures. The new rw deck was also run at sf (`signoff sim signoff/parvis.toml rw --corner sf -j 2`, -40 and 125 C) and read 0 of 28 bits wrong, with at most 4.33 ns access, in 17,339 and 12,516 iterations. The old deck was not run at sf.
+
+We chose the split's step on sample 1, with copies of signoff's deck run outside signoff with signoff's start-up file (the last two rows are `signoff sim` runs). The reference is the old deck with a 2.5 ps step. Moving the clock edge alone leaves every figure unchanged, which shows that the nodes do not move before it. bl0 falls about 2.5 mV a ps as sae rises, so the split follows any change of sae's timing.
+
+| Split deck, sf, -40 C, sample 1 | Transient iterations | Split (mV) | sae delay (ns) |
+|---|---|---|---|
+| clock at 3 ns, 2.5 ps step (reference) | 9,092 | 872.48 | 2.5715 |
+| clock at 3 ns, 10 ps step (the old deck) | 2,498 | 875.94 | 2.5784 |
+| clock at 1 ns, 10 ps step | 2,098 | 875.94 | 2.5784 |
+| clock at 1 ns, 15 ps step | 1,510 | 880.43 | 2.5873 |
+| clock at 1 ns, 15 ps step, bypass, vntol 1e-4, abstol 1e-10 | 1,398 | 883.12 | 2.5881 |
+| clock at 1 ns, 20 ps step | 1,200 | 885.99 | 2.5987 |
+| clock at 1 ns, 20 ps step, bypass, vntol 1e-4, abstol 1e-10 | 1,123 | 886.27 | 2.5987 |
+| clock at 0.5 ns, 15 ps step (the new deck) | 1,444 | 880.43 | 2.5873 |
+| clock at 0.5 ns, 15 ps step, bypass, vntol 1e-4, abstol 1e-10 | 1,335 | 883.12 | 2.5881 |
+
+A 20 ps step moves the split by 10 mV and sae by 0.8%, so 15 ps is kept. The options of the march and rw decks save a further 7% at 15 ps, but they move the split by another 2.7 mV (7.2 and 6.0 mV on samples 1 and 2 in all), so the split deck does without them. A largest step of 0.2 ns, as in the write deck, left only 122 timepoints and moved sae by up to 6% (old clock edge, both samples).
+
+rw gains little more from its deck. Its step limit is already 1 ns, and a 4 ns limit took more iterations on the march (above). Every saved vector is read by a measure, and the test-mode check runs to 0.5 ns before the end. In a copy of the tt deck with its timepoints written out, about 87% of the accepted timepoints fall within 3 ns of each falling clock edge (the delay lines resetting) and 4 ns of each rising one (the access), so the cost is the accesses themselves. That copy ran without signoff's start-up file, so only its proportions are quoted.
+
+The march was not changed and not rerun. It already starts from one idle cycle, runs with a 1 ns step limit and the same options as rw, and writes every word before reading it, so no change above carries over. Its deck gained only the `rusage all` line.
+
 ## Model bench
 
 The model bench was run outside CI, once at each corner with `signoff sim signoff/parvis.toml model --corner CORNER` on commit 5d5603c (ss on ce12655), one run at a time on this machine beside other runs. A run took 156 to 263 CPU seconds, 263 at ss. The run times, iteration counts and their split between the block runs and the macro are in the model document, under Cost. At five corners and five more under the planted fault, we expected about 35 CPU minutes in a CI run. In the CI run of ef2a5b0 the five clean runs took 14.4 minutes (131 to 213 CPU s each by the bench's own count), and the faults check with the model's five reruns took 517 s of wall time (14.6 minutes and 543 s in that of 8b5507c).
