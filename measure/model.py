@@ -271,7 +271,7 @@ crd_read rd_read 0 7.7f
 
 {cores}
 
-.save v(sae_rise) v(sae_fall) v(bl0_rise) v(blb0_rise) v(bl0_fall) v(blb0_fall)
+.save v(sae_rise) v(sae_fall) v(xcore_rise.dl) v(xcore_rise.dlb) v(xcore_fall.dl) v(xcore_fall.dlb)
 + v(outn_rise) v(outp_fall) v(q_rise) v(q_fall) v(blb0_line) i(vsplitc) v(rd_read) v(xcore_read.dl) v(xcore_read.dlb)
 .end
 """
@@ -335,10 +335,10 @@ def sense_deck(header_text, vdd):
 
 SENSE_MEASURES = """meas tran tsae_rise when v(sae_rise)={half} rise=1
 meas tran tsae_fall when v(sae_fall)={half} rise=1
-meas tran splitp_rise find v(bl0_rise) at=tsae_rise
-meas tran splitn_rise find v(blb0_rise) at=tsae_rise
-meas tran splitp_fall find v(bl0_fall) at=tsae_fall
-meas tran splitn_fall find v(blb0_fall) at=tsae_fall
+meas tran splitp_rise find v(xcore_rise.dl) at=tsae_rise
+meas tran splitn_rise find v(xcore_rise.dlb) at=tsae_rise
+meas tran splitp_fall find v(xcore_fall.dl) at=tsae_fall
+meas tran splitn_fall find v(xcore_fall.dlb) at=tsae_fall
 meas tran tout_rise when v(outn_rise)={half} fall=1 td=2n
 meas tran tout_fall when v(outp_fall)={half} fall=1 td=2n
 meas tran tq_rise when v(q_rise)={half} rise=1 td=2n
@@ -366,6 +366,15 @@ def line_slope(window_ns, first_mv, second_mv):
     return slope, window_ns - second_mv / slope
 
 
+def same_split(model_mv, lines_mv, tolerance=0.005):
+    """The model's split at sae, checked against the read core's data-line split at the same moment."""
+    if not lines_mv > 0:
+        raise ModelError(f"the read core's data-line split at sae is {lines_mv:g} mV")
+    if abs(model_mv - lines_mv) > tolerance * lines_mv:
+        raise ModelError(f"the model's split at sae ({model_mv:g} mV) is not the data-line split ({lines_mv:g} mV)")
+    return model_mv
+
+
 def seen_capacitance(current_ua, slope_mv_ns):
     """Capacitance (fF) that a current (uA) sees when it moves a line at this slope (mV/ns)."""
     if not slope_mv_ns > 0:
@@ -376,7 +385,7 @@ def seen_capacitance(current_ua, slope_mv_ns):
 def sense_runs(session, vdd, raw_mv, window_ns):
     """Sense and latch delays at each held split of both signs, and the line capacitance, from the sense deck."""
     half = f"{vdd / 2:.6g}"
-    points, rise_latch, fall_latch, capacitances, slopes, lags = [], [], [], [], [], []
+    points, rise_latch, fall_latch, capacitances, slopes, lags, at_sae = [], [], [], [], [], [], []
     for split in SENSE_SPLITS:
         text = session.send(f"alter vsplitrn dc={vdd - split:.6g}", f"alter vsplitfp dc={vdd - split:.6g}",
                             "tran 20p 6n", "rusage traniter",
@@ -401,11 +410,12 @@ def sense_runs(session, vdd, raw_mv, window_ns):
                                 (value["read_p2"] - value["read_n2"]) * 1e3)
         slopes.append(slope)
         lags.append(lag)
+        at_sae.append((value["read_p2"] - value["read_n2"]) * 1e3)
     sense, tau = fit_sense(points)
     return {"t_sense_ns": sense, "tau_sense_ns": tau,
             "t_latch_rise_ns": sum(rise_latch) / len(rise_latch), "t_latch_fall_ns": sum(fall_latch) / len(fall_latch),
             "c_charge_ff": sum(capacitances) / len(capacitances), "split_slope_mv_ns": sum(slopes) / len(slopes),
-            "t_lag_ns": sum(lags) / len(lags), "sense_points": points,
+            "t_lag_ns": sum(lags) / len(lags), "split_sae_mv": sum(at_sae) / len(at_sae), "sense_points": points,
             "iterations": iterations(text)}
 
 
@@ -623,6 +633,10 @@ def main():
     text = run_model(parameters, blocks["i_budget_ua"], folder)
     access_model = model_access(text)
     split_model, split_budget = measured(text, "model_split_mv"), measured(text, "split_budget_mv")
+
+    # The read budget's 60 mV is dl - dlb as sae crosses half of vdd, which is what the read core gives for the
+    # nominal cell, and the budgeted split is that split scaled by the weak cell's current.
+    same_split(split_model, blocks["split_sae_mv"])
 
     # the macro
     text = run(macro_deck(header_text), "macro")

@@ -6,7 +6,8 @@ import pytest
 
 from measure.model import (CYCLES, MODEL, ROOT, ModelError, fit_sense, hierarchy, iterations, line_slope,
                            macro_deck, model_access, nfet_sigma_mv, parameters_from, percent, preset_ic, read_pass,
-                           icarus_bench, run_model, seen_capacitance, trim_step)
+                           icarus_bench, run_model, same_split, seen_capacitance, sense_deck, SENSE_MEASURES,
+                           trim_step)
 from measure.ngspice import SimulationError, measured
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -126,6 +127,30 @@ def test_line_slope_and_lag():
     assert seen_capacitance(139.0, 1000.0) == pytest.approx(139.0)
     with pytest.raises(ModelError):
         seen_capacitance(139.0, 0.0)
+
+
+def test_model_split_must_be_the_data_line_split():
+    assert same_split(205.1, 205.0) == 205.1
+    assert same_split(204.9, 205.0) == 204.9
+    # 2% high or low, or twice the split, is another figure
+    for model in (209.1, 200.9, 410.0, -205.0):
+        with pytest.raises(ModelError):
+            same_split(model, 205.0)
+    for lines in (0.0, -205.0, float("nan")):
+        with pytest.raises(ModelError):
+            same_split(205.0, lines)
+
+
+def test_sense_splits_are_read_on_the_data_lines_at_sae():
+    measures = SENSE_MEASURES.format(half="0.9", window="0.27e-9", window_half="0.135e-9")
+    for sign in ("rise", "fall"):
+        assert f"splitp_{sign} find v(xcore_{sign}.dl) at=tsae_{sign}" in measures
+        assert f"splitn_{sign} find v(xcore_{sign}.dlb) at=tsae_{sign}" in measures
+        assert f"tsae_{sign} when v(sae_{sign})=0.9 rise=1" in measures
+    assert "v(bl0_" not in measures and "v(blb0_rise)" not in measures
+    saved = " ".join(line for line in sense_deck("* header\n", 1.8).splitlines() if line.startswith((".save", "+ v(")))
+    for node in ("xcore_rise.dl", "xcore_rise.dlb", "xcore_fall.dl", "xcore_fall.dlb", "xcore_read.dl", "xcore_read.dlb"):
+        assert f"v({node})" in saved
 
 
 def test_read_pass_and_its_sigma():
