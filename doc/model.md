@@ -48,7 +48,7 @@ Every parameter comes from a block run in the model bench (measure/model.py), at
 | I_CELL_UA | read current of a cell holding 0 on the read side, RD and both bitlines at vdd | bitcell8t alone, 2 ns transient from an initial condition |
 | C_LINE_FF | capacitance that I_CELL_UA sees: I_CELL_UA over the slope of the data-line split | colcore read run below, with the bitcell8t run |
 | T_LAG_NS | lag of the data-line split behind RD at 50%, the split extrapolated back along its slope to zero | colcore with a column of 15 idle cells and a row of 16 cells, one of which reads through rowdrv, sae low. The split is taken at half the window and at the window's end |
-| T_SENSE_NS, TAU_SENSE_NS | StrongARM delay (sae at 50% to the falling output at 50%) at a 100 mV input, and its time constant | colcore as the trim bench drives it (its edges, and a PMOS on each bitline that holds the split until 0.5 ns before sae), with the PMOS source 200 mV and 50 mV below vdd and both signs. The lines reach only about 120 and 30 mV by sae, so the fit uses the split measured at sae less the offset, least squares over the four |
+| T_SENSE_NS, TAU_SENSE_NS | StrongARM delay (sae at 50% to the falling output at 50%) at a 100 mV input, and its time constant | colcore as the trim bench drives it (its edges, and a PMOS on each bitline that holds the split until 0.5 ns before sae), with the PMOS source 200 mV and 50 mV below vdd and both signs. The data lines reach only about 120 and 30 mV by sae, so the fit uses the split dl - dlb as sae crosses half of vdd, less the offset, least squares over the four |
 | T_LATCH_RISE_NS, T_LATCH_FALL_NS | falling StrongARM output at 50% to dout at 50% | outlatch on the same runs, with a kit flop's D pin and 20 fF on dout |
 | OFFSET0_MV to OFFSET3_MV | offset at code 0 in a read | colcore in the trim bench's own deck and trials, bisected to 0.25 mV. The four groups are one drawn colcore with nominal devices, so they take the same figure |
 | STEP_MV, TRIM_POLARITY | offset change per LSB, and +1 when a positive code lowers the offset | the same deck at codes +8 and -8, to 0.5 mV: step = (offset(-8) - offset(+8)) / 16 |
@@ -65,14 +65,14 @@ The charged capacitance of one line (its bitline with 16 cells, the mux, the dat
 2. the model in Icarus (`iverilog -g2012`, `vvp`) with those parameters, on the same cycles as the macro deck,
 3. the whole macro on transistors: an idle cycle, a write of 0110 to row 5 column 1, then reads of that word, of 1001 in row 10 column 2 (set in its cells by an initial condition, with the checkerboard in every other cell and 0 in every output latch) and of the first word again. Every bit rises and falls at least once.
 
-Access time in both is the rw bench's: from the clock's 50% crossing to dout's 50% crossing, on every bit that a read moves from the level that the read before left, the worst over the run. The output latches start at 0, so the first read is timed too. The bench prints every parameter, the four sense points, model_access_ns, transistor_access_ns, their difference as access_error_pct (the magnitude, in percent of the transistors' figure), the model's split at sae (model_split_mv), the transistors' smallest split at sae on group 0's data lines (transistor_split_mv), the model's split for the budgeted cell (split_budget_mv), the transient iterations of each simulation, and the CPU seconds of the run. It fails if any simulation fails, if the macro or the model reads a bit wrong, or if a figure is missing.
+Access time in both is the rw bench's: from the clock's 50% crossing to dout's 50% crossing, on every bit that a read moves from the level that the read before left, the worst over the run. The output latches start at 0, so the first read is timed too. The bench prints every parameter, the four sense points, model_access_ns, transistor_access_ns, their difference as access_error_pct (the magnitude, in percent of the transistors' figure), the model's split at sae (model_split_mv), the transistors' smallest split at sae on group 0's data lines (transistor_split_mv), the model's split for the budgeted cell (split_budget_mv), the read core's data-line split at sae (split_sae_mv), the transient iterations of each simulation, and the CPU seconds of the run. It fails if any simulation fails, if the macro or the model reads a bit wrong, if a figure is missing, or if model_split_mv differs from split_sae_mv by more than 0.5%.
 
 | Row | Figure | Limit | Corners |
 |---|---|---|---|
 | model_access (specification) | model.access_error_pct | at most 20% | tt, ss, ff, sf, fs |
 | model_split (project) | model.split_budget_mv | at least 60 mV | tt, ss, ff, sf, fs |
 
-model_split holds the model to the read budget of the architecture, 60 mV at sae from a mismatched read cell. The budgeted cell is the bitcell8t run with RD lowered by three times the read pass's Vt sigma, from the kit's formula at the drawn W and L (92 mV for 0.42/0.25). This stands for a read pass three sigma weak.
+model_split holds the model to the read budget of the architecture, 60 mV at sae from a mismatched read cell. That figure is the split at the amplifier's inputs, dl - dlb as sae crosses half of vdd, and every split that the model takes from its block runs is read there. For the nominal cell the model's split equals the read core's data-line split at RD plus T_WINDOW_NS, because C_LINE_FF and T_LAG_NS come from that same split, and the bench checks that the two agree. The budgeted split is that split scaled by the weak cell's current over the nominal one. The budgeted cell is the bitcell8t run with RD lowered by three times the read pass's Vt sigma, from the kit's formula at the drawn W and L (92 mV for 0.42/0.25). This stands for a read pass three sigma weak.
 
 ## Results
 
@@ -122,9 +122,47 @@ Each run is one process on one core. The iterations are ngspice's transient iter
 
 The macro's five cycles took 88 to 190 s of each run and the block runs and the model 64 to 78 s, from the files' times. The macro's iteration counts are close at every corner, so the spread of its time comes from the load on the machine. The trim deck takes the most iterations, but on a small circuit.
 
-## Planted fault
+### Splits at the amplifier's inputs
 
-tests/faults/model_read_pass_length.patch draws the read pass at twice its length, the slip that the read budget is most exposed to. The bench reads the longer device in two places: the cell current falls to 55 to 62% of its clean figure, and the budgeted shift falls from 92 to 48 mV, because the longer device has less Vt sigma. We ran `signoff sim signoff/parvis.toml model --corner CORNER` at each corner on a clone of commit ce12655 with the patch applied by `patch -p1` and `make netlists layout` run there.
+The sense runs used to read their held splits on bl0 and blb0 at sae. Since commit 6900de2 they read dl - dlb inside colcore as sae crosses half of vdd, where the amplifier decides, as the read core already did. One run of `signoff sim signoff/parvis.toml model --corner tt` before (21b9f12) and after (6900de2) gave:
+
+| Figure at tt | Before | After |
+|---|---|---|
+| Sense inputs, 200 mV source (mV) | 121.9, -122.7 | 120.8, -123.3 |
+| Sense inputs, 50 mV source (mV) | 32.0, -32.5 | 31.1, -33.2 |
+| T_SENSE_NS | 1.0116 | 1.0115 |
+| TAU_SENSE_NS | 0.0612 | 0.0610 |
+| model_access_ns, access_error_pct | 3.411, 1.577% | 3.411, 1.577% |
+| model_split_mv, split_sae_mv | 227.7, not printed | 227.7, 227.7 |
+| split_budget_mv | 205.1 | 205.1 |
+
+The sense inputs move by 0.5 to 0.9 mV and the sense fit by less than 0.5 ps, so the access time does not change at four digits. The split figures do not change, because they already came from the data lines. Both runs gave 1,142, 429, 17,301 (19 trials), 2,156 and 4,023 iterations for ctrl and rowdec, bitcell8t, the trim deck, the sense deck and the macro, and took 267 and 284 CPU seconds, the second beside two other runs.
+
+A tstep of 50 ps in the sense deck's transients, for 20 ps, cut its iterations from 2,156 to 1,189 and the run from 284 to 224 CPU seconds at tt (a copy of 6900de2 with that change), but moved split_budget_mv from 205.1 to 196.9 mV (4%) and access_error_pct from 1.58 to 2.05%, so the step stays at 20 ps. The macro takes about two thirds of each run and shares its deck and options with the other macro benches, and the trim deck runs by the trim bench's own trials, so neither was cut.
+
+## Planted faults
+
+### Sense delay started from go
+
+tests/faults/model_sense_delay_from_go.patch starts ctrl's sense delay line at go instead of the read trigger, so the trigger gate (a NAND2 and an inverter) drops out of the path to sae and go takes the delay line's gate as extra load. At tt the ctrl and rowdec run alone (the bench's control deck of the clean tt run, in ngspice with the patched ctrl) gives sae 0.093 ns earlier after the clock and RD5 0.025 ns later, so the window from RD to sae shrinks from 0.271 to 0.154 ns. At fs it shrinks from 0.309 to 0.166 ns. The slip also takes away the trigger's read or test qualification, so sae fires in write cycles and dout takes the written word there. The transistors still read every bit right in the runs below.
+
+We applied the patch with `patch -p1` to a copy of commit 21b9f12, ran `make netlists layout` there, and ran `signoff sim signoff/parvis.toml model --corner CORNER`. The clean figures come from the same command on the unpatched commit. The second fs row reruns both on commit 6900de2, whose data-line splits leave the split figures as they were.
+
+| Corner | Commit | T_WINDOW_NS clean, faulted | Budgeted split clean (mV) | Budgeted split faulted (mV) | Transistor split faulted (mV) | model_split |
+|---|---|---|---|---|---|---|
+| fs | 21b9f12 | 0.309, 0.166 | 125.0 | 40.3 | 47.8 | missed, caught |
+| fs | 6900de2 | 0.309, 0.166 | 125.0 | 40.3 | 47.8 | missed, caught |
+| ss | 21b9f12 | not run, 0.226 | not run | 70.4 | 64.4 | met |
+
+The whole bench was not run at tt, ff or sf under this fault. Under the fault model_access misses as well (89.5% at fs), but for a reason of its own. dout already holds the first word after the write, so the first read moves no bit and the access measure finds a crossing in a later cycle (44.2 ns). The row that the fault is aimed at is model_split.
+
+Leaving out the two small inverters after the delay line, which is how the sense delay was first drawn, is not caught by this row. It takes 0.067 ns off the window at tt and 0.086 ns at fs, and the budgeted split stays at 71.8 mV at fs, 101.2 mV at ss and 130.8 mV at sf (failure note "Model: sense-delay fault not caught").
+
+### Read pass at twice its length
+
+tests/faults/model_read_pass_length.patch draws the read pass at twice its length. The bench reads the longer device in two places. The cell current falls, and the budgeted shift falls from 92 to 48 mV because the longer device has less Vt sigma. With the present amplifier the row no longer catches it. At fs on a copy of 21b9f12 with the patch, the cell current fell from 83.2 to 46.5 uA and the budgeted split from 125.0 to 65.9 mV, with 60.9 mV on the transistors and model_access met (1.9%). Only fs was run. The fault stays listed as missed in signoff/pending.
+
+On the earlier amplifier (clone of commit ce12655) the same fault was caught at fs only, by 3.9 mV:
 
 | Corner | Cell current (uA) | Budgeted split (mV) | Model split (mV) | Transistor split (mV) | model_split |
 |---|---|---|---|---|---|
@@ -133,8 +171,6 @@ tests/faults/model_read_pass_length.patch draws the read pass at twice its lengt
 | ff | 95.2 | 85.0 | 89.2 | 75.3 | met |
 | sf | 86.3 | 104.3 | 112.3 | 118.8 | met |
 | fs | 46.5 | 56.1 | 60.4 | 49.6 | missed |
-
-The row catches the fault at fs only, by 3.9 mV, where the clean design has 111.9 mV. The runs use nominal devices, so the figure repeats from run to run, but a change of the read path that moves fs by 7% would hide the fault from this row. The transistors still read every bit right under the fault, with 50 mV at sae at fs, and model_access still holds (3.4% at fs). The split bench's read_split row, which reads a mismatched cell at sf and ss at -40 C, was not run under this fault. A slip that shortens the window (for example in ctrl's sense delay) was not tried.
 
 ## Limits of the model
 

@@ -34,6 +34,7 @@ The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so th
 - Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here, and 2 more to colcore's configuration. With 8 whole-macro jobs, runs were killed by the kernel for lack of memory.
 - trim takes up to 2.5 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without, five of them polarity trials of two reads.
 - The model's planted fault reruns its bench at five corners, and the logic fault reruns the logic bench, inside the 517 s of the faults check.
+- The model's second planted fault (sense delay started from go) reruns the bench at five corners too, about 20 CPU minutes more at the 220 to 280 CPU seconds that a model run takes on its own. No CI run has included it yet.
 
 An earlier CI run, of commit 821425f before colcore was drawn, took 65 minutes and 386 CPU minutes, with the march at 59 minutes. Its march ran 187 cycles with tolerances that were later changed.
 
