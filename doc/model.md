@@ -146,15 +146,18 @@ A tstep of 50 ps in the sense deck's transients, for 20 ps, cut its iterations f
 
 tests/faults/model_sense_delay_from_go.patch starts ctrl's sense delay line at go instead of the read trigger, so the trigger gate (a NAND2 and an inverter) drops out of the path to sae and go takes the delay line's gate as extra load. At tt the ctrl and rowdec run alone (the bench's control deck of the clean tt run, in ngspice with the patched ctrl) gives sae 0.093 ns earlier after the clock and RD5 0.025 ns later, so the window from RD to sae shrinks from 0.271 to 0.154 ns. At fs it shrinks from 0.309 to 0.166 ns. The slip also takes away the trigger's read or test qualification, so sae fires in write cycles and dout takes the written word there. The transistors still read every bit right in the runs below.
 
-We applied the patch with `patch -p1` to a copy of commit 21b9f12, ran `make netlists layout` there, and ran `signoff sim signoff/parvis.toml model --corner CORNER`. The clean figures come from the same command on the unpatched commit. The second fs row reruns both on commit 6900de2, whose data-line splits leave the split figures as they were.
+We applied the patch with `patch -p1` to a copy of commit 21b9f12, ran `make netlists layout` there, and ran `signoff sim signoff/parvis.toml model --corner CORNER`. The clean figures come from the same command on the unpatched commit. The rows of commit 6900de2 ran on it in the same way. Its data-line splits leave the split figures as they were (205.1 mV at tt and 125.0 mV at fs on both commits).
 
 | Corner | Commit | T_WINDOW_NS clean, faulted | Budgeted split clean (mV) | Budgeted split faulted (mV) | Transistor split faulted (mV) | model_split |
 |---|---|---|---|---|---|---|
 | fs | 21b9f12 | 0.309, 0.166 | 125.0 | 40.3 | 47.8 | missed, caught |
 | fs | 6900de2 | 0.309, 0.166 | 125.0 | 40.3 | 47.8 | missed, caught |
-| ss | 21b9f12 | not run, 0.226 | not run | 70.4 | 64.4 | met |
+| ss | 21b9f12 | SSW, 0.226 | SSC | 70.4 | 64.4 | met |
+| tt | 6900de2 | 0.271, 0.154 | 205.1 | 83.6 | 76.9 | met |
+| ff | 6900de2 | not run, 0.109 | not run | 75.9 | 71.9 | met |
+| sf | 6900de2 | not run, 0.212 | not run | 78.0 | 97.1 | met |
 
-The whole bench was not run at tt, ff or sf under this fault. Under the fault model_access misses as well (89.5% at fs), but for a reason of its own. dout already holds the first word after the write, so the first read moves no bit and the access measure finds a crossing in a later cycle (44.2 ns). The row that the fault is aimed at is model_split.
+The row misses at fs only, by 19.7 mV, and every run read all 12 bits right on the transistors. Under the fault model_access misses as well at every corner (88 to 93%), but for a reason of its own. dout already holds the first word after the write, so the first read moves no bit and the access measure finds a crossing in a later cycle (43 to 45 ns). The row that the fault is aimed at is model_split.
 
 Leaving out the two small inverters after the delay line, which is how the sense delay was first drawn, is not caught by this row. It takes 0.067 ns off the window at tt and 0.086 ns at fs, and the budgeted split stays at 71.8 mV at fs, 101.2 mV at ss and 130.8 mV at sf (failure note "Model: sense-delay fault not caught").
 
