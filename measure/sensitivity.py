@@ -29,7 +29,23 @@ GROUPS = {
     "reset of outp": r"XMRSTOUTP",
     "reset of dp": r"XMRSTDP",
     "trim fingers": r"XMFP(\d_\d+|H)",
+    "trim switches": r"XMSP(\d_\d+|H)",
+    "decode NMOS": r"XMN[AB]_ENP(\d|H)",
+    "decode PMOS": r"XMP[AB]_ENP(\d|H)",
 }
+
+# The same in the other leaves of colcore, on bl0 and dl: (leaf, devices, colcore instance). The shifted leaf
+# goes in as a renamed copy that only this instance uses, so the unselected columns keep their own.
+OUTSIDE = {
+    "precharge": ("precharge", r"XMPBL", "xpre0"),
+    "mux NMOS": ("colmux4", r"XMNT0", "xmux"),
+    "mux PMOS": ("colmux4", r"XMPT0", "xmux"),
+    "write driver NMOS": ("wrdrv", r"XMNDL[ED]", "xwrite"),
+    "write driver PMOS": ("wrdrv", r"XMPDL[ED]", "xwrite"),
+}
+
+REFERENCE = (1.8, 27.0)
+ENDS = (-40.0, 125.0)
 
 
 class SensitivityError(RuntimeError):
@@ -140,30 +156,125 @@ def model_header(corner):
     return "\n".join(lines) + "\n"
 
 
-def cells(sense_amp):
-    texts = []
-    for leaf in LEAVES:
-        path = ROOT / "build/xschem" / f"{leaf}.spice"
-        if not path.exists():
-            raise SensitivityError(f"{path} is missing; run make netlists")
-        texts.append(path.read_text())
+def leaf(name):
+    path = ROOT / "build/xschem" / f"{name}.spice"
+    if not path.exists():
+        raise SensitivityError(f"{path} is missing; run make netlists")
+    return path.read_text()
+
+
+def redirected(text, name, instance, colcore):
+    """The leaf renamed to NAME_shifted, and colcore with only that instance placing the copy."""
+    copy, count = re.subn(rf"(?im)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{name}_shifted", text)
+    if count != 1:
+        raise SensitivityError(f"the netlist holds {count} subcircuits named {name}")
+    placed, count = re.subn(rf"(?im)^({re.escape(instance)}\s.*\s){re.escape(name)}\s*$", rf"\g<1>{name}_shifted",
+                            colcore)
+    if count != 1:
+        raise SensitivityError(f"colcore places {name} as {instance} {count} times")
+    return copy, placed
+
+
+def cells(sense_amp, shift=None):
+    """Every leaf that the trim deck needs. shift is (leaf, devices, instance) to put a gate shift into one instance."""
+    texts = [leaf(name) for name in LEAVES]
     # the trim deck takes colcore from the netlist it is given, so its SPICE level goes in here
-    return "\n".join(texts + [sense_amp, (ROOT / "spice/colcore.sp").read_text()])
+    colcore = (ROOT / "spice/colcore.sp").read_text()
+    if shift:
+        name, pattern, instance = shift
+        if name not in LEAVES:
+            raise SensitivityError(f"{name} is no leaf of colcore")
+        copy, colcore = redirected(shifted(leaf(name), pattern), name, instance, colcore)
+        texts.append(copy)
+    return "\n".join(texts + [sense_amp, colcore])
 
 
-def session(netlist, corner, folder, name):
+def session(netlist, corner, folder, name, shift=None):
     """An ngspice session on the trim deck with this sense_amp netlist, at the corner's models."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells(netlist))
+    (folder / "cells.spice").write_text(cells(netlist, shift))
     text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
     return Session(text, name, folder)
 
 
 def offset(job):
-    """The offset (V) at the corner's own supply and temperature, code 0, in a read."""
-    group, netlist, corner, folder = job
-    with session(netlist, corner, folder, "sensitivity") as running:
-        return group, Bench(running).offset(corner["vdd"], corner["temp"], 0, 0.0, 1.5e-3, resolution=RESOLUTION)
+    """The offset (V) at each (vdd, temp) point, code 0, in a read, all in one session."""
+    group, netlist, shift, corner, folder, points = job
+    with session(netlist, corner, folder, "sensitivity", shift) as running:
+        bench = Bench(running)
+        return group, {point: bench.offset(*point, 0, 0.0, 1.5e-3, resolution=RESOLUTION) for point in points}
+
+
+def point(text):
+    """(vdd, temp) from text such as 1.62,-40."""
+    fields = text.split(",")
+    try:
+        vdd, temp = (float(field) for field in fields)
+    except ValueError:
+        raise SensitivityError(f"no supply and temperature in {text!r}; give them as 1.62,-40") from None
+    if not (1.0 <= vdd <= 2.2 and -60 <= temp <= 160):
+        raise SensitivityError(f"{vdd:g} V, {temp:g} C is outside what the models cover")
+    return vdd, temp
+
+
+def points(corner, at=(), ends=False):
+    """The conditions to run: the corner's own without --at or --ends, else the reference and the ones asked for."""
+    if not at and not ends:
+        return [(float(corner["vdd"]), float(corner["temp"]))]
+    found = [REFERENCE] + list(at) + ([(float(corner["vdd"]), temp) for temp in ENDS] if ends else [])
+    return list(dict.fromkeys(found))
+
+
+def factors_at(offsets, shift=SHIFT):
+    """Each group's factor at each point, from {group: {point: offset}} with "none" for the run without a shift."""
+    conditions = offsets["none"].keys()
+    found = {group: {} for group in offsets if group != "none"}
+    for condition in conditions:
+        missing = [group for group in offsets if condition not in offsets[group]]
+        if missing:
+            raise SensitivityError(f"no offset of {missing[0]} at {condition[0]:g} V, {condition[1]:g} C")
+        for group, factor in factors({group: values[condition] for group, values in offsets.items()}, shift).items():
+            found[group][condition] = factor
+    return found
+
+
+def drift_sigma(side, before, after):
+    """Sigma (mV) of the raw offset's move between two conditions that one group brings, from its side sigma (mV)."""
+    return math.sqrt(2) * side * abs(after - before)
+
+
+def largest(drifts):
+    """The group with the largest drift sigma, from {group: sigma}."""
+    if not drifts:
+        raise SensitivityError("no drift to compare")
+    return max(drifts, key=lambda group: drifts[group])
+
+
+def drift_table(sides, found, reference=REFERENCE):
+    """Markdown rows: group, side sigma, factor at each point, drift sigma from the reference to each other point."""
+    conditions = list(next(iter(found.values())))
+    if reference not in conditions:
+        raise SensitivityError(f"no run at the reference {reference[0]:g} V, {reference[1]:g} C")
+    others = [condition for condition in conditions if condition != reference]
+    label = [f"{vdd:g} V, {temp:g} C" for vdd, temp in conditions]
+    rows = ["| Group | Vt sigma a side (mV) | " + " | ".join(f"Factor at {text}" for text in label)
+            + "".join(f" | Drift sigma to {vdd:g} V, {temp:g} C (mV)" for vdd, temp in others) + " |",
+            "|---" * (2 + len(conditions) + len(others)) + "|"]
+    totals = {condition: 0.0 for condition in others}
+    drifts = {condition: {} for condition in others}
+    for group, factors_here in found.items():
+        moves = []
+        for condition in others:
+            drift = drift_sigma(sides[group], factors_here[reference], factors_here[condition])
+            drifts[condition][group] = drift
+            totals[condition] += drift ** 2
+            moves.append(f"{drift:.2f}")
+        values = [f"{factors_here[condition]:+.3f}" for condition in conditions]
+        rows.append(f"| {group} | {sides[group]:.2f} | " + " | ".join(values + moves) + " |")
+    rows.append("| all | | " + " | ".join([""] * len(conditions) + [f"{math.sqrt(totals[c]):.2f}" for c in others]) + " |")
+    for condition in others:
+        rows.append(f"\nlargest drift to {condition[0]:g} V, {condition[1]:g} C: {largest(drifts[condition])}")
+    return "\n".join(rows)
 
 
 # (vdd, temp, code, tm) of each offset that the step figures need
@@ -213,18 +324,28 @@ def charge(netlist, corner, folder):
     return -measured(output, "q_core") * 1e15, -measured(output, "q_sae") * 1e15
 
 
+def members(group, netlist):
+    """The devices of a group on the inp side, from the sense_amp netlist or from its own leaf."""
+    if group in GROUPS:
+        return devices(netlist, GROUPS[group])
+    if group in OUTSIDE:
+        name, pattern, _ = OUTSIDE[group]
+        return devices(leaf(name), pattern)
+    raise SensitivityError(f"no group {group}")
+
+
 def table(netlist, found):
     """Markdown rows: group, devices a side, size, Vt sigma a device, factor, offset sigma. Then the total."""
     rows = ["| Group | Devices a side | W/L (um) | Vt sigma a device (mV) | Factor | Offset sigma (mV) |",
             "|---|---|---|---|---|---|"]
     total = 0.0
     for group, factor in found.items():
-        members = devices(netlist, GROUPS[group])
-        share = abs(factor) * math.sqrt(2) * side_sigma(members)
+        found_devices = members(group, netlist)
+        share = abs(factor) * math.sqrt(2) * side_sigma(found_devices)
         total += share ** 2
-        sizes = sorted({f"{width:g}/{length:g}" for _, _, width, length in members})
-        sigmas = sorted({f"{vt_sigma(kind, width, length):.2f}" for _, kind, width, length in members})
-        rows.append(f"| {group} | {len(members)} | {', '.join(sizes)} | {', '.join(sigmas)} | {abs(factor):.3f} | {share:.2f} |")
+        sizes = sorted({f"{width:g}/{length:g}" for _, _, width, length in found_devices})
+        sigmas = sorted({f"{vt_sigma(kind, width, length):.2f}" for _, kind, width, length in found_devices})
+        rows.append(f"| {group} | {len(found_devices)} | {', '.join(sizes)} | {', '.join(sigmas)} | {abs(factor):.3f} | {share:.2f} |")
     rows.append(f"| all | | | | | {math.sqrt(total):.2f} |")
     return "\n".join(rows)
 
@@ -239,6 +360,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--no-groups", action="store_true", help="skip the group factors")
     parser.add_argument("--wiring", action="store_true", help="add the drawn core's wiring to the amplifier")
+    parser.add_argument("--at", action="append", type=point, default=[], metavar="VDD,TEMP",
+                        help="run the groups at 1.8 V, 27 C and at this supply and temperature too (repeat)")
+    parser.add_argument("--ends", action="store_true",
+                        help="run the groups at 1.8 V, 27 C and at -40 and 125 C at the corner's supply")
     arguments = parser.parse_args(argv)
 
     netlist = Path(arguments.netlist).read_text()
@@ -252,15 +377,25 @@ def main(argv=None):
             raise SensitivityError(f"no corner {name}")
         corner = known[name]
         folder = Path(arguments.folder) / name
+        conditions = points(corner, arguments.at, arguments.ends)
         print(f"## {name}, {corner['vdd']:g} V, {corner['temp']:g} C")
         if not arguments.no_groups:
-            jobs = [("none", netlist, corner, folder / "none")]
-            jobs += [(group, shifted(netlist, pattern), corner, folder / re.sub(r"\W+", "_", group))
-                     for group, pattern in GROUPS.items()]
+            groups = {group: (netlist if group == "none" else shifted(netlist, pattern), None)
+                      for group, pattern in [("none", None)] + list(GROUPS.items())}
+            groups.update({group: (netlist, place) for group, place in OUTSIDE.items()})
+            jobs = [(group, text, place, corner, folder / re.sub(r"\W+", "_", group), conditions)
+                    for group, (text, place) in groups.items()]
             with ProcessPoolExecutor(arguments.jobs) as pool:
                 offsets = dict(pool.map(offset, jobs))
-            print(f"\noffset at code 0: {offsets['none'] * 1e3:.3f} mV\n")
-            print(table(netlist, factors(offsets)))
+            found = factors_at(offsets)
+            for condition in conditions:
+                print(f"\n### {condition[0]:g} V, {condition[1]:g} C, offset at code 0: "
+                      f"{offsets['none'][condition] * 1e3:.3f} mV\n")
+                print(table(netlist, {group: values[condition] for group, values in found.items()}))
+            if len(conditions) > 1:
+                sides = {group: side_sigma(members(group, netlist)) for group in found}
+                print("\n### Drift\n")
+                print(drift_table(sides, found))
         if arguments.steps:
             jobs = [(point, netlist, corner, folder / "step_{}_{}_{}_{}".format(*point)) for point in STEP_POINTS]
             with ProcessPoolExecutor(arguments.jobs) as pool:
