@@ -1,4 +1,4 @@
-* colcore offset: the bitline split at which the untrimmed column group reads the other way, in a read as the macro does it
+* colcore offset: the data-line split at which the untrimmed column group reads the other way, in a read as the macro does it
 
 .include ../spice/ctrl.sp
 .include ../build/xschem/bitcell8t.spice
@@ -86,16 +86,28 @@ coutn outn 0 1.5f
 xlatch outp outn q vdd 0 outlatch
 cq q 0 22f
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(sae) v(vdd) v(xdut.dl) v(xdut.dlb)
 .control
 set num_threads=1
 
-* Bisection on the split, nine steps over +-16 mV, which leaves a bracket of 62.5 uV. The split is
-* v(blb0) - v(bl0) before sae, and a split above the offset reads bl low (outn high). The outputs are
-* read 5.8 ns after sae, so that a trial within microvolts of the offset has time to resolve at ss.
+* Bisection on the source split, nine steps over +-16 mV, which leaves a bracket of 62.5 uV. The source
+* split is v(blb0) - v(bl0) at the sources, and a split above the threshold reads bl low (outn high). The
+* outputs are read 5.8 ns after sae, so that a trial within microvolts of the threshold has time to resolve
+* at ss.
+* The amplifier decides on the data lines, and the source reaches them only in part by sae, so each trial
+* also records the line split v(xdut.dl) - v(xdut.dlb) as sae passes 10% of vdd on its rise, before the
+* tail conducts. A straight line through the trials' (source, line) pairs gives the line split at the
+* threshold, which is offset_mv, and ratio_k, the line split per unit of source split.
 let low = -0.016
 let high = 0.016
 let step = 0
+let count = 0
+let sum_source = 0
+let sum_line = 0
+let sum_source2 = 0
+let sum_product = 0
+let line_low = 0
+let line_high = 0
 while step < 9
   let middle = (low + high) / 2
   if middle > 0
@@ -108,15 +120,33 @@ while step < 9
   tran 5p 8.1n
   meas tran outp_end find v(outp) at=8n
   meas tran outn_end find v(outn) at=8n
+  let sae_fraction = v(sae) / v(vdd)
+  let line_v = v(xdut.dl) - v(xdut.dlb)
+  meas tran line_split find line_v when sae_fraction=0.1 rise=1
+  let count = count + 1
+  let sum_source = sum_source + middle
+  let sum_line = sum_line + line_split
+  let sum_source2 = sum_source2 + middle * middle
+  let sum_product = sum_product + middle * line_split
   if outn_end > outp_end
     let high = middle
+    let line_high = line_split
   else
     let low = middle
+    let line_low = line_split
   end
   destroy all
   let step = step + 1
 end
-let offset_mv = (low + high) / 2 * 1e3
+let source_offset_mv = (low + high) / 2 * 1e3
+let slope = (count * sum_product - sum_source * sum_line) / (count * sum_source2 - sum_source * sum_source)
+let intercept = (sum_line - slope * sum_source) / count
+let ratio_k = -slope
+let offset_mv = (intercept + slope * (low + high) / 2) * 1e3
+let bracket_offset_mv = (line_low + line_high) / 2 * 1e3
+print source_offset_mv
+print ratio_k
+print bracket_offset_mv
 print offset_mv
 .endc
 .end

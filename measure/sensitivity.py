@@ -34,14 +34,18 @@ GROUPS = {
     "decode PMOS": r"XMP[AB]_ENP(\d|H)",
 }
 
-# The same in the other leaves of colcore, on bl0 and dl: (leaf, devices, colcore instance). The shifted leaf
-# goes in as a renamed copy that only this instance uses, so the unselected columns keep their own.
+# The same in the other leaves, on bl0, dl and outp: (leaf, devices, colcore instance). The shifted leaf goes
+# in as a renamed copy that only this instance uses, so the unselected columns keep their own. A leaf with no
+# instance here is shifted wherever the trim deck places it: the output latch once, the cells of column 0 all.
 OUTSIDE = {
     "precharge": ("precharge", r"XMPBL", "xpre0"),
     "mux NMOS": ("colmux4", r"XMNT0", "xmux"),
     "mux PMOS": ("colmux4", r"XMPT0", "xmux"),
     "write driver NMOS": ("wrdrv", r"XMNDL[ED]", "xwrite"),
     "write driver PMOS": ("wrdrv", r"XMPDL[ED]", "xwrite"),
+    "output latch NMOS": ("outlatch", r"XMNIP1", None),
+    "output latch PMOS": ("outlatch", r"XMPIP1", None),
+    "cell access": ("bitcell8t", r"XM(RD|WR)1", None),
 }
 
 REFERENCE = (1.8, 27.0)
@@ -177,16 +181,20 @@ def redirected(text, name, instance, colcore):
 
 def cells(sense_amp, shift=None):
     """Every leaf that the trim deck needs. shift is (leaf, devices, instance) to put a gate shift into one instance."""
-    texts = [leaf(name) for name in LEAVES]
+    texts = {name: leaf(name) for name in LEAVES}
     # the trim deck takes colcore from the netlist it is given, so its SPICE level goes in here
     colcore = (ROOT / "spice/colcore.sp").read_text()
+    extra = []
     if shift:
         name, pattern, instance = shift
         if name not in LEAVES:
-            raise SensitivityError(f"{name} is no leaf of colcore")
-        copy, colcore = redirected(shifted(leaf(name), pattern), name, instance, colcore)
-        texts.append(copy)
-    return "\n".join(texts + [sense_amp, colcore])
+            raise SensitivityError(f"{name} is no leaf of the trim deck")
+        if instance:
+            copy, colcore = redirected(shifted(texts[name], pattern), name, instance, colcore)
+            extra.append(copy)
+        else:
+            texts[name] = shifted(texts[name], pattern)
+    return "\n".join(list(texts.values()) + extra + [sense_amp, colcore])
 
 
 def session(netlist, corner, folder, name, shift=None):
@@ -362,6 +370,8 @@ def main(argv=None):
     parser.add_argument("--wiring", action="store_true", help="add the drawn core's wiring to the amplifier")
     parser.add_argument("--at", action="append", type=point, default=[], metavar="VDD,TEMP",
                         help="run the groups at 1.8 V, 27 C and at this supply and temperature too (repeat)")
+    parser.add_argument("--group", action="append", default=None,
+                        help="run only this group and the run without a shift (repeat)")
     parser.add_argument("--ends", action="store_true",
                         help="run the groups at 1.8 V, 27 C and at -40 and 125 C at the corner's supply")
     arguments = parser.parse_args(argv)
@@ -383,6 +393,11 @@ def main(argv=None):
             groups = {group: (netlist if group == "none" else shifted(netlist, pattern), None)
                       for group, pattern in [("none", None)] + list(GROUPS.items())}
             groups.update({group: (netlist, place) for group, place in OUTSIDE.items()})
+            if arguments.group:
+                unknown = [group for group in arguments.group if group not in groups]
+                if unknown:
+                    raise SensitivityError(f"no group {unknown[0]}")
+                groups = {group: groups[group] for group in ["none"] + arguments.group}
             jobs = [(group, text, place, corner, folder / re.sub(r"\W+", "_", group), conditions)
                     for group, (text, place) in groups.items()]
             with ProcessPoolExecutor(arguments.jobs) as pool:

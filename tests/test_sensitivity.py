@@ -3,10 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from measure.sensitivity import (GROUPS, wired, STEP_POINTS, SensitivityError, corners, devices, factors, model_header, shifted,
-                                 side_sigma, step_figures, table, vt_sigma)
+from measure.sensitivity import (GROUPS, REFERENCE, wired, STEP_POINTS, SensitivityError, corners, devices, drift_sigma,
+                                 drift_table, factors, factors_at, largest, members, model_header, point, points,
+                                 redirected, shifted, side_sigma, step_figures, table, vt_sigma)
 
-AMP = (Path(__file__).parent / "cases" / "sensitivity" / "amp.spice").read_text()
+CASES = Path(__file__).parent / "cases" / "sensitivity"
+AMP = (CASES / "amp.spice").read_text()
+PRECHARGE = (CASES / "precharge.spice").read_text()
+CORE = (CASES / "core.spice").read_text()
+COLD, HOT = (1.62, -40.0), (1.62, 125.0)
 
 
 def test_vt_sigma_matches_the_kit_figures():
@@ -105,3 +110,82 @@ def test_wiring_goes_inside_the_subcircuit():
     assert text.index("cwire_dp") < text.index(".ends")
     with pytest.raises(SensitivityError):
         wired(AMP.replace(".ends", ""))
+
+
+def test_drift_sigma_of_a_factor_that_halves():
+    assert drift_sigma(2.0, 1.0, 0.5) == pytest.approx(math.sqrt(2) * 2.0 * 0.5)
+    assert drift_sigma(2.0, 0.5, 1.0) == pytest.approx(1.414, abs=1e-3)
+    assert drift_sigma(2.0, -0.2, 0.2) == pytest.approx(math.sqrt(2) * 0.8)
+    assert drift_sigma(3.0, 0.4, 0.4) == 0
+
+
+def test_largest_drift_in_both_orders():
+    assert largest({"mux PMOS": 1.9, "input pair": 0.4}) == "mux PMOS"
+    assert largest({"input pair": 0.4, "mux PMOS": 1.9}) == "mux PMOS"
+    with pytest.raises(SensitivityError):
+        largest({})
+
+
+def test_points_from_text():
+    assert point("1.62,-40") == (1.62, -40.0)
+    assert point(" 1.98 , 125") == (1.98, 125.0)
+    for garbled in ["1.62", "1.62,-40,3", "1.62;-40", "1.62,cold", "", "18,27", "1.8,400"]:
+        with pytest.raises(SensitivityError):
+            point(garbled)
+
+
+def test_points_put_the_reference_first():
+    sf = corners()["sf"]
+    assert points(sf) == [(1.62, -40.0)]
+    assert points(sf, ends=True) == [REFERENCE, COLD, HOT]
+    assert points(corners()["tt"], ends=True) == [REFERENCE, (1.8, -40.0), (1.8, 125.0)]
+    assert points(sf, at=[COLD, REFERENCE], ends=True) == [REFERENCE, COLD, HOT]
+
+
+def test_factors_at_each_point():
+    offsets = {"none": {REFERENCE: 1.0e-3, COLD: 2.0e-3},
+               "mux PMOS": {REFERENCE: -4.0e-3, COLD: -1.0e-3}}
+    assert factors_at(offsets, 10e-3) == {"mux PMOS": {REFERENCE: pytest.approx(0.5), COLD: pytest.approx(0.3)}}
+    with pytest.raises(SensitivityError):
+        factors_at({"none": {REFERENCE: 0.0, COLD: 0.0}, "mux PMOS": {REFERENCE: 0.0}})
+    with pytest.raises(KeyError):
+        factors_at({"mux PMOS": {REFERENCE: 0.0}})
+
+
+def test_drift_table_from_known_factors():
+    found = {"precharge": {REFERENCE: 1.0, COLD: 0.5, HOT: 1.0},
+             "mux PMOS": {REFERENCE: 0.2, COLD: 0.2, HOT: -0.1}}
+    text = drift_table({"precharge": 2.0, "mux PMOS": 10.0}, found)
+    rows = text.splitlines()
+    assert rows[2] == "| precharge | 2.00 | +1.000 | +0.500 | +1.000 | 1.41 | 0.00 |"
+    assert rows[3] == "| mux PMOS | 10.00 | +0.200 | +0.200 | -0.100 | 0.00 | 4.24 |"
+    assert rows[4].endswith("| 1.41 | 4.24 |")
+    assert "largest drift to 1.62 V, -40 C: precharge" in text
+    assert "largest drift to 1.62 V, 125 C: mux PMOS" in text
+    with pytest.raises(SensitivityError):
+        drift_table({"precharge": 2.0}, {"precharge": {COLD: 1.0, HOT: 0.5}})
+    with pytest.raises(KeyError):
+        drift_table({}, found)
+
+
+def test_a_shifted_leaf_goes_to_one_instance_only():
+    copy, core = redirected(shifted(PRECHARGE, r"XMPBL"), "precharge", "xpre0", CORE)
+    assert ".subckt precharge_shifted bl blb preb vdd" in copy
+    assert "XMPBL bl preb_shifted vdd vdd" in copy and "XMPBLB blb preb vdd vdd" in copy
+    assert "xpre0 bl0 blb0 preb vdd precharge_shifted" in core
+    assert "xpre1 bl1 blb1 preb vdd precharge\n" in core
+
+
+def test_a_shifted_leaf_without_its_instance_or_subcircuit_fails():
+    with pytest.raises(SensitivityError):
+        redirected(PRECHARGE, "precharge", "xpre7", CORE)
+    with pytest.raises(SensitivityError):
+        redirected(PRECHARGE, "colmux4", "xpre0", CORE)
+    with pytest.raises(SensitivityError):
+        redirected(PRECHARGE + PRECHARGE, "precharge", "xpre0", CORE)
+
+
+def test_members_of_an_unknown_group_fail():
+    assert members("input pair", AMP)[0][0] == "XMINP0"
+    with pytest.raises(SensitivityError):
+        members("bitline wire", AMP)
