@@ -179,7 +179,7 @@ def redirected(text, name, instance, colcore):
     return copy, placed
 
 
-def cells(sense_amp, shift=None):
+def cells(sense_amp, shift=None, amount=SHIFT):
     """Every leaf that the trim deck needs. shift is (leaf, devices, instance) to put a gate shift into one instance."""
     texts = {name: leaf(name) for name in LEAVES}
     # the trim deck takes colcore from the netlist it is given, so its SPICE level goes in here
@@ -190,25 +190,25 @@ def cells(sense_amp, shift=None):
         if name not in LEAVES:
             raise SensitivityError(f"{name} is no leaf of the trim deck")
         if instance:
-            copy, colcore = redirected(shifted(texts[name], pattern), name, instance, colcore)
+            copy, colcore = redirected(shifted(texts[name], pattern, amount), name, instance, colcore)
             extra.append(copy)
         else:
-            texts[name] = shifted(texts[name], pattern)
+            texts[name] = shifted(texts[name], pattern, amount)
     return "\n".join(list(texts.values()) + extra + [sense_amp, colcore])
 
 
-def session(netlist, corner, folder, name, shift=None):
+def session(netlist, corner, folder, name, shift=None, amount=SHIFT):
     """An ngspice session on the trim deck with this sense_amp netlist, at the corner's models."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells(netlist, shift))
+    (folder / "cells.spice").write_text(cells(netlist, shift, amount))
     text = deck(model_header(corner) + f'.include "{folder / "cells.spice"}"\n') + ".option num_threads=1\n"
     return Session(text, name, folder)
 
 
 def offset(job):
     """The offset (V) at each (vdd, temp) point, code 0, in a read, all in one session."""
-    group, netlist, shift, corner, folder, points = job
-    with session(netlist, corner, folder, "sensitivity", shift) as running:
+    group, netlist, shift, amount, corner, folder, points = job
+    with session(netlist, corner, folder, "sensitivity", shift, amount) as running:
         bench = Bench(running)
         return group, {point: bench.offset(*point, 0, 0.0, 1.5e-3, resolution=RESOLUTION) for point in points}
 
@@ -372,6 +372,7 @@ def main(argv=None):
                         help="run the groups at 1.8 V, 27 C and at this supply and temperature too (repeat)")
     parser.add_argument("--group", action="append", default=None,
                         help="run only this group and the run without a shift (repeat)")
+    parser.add_argument("--shift", type=float, default=SHIFT * 1e3, help="gate shift (mV); default 10")
     parser.add_argument("--ends", action="store_true",
                         help="run the groups at 1.8 V, 27 C and at -40 and 125 C at the corner's supply")
     arguments = parser.parse_args(argv)
@@ -390,7 +391,10 @@ def main(argv=None):
         conditions = points(corner, arguments.at, arguments.ends)
         print(f"## {name}, {corner['vdd']:g} V, {corner['temp']:g} C")
         if not arguments.no_groups:
-            groups = {group: (netlist if group == "none" else shifted(netlist, pattern), None)
+            amount = arguments.shift * 1e-3
+            if not 0 < amount <= 0.2:
+                raise SensitivityError(f"a gate shift of {arguments.shift:g} mV is outside 0 to 200 mV")
+            groups = {group: (netlist if group == "none" else shifted(netlist, pattern, amount), None)
                       for group, pattern in [("none", None)] + list(GROUPS.items())}
             groups.update({group: (netlist, place) for group, place in OUTSIDE.items()})
             if arguments.group:
@@ -398,11 +402,11 @@ def main(argv=None):
                 if unknown:
                     raise SensitivityError(f"no group {unknown[0]}")
                 groups = {group: groups[group] for group in ["none"] + arguments.group}
-            jobs = [(group, text, place, corner, folder / re.sub(r"\W+", "_", group), conditions)
+            jobs = [(group, text, place, amount, corner, folder / re.sub(r"\W+", "_", group), conditions)
                     for group, (text, place) in groups.items()]
             with ProcessPoolExecutor(arguments.jobs) as pool:
                 offsets = dict(pool.map(offset, jobs))
-            found = factors_at(offsets)
+            found = factors_at(offsets, amount)
             for condition in conditions:
                 print(f"\n### {condition[0]:g} V, {condition[1]:g} C, offset at code 0: "
                       f"{offsets['none'][condition] * 1e3:.3f} mV\n")
