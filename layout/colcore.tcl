@@ -5,7 +5,7 @@ array set size {
     pre_bl      {pfet 0.6  0.15 1}
     pre_eq      {pfet 0.42 0.15 1}
     mux_n       {nfet 2    0.15 1}
-    mux_p       {pfet 1    0.15 1}
+    mux_p       {pfet 2    0.15 1}
     wr_in_p     {pfet 0.84 0.18 1}
     wr_in_n     {nfet 0.42 0.15 1}
     wr_buf_p    {pfet 1.68 0.18 1}

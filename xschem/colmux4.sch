@@ -35,7 +35,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel0}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=dl}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {PMOS, passes the read split near vdd} 240 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPT0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPT0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=sel0}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=dlb}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
 T {PMOS, passes the read split near vdd} 840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPC0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPC0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l18 lab=sel1}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=dl}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {PMOS, passes the read split near vdd} 240 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=MPT1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=MPT1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 580 260 0 0 {name=l26 lab=sel1}
 C {lab_pin.sym} 620 290 0 1 {name=l27 lab=dlb}
 C {lab_pin.sym} 620 260 0 1 {name=l28 lab=vss}
 T {PMOS, passes the read split near vdd} 840 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=MPC1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=MPC1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,7 +107,7 @@ C {lab_pin.sym} -20 520 0 0 {name=l34 lab=sel2}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=dl}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=vss}
 T {PMOS, passes the read split near vdd} 240 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=MPT2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=MPT2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 580 520 0 0 {name=l42 lab=sel2}
 C {lab_pin.sym} 620 550 0 1 {name=l43 lab=dlb}
 C {lab_pin.sym} 620 520 0 1 {name=l44 lab=vss}
 T {PMOS, passes the read split near vdd} 840 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=MPC2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=MPC2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +143,7 @@ C {lab_pin.sym} -20 780 0 0 {name=l50 lab=sel3}
 C {lab_pin.sym} 20 810 0 1 {name=l51 lab=dl}
 C {lab_pin.sym} 20 780 0 1 {name=l52 lab=vss}
 T {PMOS, passes the read split near vdd} 240 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=MPT3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=MPT3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 580 780 0 0 {name=l58 lab=sel3}
 C {lab_pin.sym} 620 810 0 1 {name=l59 lab=dlb}
 C {lab_pin.sym} 620 780 0 1 {name=l60 lab=vss}
 T {PMOS, passes the read split near vdd} 840 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=MPC3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=MPC3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
