@@ -48,6 +48,14 @@ OUTSIDE = {
     "cell access": ("bitcell8t", r"XM(RD|WR)1", None),
 }
 
+# Groups in an extracted colcore, whose devices have no schematic names: (type, gate, source and drain nets).
+EXTRACTED = {
+    "input pair": ("nfet", "dl", {"xsense_dp", "xsense_tail"}),
+    "latch NMOS": ("nfet", "outp", {"outn", "xsense_dp"}),
+    "mux PMOS": ("pfet", "selb0", {"bl0", "dl"}),
+    "mux NMOS": ("nfet", "sel0", {"bl0", "dl"}),
+}
+
 REFERENCE = (1.8, 27.0)
 ENDS = (-40.0, 125.0)
 
@@ -179,8 +187,31 @@ def redirected(text, name, instance, colcore):
     return copy, placed
 
 
+def connected(netlist, kind, gate, ends):
+    """A pattern for the devices of this type with this gate between exactly these two nets, in a flat netlist."""
+    names = []
+    for line in re.sub(r"\n\+", " ", netlist).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and f"__{kind}_01v8" in fields[5]:
+            if fields[2] == gate and {fields[1], fields[3]} == set(ends):
+                names.append(re.escape(fields[0]))
+    if not names:
+        raise SensitivityError(f"no {kind} with gate {gate} between {' and '.join(sorted(ends))}")
+    return "|".join(names)
+
+
+def flat(netlist):
+    return re.search(r"(?im)^\.subckt\s+colcore\s", netlist) is not None
+
+
 def cells(sense_amp, shift=None, amount=SHIFT):
-    """Every leaf that the trim deck needs. shift is (leaf, devices, instance) to put a gate shift into one instance."""
+    """Every leaf that the trim deck needs. shift is (leaf, devices, instance) to put a gate shift into one instance.
+
+    A netlist that holds colcore itself, as extracted, stands in for the amplifier and colcore's SPICE level.
+    """
+    if flat(sense_amp):
+        core = shifted(sense_amp, shift[1], amount) if shift else sense_amp
+        return "\n".join([leaf("outlatch"), leaf("bitcell8t"), core])
     texts = {name: leaf(name) for name in LEAVES}
     # the trim deck takes colcore from the netlist it is given, so its SPICE level goes in here
     colcore = (ROOT / "spice/colcore.sp").read_text()
@@ -334,6 +365,10 @@ def charge(netlist, corner, folder):
 
 def members(group, netlist):
     """The devices of a group on the inp side, from the sense_amp netlist or from its own leaf."""
+    if flat(netlist):
+        if group not in EXTRACTED:
+            raise SensitivityError(f"no group {group} in an extracted colcore")
+        return devices(netlist, connected(netlist, *EXTRACTED[group]))
     if group in GROUPS:
         return devices(netlist, GROUPS[group])
     if group in OUTSIDE:
@@ -368,6 +403,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--no-groups", action="store_true", help="skip the group factors")
     parser.add_argument("--wiring", action="store_true", help="add the drawn core's wiring to the amplifier")
+    parser.add_argument("--extracted", help="an extracted colcore to run in place of the schematic")
     parser.add_argument("--at", action="append", type=point, default=[], metavar="VDD,TEMP",
                         help="run the groups at 1.8 V, 27 C and at this supply and temperature too (repeat)")
     parser.add_argument("--group", action="append", default=None,
@@ -377,7 +413,9 @@ def main(argv=None):
                         help="run the groups at 1.8 V, 27 C and at -40 and 125 C at the corner's supply")
     arguments = parser.parse_args(argv)
 
-    netlist = Path(arguments.netlist).read_text()
+    netlist = Path(arguments.extracted or arguments.netlist).read_text()
+    if arguments.extracted and (arguments.wiring or arguments.steps or arguments.charge or not flat(netlist)):
+        raise SensitivityError("an extracted colcore runs alone, as a flat .subckt colcore with its own wiring")
     if arguments.wiring:
         netlist = wired(netlist)
     arguments.folder = str(Path(arguments.folder).resolve())
@@ -394,9 +432,14 @@ def main(argv=None):
             amount = arguments.shift * 1e-3
             if not 0 < amount <= 0.2:
                 raise SensitivityError(f"a gate shift of {arguments.shift:g} mV is outside 0 to 200 mV")
-            groups = {group: (netlist if group == "none" else shifted(netlist, pattern, amount), None)
-                      for group, pattern in [("none", None)] + list(GROUPS.items())}
-            groups.update({group: (netlist, place) for group, place in OUTSIDE.items()})
+            if arguments.extracted:
+                groups = {"none": (netlist, None)}
+                groups.update({group: (netlist, ("colcore", connected(netlist, *wanted), None))
+                               for group, wanted in EXTRACTED.items()})
+            else:
+                groups = {group: (netlist if group == "none" else shifted(netlist, pattern, amount), None)
+                          for group, pattern in [("none", None)] + list(GROUPS.items())}
+                groups.update({group: (netlist, place) for group, place in OUTSIDE.items()})
             if arguments.group:
                 unknown = [group for group in arguments.group if group not in groups]
                 if unknown:

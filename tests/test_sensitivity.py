@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.sensitivity import (GROUPS, REFERENCE, wired, STEP_POINTS, SensitivityError, corners, devices, drift_sigma,
+from measure.sensitivity import (EXTRACTED, GROUPS, REFERENCE, cells, connected, flat, wired, STEP_POINTS, SensitivityError, corners, devices, drift_sigma,
                                  drift_table, factors, factors_at, largest, members, model_header, point, points,
                                  redirected, shifted, side_sigma, step_figures, table, vt_sigma)
 
@@ -189,3 +189,27 @@ def test_members_of_an_unknown_group_fail():
     assert members("input pair", AMP)[0][0] == "XMINP0"
     with pytest.raises(SensitivityError):
         members("bitline wire", AMP)
+
+
+EXTRACTED_CORE = (CASES / "extracted.spice").read_text()
+
+
+def test_extracted_groups_by_their_nets():
+    assert connected(EXTRACTED_CORE, *EXTRACTED["mux PMOS"]) == "X184"
+    assert connected(EXTRACTED_CORE, *EXTRACTED["mux NMOS"]) == "X5"
+    assert connected(EXTRACTED_CORE, *EXTRACTED["input pair"]) == "X23|X52"
+    pair = members("input pair", EXTRACTED_CORE)
+    assert [(name, width, length) for name, _, width, length in pair] == [("X23", 2.0, 0.4), ("X52", 2.0, 0.4)]
+    with pytest.raises(SensitivityError):
+        connected(EXTRACTED_CORE, *EXTRACTED["latch NMOS"])
+    with pytest.raises(SensitivityError):
+        members("precharge", EXTRACTED_CORE)
+
+
+def test_extracted_core_takes_the_shift_in_place():
+    assert flat(EXTRACTED_CORE) and not flat(AMP)
+    text = cells(EXTRACTED_CORE, ("colcore", connected(EXTRACTED_CORE, *EXTRACTED["mux PMOS"]), None), 0.01)
+    assert "X184 dl selb0_shifted bl0 vdd" in text and "X92 dlb selb0 blb0 vdd" in text
+    assert "X185 bl1 selb0 dl vdd" in text
+    assert text.count("vshift_selb0 selb0_shifted selb0 0.01") == 1
+    assert ".subckt sense_amp" not in text.lower()
