@@ -1,6 +1,6 @@
 # colcore layout
 
-colcore is the drawn core of one column group: four precharges, colmux4, wrdrv and sense_amp, with the same ports as the SPICE colcore. It is 12.8 um wide, so that it sits under four columns of the array at their 3.2 um pitch, and 133.5 um tall (1707.4 um2). One Magic Tcl script, layout/colcore.tcl, draws it from the kit's device generators, and `make layout` writes build/layout/colcore.gds together with the schematic that LVS compares against. `make layout-picture` renders doc/colcore_layout.png from the GDS.
+colcore is the drawn core of one column group: four precharges, colmux4, wrdrv and sense_amp, with the same ports as the SPICE colcore. It is 12.8 um wide, so that it sits under four columns of the array at their 3.2 um pitch, and 134.3 um tall (1720.3 um2). One Magic Tcl script, layout/colcore.tcl, draws it from the kit's device generators, and `make layout` writes build/layout/colcore.gds together with the schematic that LVS compares against. `make layout-picture` renders doc/colcore_layout.png from the GDS.
 
 ![colcore layout](colcore_layout.png)
 
@@ -91,7 +91,7 @@ All figures come from the extracted layout (parasitics "c") unless marked as sch
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, Magic extraction and netgen | match |
-| Area (colcore.area_um2) | 1707.4 um2 (1706.6 um2 at ab9ea00) |
+| Area (colcore.area_um2) | 1720.3 um2 with the mux PMOS at 2 um (1707.4 um2 before, 1706.6 um2 at ab9ea00) |
 | Wiring capacitance (colcore.wiring_fF) | 441.9 fF (435.8 fF at ab9ea00, 433.6 fF before the tail spine was split in that commit) |
 | Planted fault (tests/faults/colcore_enn3_sign.patch) | caught by lvs |
 
@@ -124,7 +124,17 @@ benches/colcore.sp selects column 0, releases the precharge at 1 ns and lets the
 
 The extracted column comes from `signoff run signoff/colcore.toml -j 2`, the schematic column from `signoff sim signoff/colcore.toml read --corner C --schematic`, with no mismatch in either. The limit is 3 ns, which keeps the decision well inside the 10 ns read half cycle, and ss meets it by 0.94 ns. The longer trim fingers and the tail resets of commit a8b5f49 slow the decision, which was 987, 1837, 940 and 875 ps extracted at ab9ea00. The wiring on dp, dn, outp, outn and tail adds about 0.4 ns at ss to the decision of the current-limited amplifier, which the macro's access time must absorb, so the amplifier's sizing should be judged on the extracted netlist.
 
-benches/colcore_offset.sp reads as the macro reads, at the trim bench's timing (measure/trim.py). preb is released at 1 ns and sae rises about 1.2 ns later, both through ctrl's preb_driver and sae_driver (spice/ctrl.sp) from 100 ps edges, with the 7.7 fF sae wire. A small PMOS on each of bl0 and blb0 pulls it towards its source from 1.1 to 1.7 ns and then turns off, so the lines float for the last 0.5 ns before sae. Sixteen idle cells hold a checkerboard on the selected lines, and the bitline wire and the output latch are the same as in the read bench. The control block lowers one source by the split and bisects it in nine steps over +-16 mV to a bracket of 62.5 uV. A positive offset is a split v(blb0) - v(bl0) that must be exceeded for the column group to read bl low, which is the trim bench's offset_raw with its sign turned. With no mismatch in the models this offset comes from the wiring alone, and the row holds it within 3 mV. The bench before commit 6ba15d2 held the lines through 5 kohm right through sae and drove sae from a small inverter, so it absorbed the kickback of sae, tail and the outputs onto the data lines, and saw none of the offset below (doc/failures/colcore-offset-held-lines.md).
+benches/colcore_offset.sp reads as the macro reads, at the trim bench's timing (measure/trim.py). preb is released at 1 ns and sae rises about 1.2 ns later, both through ctrl's preb_driver and sae_driver (spice/ctrl.sp) from 100 ps edges, with the 7.7 fF sae wire. A small PMOS on each of bl0 and blb0 pulls it towards its source from 1.1 to 1.7 ns and then turns off, so the lines float for the last 0.5 ns before sae. Sixteen idle cells hold a checkerboard on the selected lines, and the bitline wire and the output latch are the same as in the read bench. The control block lowers one source by the split and bisects it in nine steps over +-16 mV to a bracket of 62.5 uV. The bench before commit 6ba15d2 held the lines through 5 kohm right through sae and drove sae from a small inverter, so it absorbed the kickback of sae, tail and the outputs onto the data lines, and saw none of the offset below (doc/failures/colcore-offset-held-lines.md).
+
+The source reaches the data lines only in part by the time sae rises, so the offset is taken where the amplifier sees it. Every trial records the data-line split v(xdut.dl) - v(xdut.dlb) as sae passes 10% of vdd on its rise, before the tail conducts. A straight line fitted through the nine (source, line) pairs gives the line split at the bisected threshold, and that is offset_mv. It has the trim bench's sign: a positive offset is a split dl - dlb that inp must exceed to win. ratio_k is the fitted line split per unit of source split, source_offset_mv is the threshold in source units as v(blb0) - v(bl0) (the figure the bench printed before), and bracket_offset_mv is the mean of the line splits of the last trial on each side of the bracket, as a check on the fit. With no mismatch in the models the offset comes from the wiring alone, and the row holds it within 3 mV.
+
+| Bench | offset_mv | source_offset_mv | ratio_k | bracket_offset_mv |
+|---|---|---|---|---|
+| Source split, bench of commit 174cbcc | -0.031 (source units, v(blb0) - v(bl0)) | | | |
+| Line split, bench of commit 5d2228d | -0.302 | -0.031 | 0.672 | -0.303 |
+| Line split on the schematic, bench of commit 5d2228d | 0.027 | -0.031 | 0.816 | 0.027 |
+
+These come from `signoff sim signoff/colcore.toml offset --corner tt --out DIR` on the extracted layout of the present amplifier, and with `--schematic` for the last row, at tt only. Both benches bisect to the same source threshold. On the extracted core the lines are 0.32 mV apart (dl low) by sae when the two sources are equal, while on the schematic they are within 0.01 mV, so this split comes with the drawn core's wiring and the amplifier's own threshold on the lines is -0.30 mV. The lines follow the source less closely on the extracted core (0.67 against 0.82). The columns below are in source units with the old sign, as that bench printed them.
 
 | Corner | Held lines, 3211c80 | Floating lines, 6ba15d2 (layout of 3211c80) | Floating lines, ab9ea00 | Floating lines, 0e8da2e |
 |---|---|---|---|---|

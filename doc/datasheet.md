@@ -114,7 +114,7 @@ The trim controller (rtl/trim_ctrl.sv) is synthesisable SystemVerilog placed bes
 
 ## Layout
 
-colcore, the four precharges, column mux, write driver and sense amplifier of one column group, is drawn by layout/colcore.tcl at 12.8 by 133.5 um (1707.4 um2). Its configuration (signoff/colcore.toml) passes DRC, LVS, its rows at tt, ss, ff and sf, and its planted layout fault, in the CI run of 74f8fc4. The other blocks are not drawn.
+colcore, the four precharges, column mux, write driver and sense amplifier of one column group, is drawn by layout/colcore.tcl at 12.8 by 134.3 um (1720.3 um2). Its configuration (signoff/colcore.toml) passes DRC, LVS, its rows at tt, ss, ff and sf, and its planted layout fault, in the CI run of 74f8fc4. The other blocks are not drawn.
 
 ![colcore layout](colcore_layout.png)
 

@@ -79,7 +79,7 @@ The tail now swings from vdd at every read, and the longer fingers carry more ga
 
 ## Offset sensitivity
 
-`python3 -m measure.sensitivity --corner tt --corner sf --wiring` puts a 10 mV source in series with the gates of one group on the inp side, with no mismatch, and bisects the offset to 0.01 mV in the trim deck (a read on colcore, code 0, at the corner's own supply and temperature). `--wiring` adds the drawn core's extracted wiring to dp, dn, tail, outp, outn and the data lines, so the schematic loads like the drawn core. The factor is the offset change over 10 mV, and the offset sigma of a group is factor x sqrt(2) x the group's Vt sigma a side, from the kit's formula with its small-device factor. The trim fingers are all shifted together, although at code 0 they carry no current into dp or dn, so their line is a rough bound. These ran on commit e9020b9.
+`python3 -m measure.sensitivity --corner tt --corner sf --wiring` puts a 10 mV source in series with the gates of one group on the inp side, with no mismatch, and bisects the offset to 0.01 mV in the trim deck (a read on colcore, code 0, at the corner's own supply and temperature). `--wiring` adds the drawn core's extracted wiring to dp, dn, tail, outp, outn and the data lines, so the schematic loads like the drawn core. The factor is the offset change over 10 mV, and the offset sigma of a group is factor x sqrt(2) x the group's Vt sigma a side, from the kit's formula with its small-device factor. The trim fingers are all shifted together, although at code 0 they carry no current into dp or dn, so their line is a rough bound. These ran on commit e9020b9, when the bench bisected the split at its source, so the offsets and factors of the two tables below are in source units. The data lines see only 0.55 to 0.70 of the source's split by sae, and the bench now bisects the split on the lines themselves (next section), where the pair's factor is 1.19 to 1.24.
 
 At tt, 1.8 V, 27 C (offset at code 0 with no mismatch: 0.434 mV):
 
