@@ -124,7 +124,7 @@ def offsets(run, table, commit, out):
         wheres = [where for where in raw if where.split()[0] == corner]
         axis.scatter([raw[where] for where in wheres], [trimmed[where] for where in wheres], s=10, label=corner)
     axis.axhline(5, color="black", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("offset before trim (mV)", fontsize=8)
+    axis.set_xlabel("offset before trim, dl - dlb at sae (mV)", fontsize=8)
     axis.set_ylabel("largest offset after trim (mV)", fontsize=8)
     axis.set_title(f"Sense offset, 16 samples a corner, extracted colcore (run of {commit})", fontsize=8)
     axis.set_ylim(0, 1.2 * max(max(trimmed.values()), 5))

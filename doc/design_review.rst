@@ -1,7 +1,7 @@
 PARVIS design review
 ====================
 
-The plan was reviewed twice by reading, before any simulation. The first review raised findings R1 to R12, and the plan was corrected for each one. The second review raised three more cases (W1 to W3 below). After the first circuit ran whole, a third review read the circuit and its runs and raised V1 to V14. After the drawn core, the model and the trim controller, a fourth review read the netlists and failure notes with the step table run on edited amplifiers, and raised X1 to X3 for the sense amplifier. This table keeps the failing case of each, what was done about it in the design, and the test or run that now covers it. Where the covering part is not built yet, the case stands in signoff/pending under the key named here.
+The plan was reviewed twice by reading, before any simulation. The first review raised findings R1 to R12, and the plan was corrected for each one. The second review raised three more cases (W1 to W3 below). After the first circuit ran whole, a third review read the circuit and its runs and raised V1 to V14. After the drawn core, the model and the trim controller, a fourth review read the netlists and failure notes with the step table run on edited amplifiers, and raised X1 to X3 for the sense amplifier. A fifth review read the amplifier, its benches and failure notes, ran the trim bench with the data lines saved, split every trim sample of a CI run into its terms, and raised Y1 to Y6. This table keeps the failing case of each, what was done about it in the design, and the test or run that now covers it. Where the covering part is not built yet, the case stands in signoff/pending under the key named here.
 
 Runs named here are the configuration signoff/parvis.toml, run with ``signoff sim`` for one bench or ``signoff run`` for all of it. Figures are from the schematic unless the row says extracted (colcore drawn and extracted with capacitance only).
 
@@ -174,3 +174,33 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
      - serious
      - Two PMOS on sae reset the tail to vdd during the precharge, so the unit nodes charge through their fingers to the same level before every read. The trim bench bisects the residual from rest at every condition and in the second of two reads 20 ns apart at 1.8 V and 27 C, and judges the worse of the two where both ran.
      - trim bench, history_nominal_mv and history_mv; offset_trimmed.
+   * - Y1
+     - The trim bench's split device (a 0.84/0.15 PMOS on each bitline, on until 1.7 ns) did not settle the lines through the mux: with a 10 mV source split, dl - dlb was 6.28 mV as sae rose on tt sample 1 (extracted). Every offset, step, weight and factor was in source units, 1.4 to 1.8 times the split that the amplifier sees, and the ratio's own change with supply and temperature showed as drift.
+     - serious
+     - Every offset is now the data-line split dl - dlb as sae passes 10% of vdd. The trim bench records it in every trial and fits it over each bisection, printing the ratio k to the source split at every condition (0.58 to 0.79 over every sample and condition in the CI run of 5a46bbe). measure.sensitivity and the model's offsets take the same figure, and colcore's offset bench prints its line split, source split and k. The pair's factor is 1.19 to 1.23 on the lines, against 1.85 to 2.03 before (failure note on the unsettled split).
+     - tests/test_trim.py: a deck whose lines follow the source gives k = 1.000, one behind a divider of one half 0.500, and a trial with no line split fails; trim bench k_* figures; colcore offset row.
+   * - Y2
+     - The raw offset itself drifted over supply and temperature (sf samples 1 to 4: -1.72 to +1.92 mV in line units from 1.8 V, 27 C to 1.62 V, -40 C), in both directions, and no bench printed it.
+     - serious
+     - The trim bench prints the raw offset at every condition on four samples a corner and its largest change as offset_drift_mv (at most 1.21 mV, sf sample 13 to 1.62 V and -40 C, in the CI run of 5a46bbe). Sensitivity groups now reach the unit switches, decode, precharge, mux, write driver, output latch and cells, at 1.62 V and both temperature ends, on the schematic and on the extracted core. The source is the mux PMOS, which alone joins bitline and data line near vdd: 0.87 mV of drift sigma at sf extracted at 1/0.15. It was widened to 2/0.15 (0.41 mV); the latch NMOS gives 0.26 mV, the pair 0.10 mV (sense amplifier document, drift of the raw offset; failure note on the mux PMOS drift).
+     - trim bench raw_*_mv and offset_drift_mv; ``python3 -m measure.sensitivity --corner tt --corner sf --extracted NETLIST --at 1.62,-40 --at 1.62,125`` on commits 83509f9 and 5a46bbe.
+   * - Y3
+     - The search lands in gaps at the bottom of the code: with mismatch the half unit weighs 0.22 to 0.78 LSB and bit 0 -0.1 to 1.6 LSB, so sf sample 1 (raw -0.83 LSB) kept code 0.
+     - serious
+     - Not changed in the design here: the answer (bit 0 and the half unit from the same unit devices, every unit node reset before each read) belongs to the sense amplifier's next design. The weights, half unit and LSB are now printed in line units, and the worst residual of each sample is split into its landing, history, raw drift and correction drift. In the CI run of 5a46bbe the two samples over 5 mV are one draw (sample 12 at ss and fs), whose bit 2 on the inn side weighs 1.7 times its binary share, so codes -3 and -4 leave -4.59 and +1.06 mV and the search keeps -3 (sense amplifier document, results). The weights on the four tt samples are 17 to 74% from binary and the half unit 0.14 to 0.56 LSB.
+     - trim bench weight_*, half_unit_lsb and worst_*_mv figures; offset_trimmed, in signoff/pending as parvis:spec:offset_trimmed.
+   * - Y4
+     - The model's planted fault, a read pass at twice its length, left model_split met, because the read has about three times the split it needs. The row guards the sense timing, not the cell current.
+     - serious
+     - A second planted fault starts ctrl's sense delay line at go instead of the read trigger, which takes the trigger gate out of the path and shrinks the window from RD to sae from 0.309 to 0.166 ns at fs. model_split falls to 40.3 mV there against 60, and the row fails. The read-pass fault stays in the configuration as a listed miss in signoff/pending (model document, planted fault).
+     - faults of signoff/parvis.toml (tests/faults/model_sense_delay_from_go.patch); signoff/pending row parvis:faults:model_read_pass_length.
+   * - Y5
+     - The clean-clone CI run took 78.5 minutes and 385 CPU minutes, so a machine twice as slow would pass the 120-minute limit of a landing.
+     - serious
+     - The trim bench's step is 50 ps instead of 20, its brackets are set in line units from the last fit, and the weights, steps and raw points at every condition run on four samples a corner. The split deck clocks at 0.5 ns with a 15 ps largest step (42% fewer iterations), and rw starts from one idle cycle. The CI run of 5a46bbe took 48.2 minutes and about 226 CPU minutes (spec 1,937 s, faults 942 s), with trim at 88.9 minutes and the march, unchanged at 27.6, the longest run.
+     - run-time document, from the final CI run.
+   * - Y6
+     - The raw mean rests on 16 draws, because every corner draws the same seeds, so its standard error is about 1.2 mV.
+     - minor
+     - The drawn core's systematic offset is judged on colcore's offset bench, which has no mismatch: -0.06 to -0.80 mV on the lines over tt, ss, ff and sf (k 0.60 to 0.78) with the 2 um mux PMOS, within its 3 mV, against a raw mean of -1.22 mV over the 80 trim samples. The trim bench's raw mean is printed but not used as the core's offset.
+     - colcore offset row (signoff/colcore.toml).

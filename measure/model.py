@@ -420,7 +420,8 @@ def sense_runs(session, vdd, raw_mv, window_ns):
 
 
 def offsets(session, vdd, temp):
-    """Offset at codes 0, +8 and -8 in a read at the corner, by the trim bench's own trials and bisection."""
+    """Offset at codes 0, +8 and -8 in a read at the corner, by the trim bench's own trials and bisection, with the
+    ratio k of line to source split at code 0."""
     bench = trim.Bench(session)
 
     def offset(code, guess, width, resolution):
@@ -433,7 +434,8 @@ def offsets(session, vdd, temp):
     plus = offset(8, raw - 8 * 2e-3, 8e-3, 0.3e-3)
     minus = offset(-8, 2 * raw - plus, 1.5e-3, 0.3e-3)
     text = session.send("rusage traniter")
-    return raw * 1e3, plus * 1e3, minus * 1e3, bench.trials, iterations(text)
+    ratio = bench.splits[0][1].ratio
+    return raw * 1e3, plus * 1e3, minus * 1e3, ratio, bench.trials, iterations(text)
 
 
 # The macro on transistors
@@ -612,8 +614,9 @@ def main():
 
     # colcore: offsets at codes 0, +8 and -8 as the trim bench reads them
     with Session(trim.deck(header_text, vdd), "trim") as session:
-        raw, plus, minus, trials, cost["trim"] = offsets(session, vdd, temp)
+        raw, plus, minus, ratio, trials, cost["trim"] = offsets(session, vdd, temp)
     blocks["offset_raw_mv"], blocks["offset_plus8_mv"], blocks["offset_minus8_mv"] = raw, plus, minus
+    blocks["trim_ratio_k"] = ratio
     blocks["step_mv"], blocks["trim_polarity"] = trim_step(raw, plus, minus)
     blocks["trim_trials"] = trials
 

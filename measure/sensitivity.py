@@ -237,11 +237,13 @@ def session(netlist, corner, folder, name, shift=None, amount=SHIFT):
 
 
 def offset(job):
-    """The offset (V) at each (vdd, temp) point, code 0, in a read, all in one session."""
+    """The offset (V) at each (vdd, temp) point, code 0, in a read, all in one session, with the ratio k of line
+    to source split there."""
     group, netlist, shift, amount, corner, folder, points = job
     with session(netlist, corner, folder, "sensitivity", shift, amount) as running:
         bench = Bench(running)
-        return group, {point: bench.offset(*point, 0, 0.0, 1.5e-3, resolution=RESOLUTION) for point in points}
+        found = {point: bench.split(*point, 0, 0.0, 1.5e-3, resolution=RESOLUTION) for point in points}
+        return group, {point: split.line for point, split in found.items()}, {point: split.ratio for point, split in found.items()}
 
 
 def point(text):
@@ -323,11 +325,13 @@ STEP_POINTS = [(1.8, 27.0, 8, False), (1.8, 27.0, -8, False), (1.8, 27.0, 0, Fal
 
 
 def held(job):
-    """The offset (V) of one (vdd, temp, code, tm) point with the split on the lines, no mismatch."""
+    """The offset (V) of one (vdd, temp, code, tm) point with the split on the lines, no mismatch, and the ratio k
+    of line to source split there."""
     point, netlist, corner, folder = job
     vdd, temp, code, tm = point
     with session(netlist, corner, folder, "step") as running:
-        return point, Bench(running).offset(vdd, temp, code, 0.0, 12e-3, tm=tm, resolution=RESOLUTION)
+        found = Bench(running).split(vdd, temp, code, 0.0, 12e-3, tm=tm, resolution=RESOLUTION)
+        return point, found.line, found.ratio
 
 
 def step_figures(offsets):
@@ -448,11 +452,13 @@ def main(argv=None):
             jobs = [(group, text, place, amount, corner, folder / re.sub(r"\W+", "_", group), conditions)
                     for group, (text, place) in groups.items()]
             with ProcessPoolExecutor(arguments.jobs) as pool:
-                offsets = dict(pool.map(offset, jobs))
+                done = list(pool.map(offset, jobs))
+            offsets = {group: values for group, values, _ in done}
+            ratios = {group: values for group, _, values in done}
             found = factors_at(offsets, amount)
             for condition in conditions:
                 print(f"\n### {condition[0]:g} V, {condition[1]:g} C, offset at code 0: "
-                      f"{offsets['none'][condition] * 1e3:.3f} mV\n")
+                      f"{offsets['none'][condition] * 1e3:.3f} mV, k = {ratios['none'][condition]:.3f}\n")
                 print(table(netlist, {group: values[condition] for group, values in found.items()}))
             if len(conditions) > 1:
                 sides = {group: side_sigma(members(group, netlist)) for group in found}
@@ -461,12 +467,15 @@ def main(argv=None):
         if arguments.steps:
             jobs = [(point, netlist, corner, folder / "step_{}_{}_{}_{}".format(*point)) for point in STEP_POINTS]
             with ProcessPoolExecutor(arguments.jobs) as pool:
-                steps, half = step_figures(dict(pool.map(held, jobs)))
-            print("\n| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) |")
-            print("|---|---|---|---|")
+                done = list(pool.map(held, jobs))
+            steps, half = step_figures({point: line for point, line, _ in done})
+            ratios = {point: ratio for point, _, ratio in done}
+            print("\n| Supply (V) | Temperature (C) | Step (mV/LSB) | Change from 1.8 V, 27 C at 12 mV (mV) | k at codes +8, -8 |")
+            print("|---|---|---|---|---|")
             for (vdd, temp), step in steps.items():
                 change = 12.0 * (step / steps[(1.8, 27.0)] - 1)
-                print(f"| {vdd:g} | {temp:g} | {step:.3f} | {change:+.2f} |")
+                print(f"| {vdd:g} | {temp:g} | {step:.3f} | {change:+.2f} | "
+                      f"{ratios[(vdd, temp, 8, False)]:.3f}, {ratios[(vdd, temp, -8, False)]:.3f} |")
             print(f"\nhalf unit: {half:.2f} LSB")
         if arguments.charge:
             core, sae = charge(netlist, corner, folder / "charge")

@@ -191,3 +191,18 @@ def test_model_in_icarus_against_its_own_equation(tmp_path):
     assert measured(text, "split_budget_mv") == pytest.approx(split / 2, abs=1e-3)
     assert "nominal.memory[42] = 4'd9" in icarus_bench(parameters_from(blocks), 45.0)
     assert len(CYCLES) == 5
+
+
+def test_offsets_are_line_splits_with_their_ratio(tmp_path):
+    # an ideal comparator that decides 3.1234 mV up on the lines, which carry half of the source split
+    from measure import trim
+    from measure.model import offsets
+    from measure.ngspice import Session
+    deck = (Path(__file__).parent / "cases" / "trim" / "lines_divider.sp").read_text()
+    with Session(deck, "lines_divider", tmp_path) as session:
+        raw, plus, minus, ratio, trials, _ = offsets(session, 1.8, 27.0)
+    assert ratio == pytest.approx(0.5, abs=0.01)
+    for value in (raw, plus, minus):
+        assert value == pytest.approx(3.1234, abs=0.51 * 0.3)
+    assert raw == pytest.approx(3.1234, abs=0.51 * trim.RESOLUTION * 1e3)
+    assert trials > 3

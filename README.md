@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 8b5507c, except the rows that name the `.ci/run` of commit 74f8fc4 (the present amplifier). The other rows were not rewritten from that run; in it, every row other than offset_trimmed and supply_current was met on a clean clone with an empty HOME (45 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the three planted faults of the macro's configuration and the layout fault of colcore's all caught). "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore.
+Every figure below comes from one `.ci/run` of commit 5a46bbe on a clean clone with an empty HOME (48 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the planted faults of the macro's configuration caught except the model's read-pass fault, which is listed in signoff/pending, and the layout fault of colcore caught). Every row other than offset_trimmed and supply_current was met. "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore. Offsets are data-line splits dl - dlb as sae starts to rise, where the amplifier samples them.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -39,21 +39,21 @@ Every figure below comes from one `.ci/run` of commit 8b5507c, except the rows t
 | halfselect_snm | at least 80 mV | 268.4 mV | sf, 125 C, sample 4 of 32 | schematic | met |
 | hold_snm | printed | 553.4 to 743.7 mV | | schematic | |
 | qcrit_ratio | at least 1.5 | 2.517 | ss | schematic | met, and the 2.5 stretch row too |
-| offset_trimmed | at most 5 mV | 8.06 mV | sf, sample 1, at 1.62 V and -40 C | extracted, 16 samples a corner, CI run of 74f8fc4, code found in a run of reads as the controller finds it, worse of a read from rest and the second of two reads at 1.8 V and 27 C | missed in 10 of 80 samples (2, 4, 0, 2 and 2 at tt, ss, ff, sf and fs), pending |
-| offset_raw | printed | -10.0 to 7.4 mV, mean -1.79 mV, sigma 4.5 to 5.1 mV a corner | | extracted, CI run of 74f8fc4 | |
-| access_time | at most 6 ns | 5.11 ns | ss | extracted, CI run of 74f8fc4 | met |
-| supply_current | at most 150 uA | 160.6 uA | tt | extracted, CI run of 74f8fc4 (129.5 uA on the schematic of an earlier amplifier, commit 333a78f) | missed extracted, pending |
+| offset_trimmed | at most 5 mV | 5.55 mV | fs, sample 12, at 1.62 V and 125 C | extracted, 16 samples a corner, code found in a run of reads as the controller finds it, worse of a read from rest and the second of two reads at 1.8 V and 27 C | missed in 2 of 80 samples (sample 12 at ss and fs, one draw), pending |
+| offset_raw | printed | -9.07 to 4.08 mV, mean -1.22 mV, sigma 3.48 to 3.52 mV a corner | | extracted | |
+| access_time | at most 6 ns | 5.14 ns | ss | extracted | met |
+| supply_current | at most 150 uA | 163.2 uA | tt | extracted | missed, pending |
 | standby_leakage | at most 25 uA | 8.61 uA | ff | extracted | met |
-| model_access | at most 20% | 6.2% | fs (0.5 to 6.2% over the five corners) | model against the extracted macro, CI run of 74f8fc4 | met |
+| model_access | at most 20% | 5.6% | fs (0.7 to 5.6% over the five corners) | model against the extracted macro | met |
 | logic_failures, logic_checks, logic_reset_unknown | 0, at least 100, 0 | 0 in 1476 checks, 0 unknown | | RTL around the model in Icarus | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 10.30 ns, 0.105 ns | slow and fast Liberty, 5% derate | stock OpenROAD flow on sky130hd | met |
-| model_split (project) | at least 60 mV | 111.9 mV | fs | model | met |
+| model_split (project) | at least 60 mV | 125.1 mV | fs | model | met |
 | cosim_codes (project) | 0 samples | 0 of 4 | tt | RTL in Icarus on the extracted colcore, against the trim bench's search | met |
-| read_split (project) | at least 60 mV | 469.2 mV | ss, -40 C, sample 14 of 16 | extracted | met |
-| testmode_rows (project) | at most 10% | 0.075% | ff, 125 C | extracted | met |
-| write_spare (project) | at least 30% | 74.1% | sf, sample 1 of 32 | extracted | met |
-| write_margin (project) | at least 100 mV | 562.0 mV | sf, sample 16 of 32 | extracted | met |
-| colcore configuration | DRC, LVS, row, fault | all pass | tt, ss, ff, sf | extracted | SIGNOFF PASS |
+| read_split (project) | at least 60 mV | 383.4 mV | ss, -40 C, sample 2 of 16 | extracted | met |
+| testmode_rows (project) | at most 10% | 0.076% | ff, 125 C | extracted | met |
+| write_spare (project) | at least 30% | 73.4% | sf, sample 20 of 32 | extracted | met |
+| write_margin (project) | at least 100 mV | 569.5 mV | sf, sample 16 of 32 | extracted | met |
+| colcore configuration | DRC, LVS, rows, fault | all pass; offset -0.80 mV at ss on the lines | tt, ss, ff, sf | extracted | SIGNOFF PASS |
 
 Sign-off's own table (build/signoff/parvis/spec/table.md) says "on the schematic" for every transistor row, because kind models labels its rows that way. The run folders show the extracted colcore in every bench that holds it. The datasheet (doc/datasheet.md) gives the macro's function, pins, timing and electrical tables with their plots, and the production trim procedure (doc/trim_procedure.md) the tester's steps. The crossings are recorded in doc/crossings.md and the run times in doc/runtime.md. signoff/pending lists what is missed, with its reason.
 

@@ -134,7 +134,16 @@ The source reaches the data lines only in part by the time sae rises, so the off
 | Line split, bench of commit 5d2228d | -0.302 | -0.031 | 0.672 | -0.303 |
 | Line split on the schematic, bench of commit 5d2228d | 0.027 | -0.031 | 0.816 | 0.027 |
 
-These come from `signoff sim signoff/colcore.toml offset --corner tt --out DIR` on the extracted layout of the present amplifier, and with `--schematic` for the last row, at tt only. Both benches bisect to the same source threshold. On the extracted core the lines are 0.32 mV apart (dl low) by sae when the two sources are equal, while on the schematic they are within 0.01 mV, so this split comes with the drawn core's wiring and the amplifier's own threshold on the lines is -0.30 mV. The lines follow the source less closely on the extracted core (0.67 against 0.82). The columns below are in source units with the old sign, as that bench printed them.
+These come from `signoff sim signoff/colcore.toml offset --corner tt --out DIR` on the extracted layout of the present amplifier, and with `--schematic` for the last row, at tt only. Both benches bisect to the same source threshold. On the extracted core the lines are 0.32 mV apart (dl low) by sae when the two sources are equal, while on the schematic they are within 0.01 mV, so this split comes with the drawn core's wiring and the amplifier's own threshold on the lines is -0.30 mV. The lines follow the source less closely on the extracted core (0.67 against 0.82). The columns below are in source units with the old sign, as that bench printed them. With the mux PMOS at 2 um (commit 5a46bbe, `make netlists layout` and `signoff run signoff/colcore.toml -j 2`), the bench of the present amplifier reads, on the lines:
+
+| Corner | offset_mv | source_offset_mv (v(blb0) - v(bl0)) | ratio_k |
+|---|---|---|---|
+| tt | -0.44 | 0.16 | 0.70 |
+| ss | -0.80 | 0.78 | 0.60 |
+| ff | -0.64 | 0.47 | 0.78 |
+| sf | -0.06 | -0.41 | 0.61 |
+
+The earlier columns, in source units:
 
 | Corner | Held lines, 3211c80 | Floating lines, 6ba15d2 (layout of 3211c80) | Floating lines, ab9ea00 | Floating lines, 0e8da2e |
 |---|---|---|---|---|

@@ -50,8 +50,8 @@ Every parameter comes from a block run in the model bench (measure/model.py), at
 | T_LAG_NS | lag of the data-line split behind RD at 50%, the split extrapolated back along its slope to zero | colcore with a column of 15 idle cells and a row of 16 cells, one of which reads through rowdrv, sae low. The split is taken at half the window and at the window's end |
 | T_SENSE_NS, TAU_SENSE_NS | StrongARM delay (sae at 50% to the falling output at 50%) at a 100 mV input, and its time constant | colcore as the trim bench drives it (its edges, and a PMOS on each bitline that holds the split until 0.5 ns before sae), with the PMOS source 200 mV and 50 mV below vdd and both signs. The data lines reach only about 120 and 30 mV by sae, so the fit uses the split dl - dlb as sae crosses half of vdd, less the offset, least squares over the four |
 | T_LATCH_RISE_NS, T_LATCH_FALL_NS | falling StrongARM output at 50% to dout at 50% | outlatch on the same runs, with a kit flop's D pin and 20 fF on dout |
-| OFFSET0_MV to OFFSET3_MV | offset at code 0 in a read | colcore in the trim bench's own deck and trials, bisected to 0.25 mV. The four groups are one drawn colcore with nominal devices, so they take the same figure |
-| STEP_MV, TRIM_POLARITY | offset change per LSB, and +1 when a positive code lowers the offset | the same deck at codes +8 and -8, to 0.5 mV: step = (offset(-8) - offset(+8)) / 16 |
+| OFFSET0_MV to OFFSET3_MV | offset at code 0 in a read, as the data-line split dl - dlb when sae passes 10% of vdd | colcore in the trim bench's own deck and trials, bisected to 0.2 mV on the lines, with the ratio k of line to source split printed as trim_ratio_k. The four groups are one drawn colcore with nominal devices, so they take the same figure |
+| STEP_MV, TRIM_POLARITY | offset change per LSB, and +1 when a positive code lowers the offset | the same deck at codes +8 and -8, to 0.3 mV on the lines: step = (offset(-8) - offset(+8)) / 16 |
 
 colcore is simulated extracted (capacitance only) in every run that holds it, unless the bench runs with `--schematic`. bitcell8t, outlatch and the periphery come from their schematics.
 
@@ -106,6 +106,16 @@ A rerun at ss on commit 6a8f3ab, whose model has new defaults but gets every par
 | STEP_MV | 4.211 | 2.664 | 5.867 | 7.664 | 1.867 |
 | TRIM_POLARITY | 1 | 1 | 1 | 1 | 1 |
 
+OFFSETn_MV and STEP_MV in this table are in the source units of that commit's trim deck, 1.4 to 1.8 times the split on the data lines. In the CI run of 5a46bbe, whose trim deck bisects on the lines (dl - dlb as sae passes 10% of vdd), the same runs gave:
+
+| Parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| OFFSETn_MV | -0.41 | -0.77 | -0.61 | -0.03 | -0.76 |
+| STEP_MV | 2.059 | 0.865 | 2.712 | 3.175 | 0.793 |
+| TRIM_POLARITY | 1 | 1 | 1 | 1 | 1 |
+| model_access (access_error_pct) | 1.7% | 2.2% | 1.2% | 0.7% | 5.6% |
+| model_split (split_budget_mv) | 209.3 | 191.2 | 238.6 | 247.9 | 125.1 |
+
 The trim sign agrees with the sense amplifier's convention at every corner, and the step follows the NMOS corner as the trim bench found. At sf and -40 C the static cell current is as high as at tt while the split grows more slowly, so C_LINE_FF comes out large there. Why the read current falls further below the static one at that corner has not been looked into.
 
 ### Cost
@@ -152,12 +162,17 @@ We applied the patch with `patch -p1` to a copy of commit 21b9f12, ran `make net
 |---|---|---|---|---|---|---|
 | fs | 21b9f12 | 0.309, 0.166 | 125.0 | 40.3 | 47.8 | missed, caught |
 | fs | 6900de2 | 0.309, 0.166 | 125.0 | 40.3 | 47.8 | missed, caught |
-| ss | 21b9f12 | SSW, 0.226 | SSC | 70.4 | 64.4 | met |
+| ss | 21b9f12 | not run, 0.226 | not run | 70.4 | 64.4 | met |
 | tt | 6900de2 | 0.271, 0.154 | 205.1 | 83.6 | 76.9 | met |
 | ff | 6900de2 | not run, 0.109 | not run | 75.9 | 71.9 | met |
 | sf | 6900de2 | not run, 0.212 | not run | 78.0 | 97.1 | met |
+| tt | 5a46bbe, CI | 0.266, 0.154 | 209.3 | 86.5 | 104.1 | met |
+| ss | 5a46bbe, CI | 0.380, 0.221 | 191.2 | 84.7 | 85.0 | met |
+| ff | 5a46bbe, CI | 0.199, 0.109 | 238.6 | 95.6 | 94.8 | met |
+| sf | 5a46bbe, CI | 0.388, 0.236 | 247.9 | 133.3 | 139.2 | met |
+| fs | 5a46bbe, CI | 0.301, 0.163 | 125.1 | 41.8 | 63.2 | missed, caught |
 
-The row misses at fs only, by 19.7 mV, and every run read all 12 bits right on the transistors. Under the fault model_access misses as well at every corner (88 to 93%), but for a reason of its own. dout already holds the first word after the write, so the first read moves no bit and the access measure finds a crossing in a later cycle (43 to 45 ns). The row that the fault is aimed at is model_split.
+The rows marked CI are the faults check of the CI run of 5a46bbe, with the mux PMOS at 2 um, against the clean runs of its spec check. The row misses at fs only, by 19.7 mV on 21b9f12 and by 18.2 mV in the CI run, and every run read all 12 bits right on the transistors. Under the fault model_access misses as well at every corner (88 to 93%), but for a reason of its own. dout already holds the first word after the write, so the first read moves no bit and the access measure finds a crossing in a later cycle (43 to 45 ns). The row that the fault is aimed at is model_split.
 
 Leaving out the two small inverters after the delay line, which is how the sense delay was first drawn, is not caught by this row. It takes 0.067 ns off the window at tt and 0.086 ns at fs, and the budgeted split stays at 71.8 mV at fs, 101.2 mV at ss and 130.8 mV at sf (failure note "Model: sense-delay fault not caught").
 

@@ -33,7 +33,7 @@ Inner nodes that a bench may probe: dff has the master nodes m1 and m2 and the s
 
 **precharge.** PMOS of 0.6 um from vdd to each bitline and an equalizer of 0.42 um between them, all at L = 0.15 um. They were halved from 1.2 and 0.84 um because preb switches 48 of them every cycle. At 0.6 um they still restore a written bitline and its data line within the low half cycle, and the rw bench at ss reads every bit with an access of 4.40 ns (schematic). The halving and the smaller preb and sae drivers in the control block took the supply current at tt from 134.4 to 129.8 uA on the schematic (`signoff sim signoff/parvis.toml power --corner tt --schematic`).
 
-**colmux4.** NMOS 2.0 um and PMOS 2.0 um in each transmission gate. The wide NMOS is in series with the write driver when a bitline is pulled low. The PMOS passes the small read split near vdd, where the NMOS is off, and it alone joins the bitline to its data line while the sense amplifier draws charge from them. Its threshold mismatch therefore moves the raw offset differently at each supply and temperature, and the PMOS was widened from 1.0 um to halve that drift (sense amplifier document, section on the drift over supply and temperature). The timing table below and the coldec row, whose selb now drives twice the PMOS gate, were measured with the 1.0 um PMOS and were not run again.
+**colmux4.** NMOS 2.0 um and PMOS 2.0 um in each transmission gate. The wide NMOS is in series with the write driver when a bitline is pulled low. The PMOS passes the small read split near vdd, where the NMOS is off, and it alone joins the bitline to its data line while the sense amplifier draws charge from them. Its threshold mismatch therefore moves the raw offset differently at each supply and temperature, and the PMOS was widened from 1.0 um to halve that drift (sense amplifier document, section on the drift over supply and temperature). In the CI run of 5a46bbe the wider PMOS raised the supply current at tt from 160.6 to 163.2 uA and the data-line split at sae in the rw bench by 16 to 24% at tt, and lowered the bitline split that the split bench reads at sae by about 20% (failure note on the mux PMOS drift). The timing table below and the coldec row, whose selb now drives twice the PMOS gate, were measured with the 1.0 um PMOS and were not run again.
 
 **wrdrv.** Inverters buffer d and wen, so the global wen sees only one small inverter per column group. Each output is a tri-state inverter with the enable devices next to the output: pull-down 4.0 um in series with 4.0 um, pull-up 2.0 um in series with 2.0 um.
 

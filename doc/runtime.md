@@ -1,25 +1,29 @@
 # Run times
 
-The CI run of commit 8b5507c (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 45 minutes (2,706 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 2,156 s in its spec check and 543 s in its faults check (the qcrit, logic and model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took under a second.
+The CI run of commit 5a46bbe (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 48.2 minutes (2,890 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 1,937 s in its spec check and 942 s in its faults check (the qcrit, logic and two model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took under a second.
 
-The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one process on one core (the flow takes two), and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time. The fault reruns and colcore's configuration are not in the table.
+The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on that run's folder. Each run is one process on one core (the flow takes two), and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time where the run had a core to itself. The fault reruns and colcore's configuration are not in the table.
 
 | Bench | Runs | Total (min) | Longest run (min) | Plan's budget a run (min) |
 |---|---|---|---|---|
-| cosim | 4 | 3.8 | 0.97 | 3.00 |
-| flow | 1 | 1.2 | 1.22 | 6.00 |
-| logic | 1 | 0.0 | 0.01 | 6.00 |
-| march | 1 | 26.3 | 26.31 | 22.00 |
-| model | 5 | 14.6 | 3.28 | 5.00 |
-| power | 1 | 3.8 | 3.77 | 2.00 |
+| cosim | 4 | 1.9 | 0.49 | none |
+| flow | 1 | 1.3 | 1.31 | none |
+| logic | 1 | 0.0 | 0.00 | none |
+| march | 1 | 27.6 | 27.61 | 22.00 |
+| model | 5 | 15.3 | 3.46 | none |
+| power | 1 | 3.7 | 3.72 | 2.00 |
 | qcrit | 1 | 0.1 | 0.09 | 2.00 |
-| rw | 11 | 30.5 | 3.18 | 2.00 |
+| rw | 11 | 29.5 | 3.16 | 2.00 |
 | snm | 320 | 3.3 | 0.01 | 0.08 |
-| split | 32 | 15.6 | 0.61 | none |
-| standby | 1 | 1.9 | 1.90 | 1.00 |
-| trim | 80 | 103.9 | 2.48 | 0.67 |
-| write | 32 | 9.2 | 0.35 | none |
-| all | 490 | 214.2 | | |
+| split | 32 | 10.4 | 0.43 | none |
+| standby | 1 | 1.9 | 1.92 | 1.00 |
+| trim | 80 | 88.9 | 2.65 | 0.67 |
+| write | 32 | 8.4 | 0.36 | none |
+| all | 490 | 192.3 | | |
+
+The same command on each fault's run folder gives 28.1 and 27.5 minutes for the model bench's five corners under the two model faults, and 0.1 for the qcrit fault; colcore's configuration took 2.5. The ten faulted model runs ran at once on the six cores left to the macro, so their wall time overstates their CPU time: the model bench's own count of its children's CPU (cpu_s) adds up to 31.2 minutes for the ten, against 15.3 for the five clean runs. The whole run therefore took about 226 CPU minutes (192.3 + 31.2 + 0.1 + 2.5), or 250.6 if the faulted model runs are counted by their wall time.
+
+Against the CI run of 21b9f12 (78.5 minutes, 385 CPU minutes on this machine): trim went from 195 to 88.9 minutes (a 50 ps step, brackets set on the lines from the last fit, and the raw offset at every condition on four samples a corner only), split from 28 to 10.4 (the shorter deck below), and rw from 44 to 29.5 (one idle cycle, and the spread between runs). The march is unchanged at 27.6 minutes and is now the longest single run and the spec check's last to finish. The second model fault added about 15 CPU minutes and ran beside the first.
 
 The plan's budgets for cosim, logic, flow and model are from its verification table. measure/runtime.py prints "none" for them, because its budget list predates those benches.
 
@@ -27,14 +31,14 @@ The CI run of the commit before it, ef2a5b0, whose trim bench judged each polari
 
 ## Against the plan
 
-The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. This run took 214 CPU minutes and the march 26.3 minutes. The total is inside the budget, and the march is 1.3 minutes over its 25.
+The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. The CI run of 5a46bbe took about 226 CPU minutes and the march 27.6 minutes. The total is inside the budget, and the march is 2.6 minutes over its 25. The CI run of 8b5507c, with an earlier trim bench and amplifier, took 214 CPU minutes and the march 26.3.
 
 - The circuit benches (all but cosim, flow, logic and model) took 290 CPU minutes in the CI run of 0a9572d, with the march at 31.1 minutes, and 167 in the CI run of ef2a5b0, on the same kind of machine. About 86 of the 124 minutes saved are the write bench's (its largest step, below). The rest is the spread between runs and machines that the plan allows for: march, rw, trim and split each took 15 to 30% less for the same decks.
 - The march is the longest single run, and the wall time of the whole run follows it. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. The march's iterations were cut by 17%, short of the 40% that the second round of the design review asked for (below).
 - Memory also limits how many whole-macro runs can share the machine. .ci/run gives signoff one job for each 3 GB above 4 GB, which is 6 here, and 2 more to colcore's configuration. With 8 whole-macro jobs, runs were killed by the kernel for lack of memory.
 - trim takes up to 2.5 minutes a run against 40 s, about 100 trials on a sample with the step figures and 44 without, five of them polarity trials of two reads.
 - The model's planted fault reruns its bench at five corners, and the logic fault reruns the logic bench, inside the 517 s of the faults check.
-- The model's second planted fault (sense delay started from go) reruns the bench at five corners too, about 20 CPU minutes more at the 220 to 280 CPU seconds that a model run takes on its own. No CI run has included it yet.
+- The model's second planted fault (sense delay started from go) reruns the bench at five corners too, about 15 CPU minutes more, beside the first (CI run of 5a46bbe, above).
 
 An earlier CI run, of commit 821425f before colcore was drawn, took 65 minutes and 386 CPU minutes, with the march at 59 minutes. Its march ran 187 cycles with tolerances that were later changed.
 
