@@ -77,7 +77,7 @@ The tail now swings from vdd at every read, and the longer fingers carry more ga
 
 ## Offset sensitivity
 
-`python3 -m measure.sensitivity --corner tt --corner sf --wiring --at 1.62,-40 --at 1.62,125` puts a 10 mV source in series with the gates of one group on the inp side, with no mismatch, and bisects the offset in the trim deck (a read on colcore, code 0) at 1.8 V and 27 C and at the two points given. `--wiring` adds the drawn core's extracted wiring to dp, dn, tail, outp, outn and the data lines, so the schematic loads like the drawn core. The groups reach beyond the amplifier into the other leaves of colcore, the output latch and the cells of column 0. Every offset is the data-line split dl - dlb as sae passes 10% of vdd, where the amplifier samples it (section on the trim bench). The command prints the ratio k of line to source split with the offset at code 0 at each condition and beside each step (0.70 to 0.72 at tt, 1.8 V, on the schematic with the wiring; 0.66 at 1.62 V and 0.74 at 1.98 V). The factor is the offset change over 10 mV, and the offset sigma of a group is factor x sqrt(2) x the group's Vt sigma a side, from the kit's formula with its small-device factor. The trim fingers are all shifted together, although at code 0 they carry no current into dp or dn. These ran on commit 5a46bbe.
+`python3 -m measure.sensitivity --corner tt --corner sf --wiring --at 1.62,-40 --at 1.62,125` puts a 10 mV source in series with the gates of one group on the inp side, with no mismatch, and bisects the offset in the trim deck (a read on colcore, code 0) at 1.8 V and 27 C and at the two points given. `--wiring` adds the drawn core's extracted wiring to dp, dn, tail, outp, outn and the data lines, so the schematic loads like the drawn core. The groups reach beyond the amplifier into the other leaves of colcore, the output latch and the cells of column 0. Every offset is the data-line split dl - dlb as sae passes 10% of vdd, where the amplifier samples it (section on the trim bench). The command prints the ratio k of line to source split with the offset at code 0 at each condition and beside each step (0.70 to 0.72 at tt, 1.8 V, on the schematic with the wiring; 0.66 at 1.62 V and 0.74 at 1.98 V; `python3 -m measure.sensitivity --corner tt --wiring --group "mux PMOS" --steps` on commit 3f97ea7). The factor is the offset change over 10 mV, and the offset sigma of a group is factor x sqrt(2) x the group's Vt sigma a side, from the kit's formula with its small-device factor. The trim fingers are all shifted together, although at code 0 they carry no current into dp or dn. These ran on commit 5a46bbe.
 
 At 1.8 V and 27 C, on the schematic with the wiring (offset at code 0 with no mismatch: 0.310 mV at tt, 0.331 mV at sf). Groups whose factor is under 0.001 at every point are left out: the trim switches, the decode, the precharge, the write driver, the output latch and the cell access devices.
 
