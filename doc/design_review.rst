@@ -192,12 +192,12 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - Y4
      - The model's planted fault, a read pass at twice its length, left model_split met, because the read has about three times the split it needs. The row guards the sense timing, not the cell current.
      - serious
-     - A second planted fault starts ctrl's sense delay line at go instead of the read trigger, which takes the trigger gate out of the path and shrinks the window from RD to sae from 0.309 to 0.166 ns at fs. model_split falls to 40.3 mV there against 60, and the row fails. The read-pass fault stays in the configuration as a listed miss in signoff/pending (model document, planted fault).
+     - A second planted fault starts ctrl's sense delay line at go instead of the read trigger, which takes the trigger gate out of the path and shrinks the window from RD to sae from 0.301 to 0.163 ns at fs. model_split falls to 41.8 mV there against 60 in the faults check of the CI run of 5a46bbe (clean 125.1 mV), and the row fails. The read-pass fault stays in the configuration as a listed miss in signoff/pending (model document, planted fault).
      - faults of signoff/parvis.toml (tests/faults/model_sense_delay_from_go.patch); signoff/pending row parvis:faults:model_read_pass_length.
    * - Y5
      - The clean-clone CI run took 78.5 minutes and 385 CPU minutes, so a machine twice as slow would pass the 120-minute limit of a landing.
      - serious
-     - The trim bench's step is 50 ps instead of 20, its brackets are set in line units from the last fit, and the weights, steps and raw points at every condition run on four samples a corner. The split deck clocks at 0.5 ns with a 15 ps largest step (42% fewer iterations), and rw starts from one idle cycle. The CI run of 5a46bbe took 48.2 minutes and about 226 CPU minutes (spec 1,937 s, faults 942 s), with trim at 88.9 minutes and the march, unchanged at 27.6, the longest run.
+     - The trim bench's step is 50 ps instead of 20, its brackets are set in line units from the last fit, and the weights, steps and raw points at every condition run on four samples a corner. The split deck clocks at 0.5 ns with a 15 ps largest step (42% fewer iterations), and rw starts from one idle cycle. The CI run of 5a46bbe took 48.2 minutes and about 226 CPU minutes (spec 1,937 s, faults 942 s), and that of 6d89dd0 47.4 minutes and about 225 CPU minutes, with trim at 82.3 minutes and the march, unchanged at 26.6, the longest run.
      - run-time document, from the final CI run.
    * - Y6
      - The raw mean rests on 16 draws, because every corner draws the same seeds, so its standard error is about 1.2 mV.

@@ -113,6 +113,7 @@ OFFSETn_MV and STEP_MV in this table are in the source units of that commit's tr
 | OFFSETn_MV | -0.41 | -0.77 | -0.61 | -0.03 | -0.76 |
 | STEP_MV | 2.059 | 0.865 | 2.712 | 3.175 | 0.793 |
 | TRIM_POLARITY | 1 | 1 | 1 | 1 | 1 |
+| trim_ratio_k (CI run of 6d89dd0, which gave the other figures again) | 0.701 | 0.596 | 0.771 | 0.609 | 0.659 |
 | model_access (access_error_pct) | 1.7% | 2.2% | 1.2% | 0.7% | 5.6% |
 | model_split (split_budget_mv) | 209.3 | 191.2 | 238.6 | 247.9 | 125.1 |
 
