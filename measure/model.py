@@ -430,12 +430,12 @@ def offsets(session, vdd, temp):
     # Offsets are data-line splits at sae. The step is about 1 to 3.5 mV an LSB on the lines over the corners,
     # so +8 starts from a wide bracket and -8 from the mirror of +8. A third of a millivolt at each end of the
     # 16 to 56 mV between them puts the step within 2%.
-    raw = offset(0, 0.0, 1.5e-3, trim.RESOLUTION)
+    found = bench.split(vdd, temp, 0, 0.0, 1.5e-3, resolution=trim.RESOLUTION)
+    raw = found.line
     plus = offset(8, raw - 8 * 2e-3, 8e-3, 0.3e-3)
     minus = offset(-8, 2 * raw - plus, 1.5e-3, 0.3e-3)
     text = session.send("rusage traniter")
-    ratio = bench.splits[0][1].ratio
-    return raw * 1e3, plus * 1e3, minus * 1e3, ratio, bench.trials, iterations(text)
+    return raw * 1e3, plus * 1e3, minus * 1e3, found.ratio, bench.trials, iterations(text)
 
 
 # The macro on transistors

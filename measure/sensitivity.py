@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from measure.ngspice import Session, SimulationError, measured
-from measure.trim import ROOT, STEP, Bench, TrimError, deck, edges
+from measure.trim import NOMINAL, ROOT, STEP, Bench, TrimError, deck, edges
 
 SHIFT = 10e-3
 RESOLUTION = 10e-6
@@ -56,7 +56,7 @@ EXTRACTED = {
     "mux NMOS": ("nfet", "sel0", {"bl0", "dl"}),
 }
 
-REFERENCE = (1.8, 27.0)
+REFERENCE = NOMINAL
 ENDS = (-40.0, 125.0)
 
 
@@ -243,7 +243,8 @@ def offset(job):
     with session(netlist, corner, folder, "sensitivity", shift, amount) as running:
         bench = Bench(running)
         found = {point: bench.split(*point, 0, 0.0, 1.5e-3, resolution=RESOLUTION) for point in points}
-        return group, {point: split.line for point, split in found.items()}, {point: split.ratio for point, split in found.items()}
+        lines = {point: split.line for point, split in found.items()}
+        return group, lines, {point: split.ratio for point, split in found.items()}
 
 
 def point(text):
