@@ -173,7 +173,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
      - A read that follows a read started the tail and finger nodes at about 1.18 V against 1.37 V from rest, worth 1 mV at code +4 and several mV at large codes, and the residual was judged from rest only.
      - serious
      - Two PMOS on sae reset the tail to vdd during the precharge, so the unit nodes charge through their fingers to the same level before every read. The trim bench bisects the residual from rest at every condition and in the second of two reads 20 ns apart at 1.8 V and 27 C, and judges the worse of the two where both ran.
-     - trim bench, history_nominal_mv and history_mv; offset_trimmed.
+     - trim bench, history_mv (second read less read from rest at 1.8 V and 27 C, signed) and the worst residual's history term worst_history_mv; offset_trimmed.
    * - Y1
      - The trim bench's split device (a 0.84/0.15 PMOS on each bitline, on until 1.7 ns) did not settle the lines through the mux: with a 10 mV source split, dl - dlb was 6.28 mV as sae rose on tt sample 1 (extracted). Every offset, step, weight and factor was in source units, 1.4 to 1.8 times the split that the amplifier sees, and the ratio's own change with supply and temperature showed as drift.
      - serious
