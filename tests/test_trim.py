@@ -414,13 +414,15 @@ def test_lines_behind_a_divider_give_its_ratio(tmp_path):
     with case_bench("lines_divider.sp", tmp_path) as session:
         bench = Bench(session)
         found = bench.split(1.8, 27.0, 0, 0.0, 2e-3, resolution=FINE)
+        before = bench.trials
         again = bench.split(1.8, 27.0, 0, found.line, 0.2e-3, resolution=FINE)
     assert found.ratio == pytest.approx(0.5, abs=0.01)
     assert found.line == pytest.approx(3.1234e-3, abs=0.51 * FINE)
     assert found.source == pytest.approx(6.2468e-3, abs=0.51 * FINE / 0.63)
-    # the second bracket is set from the first fit, so it costs two trials and the halvings of 0.4 mV
+    # the second bracket is set from the first fit, so it costs two trials and the three halvings of 0.4 mV
+    # (0.8 mV at the source) down to 0.06 mV; the guessed ratio of 0.63 would miss the bracket and widen it
     assert again.line == pytest.approx(3.1234e-3, abs=0.51 * FINE)
-    assert bench.trials - len(bench.splits[0][1]) >= 0 and again.ratio == pytest.approx(0.5, abs=0.01)
+    assert bench.trials - before == 5 and again.ratio == pytest.approx(0.5, abs=0.01)
 
 
 def test_a_trial_without_a_line_split_fails():
