@@ -197,7 +197,7 @@ Runs named here are the configuration signoff/parvis.toml, run with ``signoff si
    * - Y5
      - The clean-clone CI run took 78.5 minutes and 385 CPU minutes, so a machine twice as slow would pass the 120-minute limit of a landing.
      - serious
-     - The trim bench's step is 50 ps instead of 20, its brackets are set in line units from the last fit, and the weights, steps and raw points at every condition run on four samples a corner. The split deck clocks at 0.5 ns with a 15 ps largest step (42% fewer iterations), and rw starts from one idle cycle. The CI run of 5a46bbe took 48.2 minutes and about 226 CPU minutes (spec 1,937 s, faults 942 s), and that of 6d89dd0 47.4 minutes and about 225 CPU minutes, with trim at 82.3 minutes and the march, unchanged at 26.6, the longest run.
+     - The trim bench's step is 50 ps instead of 20, its brackets are set in line units from the last fit, and the weights, steps and raw points at every condition run on four samples a corner. The split deck clocks at 0.5 ns with a 15 ps largest step (42% fewer iterations), and rw starts from one idle cycle. The CI run of 5a46bbe took 48.2 minutes and about 226 CPU minutes (spec 1,937 s, faults 942 s), that of 6d89dd0 47.4 minutes and about 225 CPU minutes, and that of aa57940 49.6 minutes and about 235 CPU minutes (0.4 minutes inside the limit), with trim at 82.3 minutes and the march, unchanged at 26.6, the longest run.
      - run-time document, from the final CI run.
    * - Y6
      - The raw mean rests on 16 draws, because every corner draws the same seeds, so its standard error is about 1.2 mV.

@@ -29,7 +29,7 @@ The whole macro runs on transistors. Leaf cells are xschem schematics and the le
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 5a46bbe on a clean clone with an empty HOME (48 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the planted faults of the macro's configuration caught except the model's read-pass fault, which is listed in signoff/pending, and the layout fault of colcore caught). The `.ci/run` of 6d89dd0, whose circuit and benches are the same, gave every value again in 47 minutes. Every row other than offset_trimmed and supply_current was met. "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore. Offsets are data-line splits dl - dlb as sae starts to rise, where the amplifier samples them.
+Every figure below comes from one `.ci/run` of commit 5a46bbe on a clean clone with an empty HOME (48 minutes, `signoff run` ending SIGNOFF OPEN for the macro and SIGNOFF PASS for colcore, with the planted faults of the macro's configuration caught except the model's read-pass fault, which is listed in signoff/pending, and the layout fault of colcore caught). The `.ci/run` of 6d89dd0 and that of aa57940, whose circuit and benches are the same, gave every value again in 47 and 50 minutes. Every row other than offset_trimmed and supply_current was met. "Extracted" means that the run simulated colcore drawn and extracted with capacitance only, and everything else from the schematic. "Schematic" means the bench holds no colcore. Offsets are data-line splits dl - dlb as sae starts to rise, where the amplifier samples them.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -1,29 +1,29 @@
 # Run times
 
-The CI run of commit 6d89dd0 (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 47.4 minutes (2,844 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 1,942 s in its spec check and 891 s in its faults check (the qcrit, logic and two model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took a second. Every value in its values.csv equals that of the CI run of 5a46bbe, whose circuit, benches and trim bench are the same (the later commit adds only k to the model bench's output and documents); that run took 48.2 minutes (spec 1,937 s, faults 942 s).
+The CI run of commit aa57940 (`.ci/run` on a clean clone, empty HOME, 8 cores and 23 GB) took 49.6 minutes (2,973 s) from start to end and ended green. The configurations ran side by side: `signoff run signoff/parvis.toml -j 6` took 2,025 s in its spec check and 938 s in its faults check (the qcrit, logic and two model faults) and ended SIGNOFF OPEN, and `signoff run signoff/colcore.toml -j 2` ended SIGNOFF PASS. The tests took a second. Every value in its values.csv equals that of the CI runs of 5a46bbe and 6d89dd0, whose circuit and benches are the same (the later commits add k to the model bench's output, tidy the code that prints it, tighten a test and change documents). Those runs took 48.2 minutes (spec 1,937 s, faults 942 s) and 47.4 minutes (spec 1,942 s, faults 891 s), so the runs of the same commit differ by about 5% on this machine.
 
-The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on the folder of the run of 6d89dd0. Each run is one process on one core (the flow takes two), and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time where the run had a core to itself. The fault reruns and colcore's configuration are not in the table.
+The table below is the output of `python3 -m measure.runtime build/signoff/parvis` on the folder of the run of aa57940. Each run is one process on one core (the flow takes two), and its time is the wall time from the command file that started it to the last file it wrote, so it stands for the run's CPU time where the run had a core to itself. The fault reruns and colcore's configuration are not in the table.
 
 | Bench | Runs | Total (min) | Longest run (min) | Plan's budget a run (min) |
 |---|---|---|---|---|
-| cosim | 4 | 2.3 | 0.59 | none |
-| flow | 1 | 1.4 | 1.40 | none |
+| cosim | 4 | 2.3 | 0.61 | none |
+| flow | 1 | 1.4 | 1.38 | none |
 | logic | 1 | 0.0 | 0.01 | none |
-| march | 1 | 26.6 | 26.58 | 22.00 |
-| model | 5 | 16.6 | 4.07 | none |
-| power | 1 | 4.0 | 3.98 | 2.00 |
+| march | 1 | 28.4 | 28.41 | 22.00 |
+| model | 5 | 17.5 | 3.82 | none |
+| power | 1 | 4.3 | 4.35 | 2.00 |
 | qcrit | 1 | 0.1 | 0.09 | 2.00 |
-| rw | 11 | 31.4 | 3.55 | 2.00 |
-| snm | 320 | 3.4 | 0.01 | 0.08 |
-| split | 32 | 11.5 | 0.45 | none |
-| standby | 1 | 2.1 | 2.13 | 1.00 |
-| trim | 80 | 82.3 | 2.38 | 0.67 |
-| write | 32 | 11.1 | 0.45 | none |
-| all | 490 | 192.7 | | |
+| rw | 11 | 31.4 | 3.40 | 2.00 |
+| snm | 320 | 3.7 | 0.02 | 0.08 |
+| split | 32 | 11.7 | 0.47 | none |
+| standby | 1 | 2.0 | 2.00 | 1.00 |
+| trim | 80 | 87.4 | 2.48 | 0.67 |
+| write | 32 | 11.0 | 0.43 | none |
+| all | 490 | 201.3 | | |
 
-The same command on each fault's run folder gives 27.3 and 26.6 minutes for the model bench's five corners under the two model faults, and 0.1 for the qcrit fault; colcore's configuration took 2.8. The ten faulted model runs ran at once on the six cores left to the macro, so their wall time overstates their CPU time: the model bench's own count of its children's CPU (cpu_s) adds up to 29.5 minutes for the ten. The whole run therefore took about 225 CPU minutes (192.7 + 29.5 + 0.1 + 2.8), or 249.5 if the faulted model runs are counted by their wall time. The run of 5a46bbe gave 226 and 250.6 in the same way.
+The same command on each fault's run folder gives 28.7 and 27.5 minutes for the model bench's five corners under the two model faults, and 0.1 for the qcrit fault; colcore's configuration took 2.9. The ten faulted model runs ran at once on the six cores left to the macro, so their wall time overstates their CPU time: the model bench's own count of its children's CPU (cpu_s) adds up to 31.0 minutes for the ten. The whole run therefore took about 235 CPU minutes (201.3 + 31.0 + 0.1 + 2.9), or 260.5 if the faulted model runs are counted by their wall time. The runs of 5a46bbe and 6d89dd0 gave 226 and 225 CPU minutes (250.6 and 249.5) in the same way. The run of aa57940 is within the 50 minutes of a landing by 0.4 minutes, so the margin for run-to-run spread is small; the march, at 28.4 minutes, is the longest run and the spec check's last to finish.
 
-Against the CI run of 21b9f12 (78.5 minutes, 385 CPU minutes on this machine): trim went from 195 to 82.3 minutes (88.9 in the run of 5a46bbe) (a 50 ps step, brackets set on the lines from the last fit, and the raw offset at every condition on four samples a corner only), split from 28 to 11.5 (the shorter deck below), and rw from 44 to 31.4 (one idle cycle, and the spread between runs). The march is unchanged at 26.6 to 27.6 minutes and is now the longest single run and the spec check's last to finish. The second model fault added about 15 CPU minutes and ran beside the first.
+Against the CI run of 21b9f12 (78.5 minutes, 385 CPU minutes on this machine): trim went from 195 to 87.4 minutes (88.9 and 82.3 in the runs of 5a46bbe and 6d89dd0) (a 50 ps step, brackets set on the lines from the last fit, and the raw offset at every condition on four samples a corner only), split from 28 to 11.7 (the shorter deck below), and rw from 44 to 31.4 (one idle cycle, and the spread between runs). The march is unchanged at 26.6 to 28.4 minutes and is now the longest single run and the spec check's last to finish. The second model fault added about 15 CPU minutes and ran beside the first.
 
 The plan's budgets for cosim, logic, flow and model are from its verification table. measure/runtime.py prints "none" for them, because its budget list predates those benches.
 
@@ -31,7 +31,7 @@ The CI run of the commit before it, ef2a5b0, whose trim bench judged each polari
 
 ## Against the plan
 
-The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. The CI run of 6d89dd0 took about 225 CPU minutes and the march 26.6 minutes. The total is inside the budget, and the march is 1.6 minutes over its 25. The CI run of 8b5507c, with an earlier trim bench and amplifier, took 214 CPU minutes and the march 26.3.
+The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. The CI run of aa57940 took about 235 CPU minutes and the march 28.4 minutes. The total is inside the budget, and the march is 3.4 minutes over its 25. The CI run of 8b5507c, with an earlier trim bench and amplifier, took 214 CPU minutes and the march 26.3.
 
 - The circuit benches (all but cosim, flow, logic and model) took 290 CPU minutes in the CI run of 0a9572d, with the march at 31.1 minutes, and 167 in the CI run of ef2a5b0, on the same kind of machine. About 86 of the 124 minutes saved are the write bench's (its largest step, below). The rest is the spread between runs and machines that the plan allows for: march, rw, trim and split each took 15 to 30% less for the same decks.
 - The march is the longest single run, and the wall time of the whole run follows it. Every kit transistor instance carries its own model (about 0.9 MB each), so a whole-macro run holds 3.2 GB and is bound by memory traffic. The march's iterations were cut by 17%, short of the 40% that the second round of the design review asked for (below).
