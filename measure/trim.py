@@ -201,7 +201,8 @@ def search(polarity):
 
     The sign comes from one trial at magnitude 0 with sign 0. Each magnitude bit from the MSB down is then set and
     kept while q stays as it was in the sign trial. The half-unit finger that tm enables on the side opposite the
-    sign makes each trial compare against half an LSB less, so the search rounds to the nearest code.
+    sign makes each trial compare against half an LSB less, so with an exact half unit and binary bits the search rounds
+    to the nearest code.
     """
     first = polarity(0, 0)
     sign = 1 if first else 0

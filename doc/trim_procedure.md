@@ -35,7 +35,7 @@ A trial takes two clock cycles. The controller puts the trial code on trim at a 
 | 9 | high | test-mode read of the bit 0 trial |
 | 10 | falls | bit 0 is decided, done rises, the codes stay on trim, and fail[g] is set for a group whose trial at magnitude 15 kept its polarity |
 
-The search takes ten cycles, 200 ns at 50 MHz, for the four groups at once. Each trial compares the offset against the trial magnitude less half an LSB, because the half-unit finger that tm turns on sits on the side opposite the sign, so the code found is the nearest one.
+The search takes ten cycles, 200 ns at 50 MHz, for the four groups at once. Each trial compares the offset against the trial magnitude less half an LSB, because the half-unit finger that tm turns on sits on the side opposite the sign, so the code found is close to the nearest one. It can be one code away where the half unit or a bit weighs far from its share (sense amplifier document, Results).
 
 ## Steps
 
