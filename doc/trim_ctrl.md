@@ -2,7 +2,7 @@
 
 The trim controller sits beside the macro and finds the 5-bit code of each of the four sense amplifiers. It runs the same search as the trim bench, on all four groups at once. We hold tm high so that every macro cycle is a read in which no wordline opens, run one trial at magnitude 0 with sign 0 to find each group's sign, and then set each magnitude bit from the MSB down, keeping it while the latch polarity stays that of the sign trial. When the search ends, the controller holds the codes on trim and raises done, and the tester blows them into the fuses. Outside a search, trim follows fuse. The RTL is rtl/trim_ctrl.sv, synthesisable SystemVerilog.
 
-Because the half-unit finger is on while tm is high, each trial compares the offset against the trial magnitude less half an LSB. With an exact half unit and binary bits the search rounds to the nearest code. In the macro the half unit weighs 0.14 to 0.66 LSB and a bit can weigh far from its share, so the code found can be one away from the nearest (sense amplifier document, Results). With an exact half unit and an LSB of 1.3 mV, an offset of +4.68 mV (3.6 LSB) gives code +4, and -4.42 mV (-3.4 LSB) gives -3. A group whose last trial, at magnitude 15, keeps its polarity has an offset beyond 14.5 LSB. It raises its fail bit, and the production procedure rejects the part.
+Because the half-unit finger is on while tm is high, each trial compares the offset against the trial magnitude less half an LSB. With an exact half unit and binary bits the search rounds to the nearest code. In the macro the half unit weighs 0.52 to 0.66 LSB on the schematic with no mismatch and 0.14 to 0.56 LSB on the extracted core with mismatch, and a bit can weigh far from its share, so the code found can be one away from the nearest (sense amplifier document, step per LSB and Results, both from commit 5a46bbe). With an exact half unit and an LSB of 1.3 mV, an offset of +4.68 mV (3.6 LSB) gives code +4, and -4.42 mV (-3.4 LSB) gives -3. A group whose last trial, at magnitude 15, keeps its polarity has an offset beyond 14.5 LSB. It raises its fail bit, and the production procedure rejects the part.
 
 ## Pins
 
