@@ -29,6 +29,29 @@ The plan's budgets for cosim, logic, flow and model are from its verification ta
 
 The CI run of the commit before it, ef2a5b0, whose trim bench judged each polarity trial on a single read from rest, took 40 minutes and 185 CPU minutes, with trim at 78.8 minutes. The two reads of each polarity trial cost trim 25 minutes more (32%) and cosim, whose search is the trim bench's, 1.1 minutes more. The other benches, whose decks did not change, took from 2% less (rw) to 16% more (write) than in that run, which is the spread between runs.
 
+## Later runs of the same circuit
+
+Two later CI runs, of commits 1bd37de and 54636ab (`.ci/run` on a clean clone, empty HOME, CI=true, 8 cores and 23 GB), changed only documents and a comment against aa57940. Both ended green with SIGNOFF OPEN on the same two pending rows, but took 78.7 minutes (336 CPU minutes by `time`) and 92.5 minutes (425 CPU minutes), over the 60 minutes that a CI run is allowed. Their two values.csv are byte for byte the same, and offset_trimmed (5.5472 mV) and supply_current (163.19 uA) are those of the run of aa57940, so the decks did the same work, and the longer times come from the machine. Whether it was slower or shared was not measured (no iteration counts were taken). The table below is `python3 -m measure.runtime build/signoff/parvis` on each run's folder, in minutes.
+
+| Bench | aa57940 | 1bd37de | 54636ab |
+|---|---|---|---|
+| cosim | 2.3 | 2.5 | 3.3 |
+| flow | 1.4 | 1.5 | 1.8 |
+| logic | 0.0 | 0.0 | 0.0 |
+| march | 28.4 | 40.2 | 50.3 |
+| model | 17.5 | 22.6 | 31.7 |
+| power | 4.3 | 5.0 | 9.9 |
+| qcrit | 0.1 | 0.1 | 0.1 |
+| rw | 31.4 | 45.5 | 51.8 |
+| snm | 3.7 | 4.5 | 5.3 |
+| split | 11.7 | 15.5 | 16.3 |
+| standby | 2.0 | 3.1 | 6.7 |
+| trim | 87.4 | 115.7 | 169.6 |
+| write | 11.0 | 11.7 | 12.5 |
+| all | 201.3 | 268.0 | 359.3 |
+
+The spec check took 2,704 and 3,617 s and the faults check 2,006 and 1,918 s. At 1.8 times the wall time of aa57940 the run of 54636ab is near the 2 times that machines may differ by, so the run is not inside 60 minutes on every machine, and the march and trim benches are where it must be cut.
+
 ## Against the plan
 
 The plan budgets 250 CPU minutes in all and no single run over 25 minutes, so that a machine twice as slow still lands in about 90 minutes. The CI run of aa57940 took about 235 CPU minutes and the march 28.4 minutes. The total is inside the budget, and the march is 3.4 minutes over its 25. The CI run of 8b5507c, with an earlier trim bench and amplifier, took 214 CPU minutes and the march 26.3.
